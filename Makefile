@@ -1,0 +1,44 @@
+# lucidcolumn
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL := rtl/lc_sequencer.sv rtl/lc_calibration.sv rtl/lc_control.sv rtl/lc_control_cosim.sv
+
+.PHONY: all setup rtl gmid cases frame plot test script-tests signoff clean
+
+all: rtl
+
+# install what the benches and tests import
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# compile the control logic for d_cosim
+rtl: build/rtl/lc_control.vvp
+
+build/rtl/lc_control.vvp: $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s lc_control_cosim -o $@ $(RTL)
+
+# gm/ID tables of the kit's devices
+gmid:
+	$(PYTHON) scripts/gmid.py --process tt
+
+# known-answer logs of the script tests
+cases:
+	$(PYTHON) tests/cases/make_cases.py
+
+# whole channel at tt: calibrate, read the pixel pattern, plot it
+frame: rtl
+	signoff sim signoff/lucidcolumn.toml frame --corner tt
+	$(PYTHON) scripts/plot_frame.py build/signoff/lucidcolumn.sim.frame/spec/frame/tt doc/frame_tt.png
+
+script-tests:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# the test command of the README
+test: rtl script-tests signoff
+
+clean:
+	rm -rf build

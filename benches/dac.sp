@@ -1,0 +1,97 @@
+trim dac step and range
+.include ../circuits/lc_bias.spice
+.include ../circuits/lc_trim_dac.spice
+
+.param period=0.5u
+
+vsupply vdd 0 {vdd}
+vref vref 0 0.3
+
+* bias from the real block, other outputs parked on the supply
+xbias vdd 0 vdd vdd vdd iunit lc_bias
+
+* dac on its own supply branch
+vdacsupply vdd vdddac 0
+xdac vref vtrim trim5 trim4 trim3 trim2 trim1 trim0 half iunit vdddac 0 lc_trim_dac
+
+* binary count, code k during [k, k+1) periods
+vcount0 count0 0 pulse(0 {vdd} {1*period} 1n 1n {1*period-1n} {2*period})
+vcount1 count1 0 pulse(0 {vdd} {2*period} 1n 1n {2*period-1n} {4*period})
+vcount2 count2 0 pulse(0 {vdd} {4*period} 1n 1n {4*period-1n} {8*period})
+vcount3 count3 0 pulse(0 {vdd} {8*period} 1n 1n {8*period-1n} {16*period})
+vcount4 count4 0 pulse(0 {vdd} {16*period} 1n 1n {16*period-1n} {32*period})
+vcount5 count5 0 pulse(0 {vdd} {32*period} 1n 1n {32*period-1n} {64*period})
+
+* half cell on for the second count
+vcounth counth 0 pwl(0 0 {64*period} 0 {64*period+1n} {vdd})
+
+* kit buffers as in the logic
+xbuffer0 count0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
+xbuffer1 count1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
+xbuffer2 count2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
+xbuffer3 count3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
+xbuffer4 count4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
+xbuffer5 count5 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_2
+xbufferh counth 0 0 vdd vdd half sky130_fd_sc_hd__buf_2
+
+* period as a node for the control section
+vperiod periodvalue 0 {period}
+
+.tran 1n {97*period} 0 5n
+.save v(vtrim) v(vref) v(periodvalue) i(vdacsupply)
+
+.control
+set num_threads=1
+run
+
+let period = v(periodvalue)[0]
+meas tran vrefvalue find v(vref) at=$&period
+
+* read every code at the end of its period, half low
+let code = vector(64)
+let k = 0
+while k < 64
+  let tk = (k + 1) * period - 10e-9
+  meas tran vcode find v(vtrim) at=$&tk
+  let shift = (vcode - vrefvalue) * 1e3
+  let code[k] = shift
+  echo "code $&k: $&shift mV"
+  let k = k + 1
+end
+
+let step = (code[63] - code[0]) / 63
+let steps = code[1,63] - code[0,62]
+let dnl = vecmax(abs(steps / step - 1))
+let rangelow = -code[0]
+let rangehigh = code[63]
+
+* half cell at code 32
+let th = 97 * period - 10e-9
+meas tran vhalf find v(vtrim) at=$&th
+let halfshift = (vhalf - vrefvalue) * 1e3 - code[32]
+
+* settle after the 31 to 32 change, every bit flips
+let tstart = 32 * period
+let tfinal = 33 * period - 10e-9
+meas tran vfinal find v(vtrim) at=$&tfinal
+let outside = (time gt tstart) * (time lt tfinal) * (abs(v(vtrim) - vfinal) gt 1e-4)
+let tlast = vecmax(time * outside)
+let settle = 0
+if tlast > tstart
+  let settle = (tlast - tstart) * 1e9
+end
+
+let tsweep = 64 * period
+meas tran isupply avg i(vdacsupply) from=$&period to=$&tsweep
+let supply = abs(isupply) * 1e6
+
+echo "step_mv = $&step"
+echo "dac: range $&rangelow mV below vref, $&rangehigh mV above"
+echo "range_mv = $&rangelow"
+echo "range_mv = $&rangehigh"
+echo "half_mv = $&halfshift"
+echo "dnl_lsb = $&dnl"
+echo "settle_ns = $&settle"
+echo "supply_ua = $&supply"
+.endc
+.end

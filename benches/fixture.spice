@@ -1,0 +1,76 @@
+* Bench fixture
+* Pixel: kit n+/p-well diode of about 1.2 pF at 0.3 V and its row switch
+.subckt tb_pixel pixel column row_enable vss
+xdiode vss pixel sky130_fd_pr__diode_pw2nd_05v5 area=1050 perim=130
+xrow column row_enable pixel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends tb_pixel
+
+* Column line, 1 pF and 2 kohm as four sections
+.subckt tb_column near far vss
+r1 far c1 500
+c1 c1 vss 250f
+r2 c1 c2 500
+c2 c2 vss 250f
+r3 c2 c3 500
+c3 c3 vss 250f
+r4 c3 near 500
+c4 near vss 250f
+.ends tb_column
+
+* Output line to the column ADC, 2 pF and 1 kohm as four sections
+.subckt tb_output_line near far vss
+r1 near c1 250
+c1 c1 vss 500f
+r2 c1 c2 250
+c2 c2 vss 500f
+r3 c2 c3 250
+c3 c3 vss 500f
+r4 c3 far 250
+c4 far vss 500f
+.ends tb_output_line
+
+* Control logic in Icarus, clock and reset through kit buffers, phases out through kit buffers
+.subckt tb_logic clock_source reset_n_source decision reset row_enable sample flip autozero
++ strobe comparator_enable trim5 trim4 trim3 trim2 trim1 trim0 half calibration_done
++ vdd vss
+xclock clock_source vss vss vdd vdd clock sky130_fd_sc_hd__buf_2
+xreset_n reset_n_source vss vss vdd vdd reset_n sky130_fd_sc_hd__buf_2
+ainputs [clock reset_n decision] [clock_d reset_n_d decision_d] to_logic
+acontrol [clock_d reset_n_d decision_d] [reset_d row_enable_d sample_d flip_d autozero_d
++ strobe_d comparator_enable_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d half_d
++ calibration_done_d] null control
+aoutputs [reset_d row_enable_d sample_d flip_d autozero_d strobe_d comparator_enable_d
++ trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d half_d calibration_done_d]
++ [reset_a row_enable_a sample_a flip_a autozero_a strobe_a comparator_enable_a
++ trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a half_a calibration_done] from_logic
+xbuf_reset reset_a vss vss vdd vdd reset sky130_fd_sc_hd__buf_2
+xbuf_row_enable row_enable_a vss vss vdd vdd row_enable sky130_fd_sc_hd__buf_2
+xbuf_sample sample_a vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
+xbuf_flip flip_a vss vss vdd vdd flip sky130_fd_sc_hd__buf_2
+xbuf_autozero autozero_a vss vss vdd vdd autozero sky130_fd_sc_hd__buf_2
+xbuf_strobe strobe_a vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
+xbuf_comparator_enable comparator_enable_a vss vss vdd vdd comparator_enable sky130_fd_sc_hd__buf_2
+xbuf_trim5 trim5_a vss vss vdd vdd trim5 sky130_fd_sc_hd__buf_2
+xbuf_trim4 trim4_a vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_2
+xbuf_trim3 trim3_a vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_2
+xbuf_trim2 trim2_a vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_2
+xbuf_trim1 trim1_a vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_2
+xbuf_trim0 trim0_a vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_2
+xbuf_half half_a vss vss vdd vdd half sky130_fd_sc_hd__buf_2
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lc_control.vvp"]
+.model from_logic dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=0.3n t_fall=0.3n
+.ends tb_logic
+
+* Phases of back-to-back normal reads through kit buffers, 24 cycles of 100 ns
+.subckt tb_read_phases reset row_enable sample flip vdd vss
+vreset reset_a vss pulse({vdd} 0 200n 1n 1n 999n 2.4u)
+vrow row_a vss pwl(0 0 200n 0 201n {vdd} 1000n {vdd} 1001n 0 1200n 0 1201n {vdd} 2300n {vdd}
++ 2301n 0 2400n 0) r=0
+vsample sample_a vss pulse(0 {vdd} 800n 1n 1n 399n 2.4u)
+vflip flip_a vss pulse({vdd} 0 800n 1n 1n 401n 2.4u)
+xbuf_reset reset_a vss vss vdd vdd reset sky130_fd_sc_hd__buf_2
+xbuf_row_enable row_a vss vss vdd vdd row_enable sky130_fd_sc_hd__buf_2
+xbuf_sample sample_a vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
+xbuf_flip flip_a vss vss vdd vdd flip sky130_fd_sc_hd__buf_2
+.ends tb_read_phases

@@ -1,0 +1,101 @@
+* Whole channel from power-up through a frame of reads
+.include fixture.spice
+.include ../circuits/lc_charge_amp.spice
+.include ../circuits/lc_sample_hold.spice
+.include ../circuits/lc_comparator.spice
+.include ../circuits/lc_channel.spice
+
+.param period=100n
+.param ramp=1u
+* reset_n is held low 20 us past 90% of the supply and let go on a falling clock edge
+.param release={floor((0.9*ramp + 20u)/period + 1)*period - period/2}
+.param first_edge={release + period/2}
+.param first_read={first_edge + 96*period}
+.param read_length={24*period}
+.param reads=10
+.param stop_time={first_read + reads*read_length}
+.param full_scale_charge=330f
+.param window=200n
+.csparam period={period}
+.csparam release={release}
+.csparam first_read={first_read}
+.csparam read_length={read_length}
+.csparam reads={reads}
+.csparam stop_time={stop_time}
+
+* supply ramp and reference through their source impedance
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
+rsupply supply vdd 1
+vlogic logic_supply 0 pwl(0 0 {ramp} {vdd})
+rlogic logic_supply vdd_logic 1
+vreference reference 0 pwl(0 0 {ramp} 0.3)
+rreference reference vref 20
+
+* clock and reset_n
+vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
+vreset_n reset_n_source 0 pwl(0 0 {release} 0 {release+1n} {vdd})
+
+* logic and channel
+xlogic clock_source reset_n_source decision reset row_enable sample flip autozero strobe
++ comparator_enable trim5 trim4 trim3 trim2 trim1 trim0 half calibration_done vdd_logic 0 tb_logic
+xchannel vdd 0 vref column_near out reset sample flip autozero strobe comparator_enable
++ trim5 trim4 trim3 trim2 trim1 trim0 half decision lc_channel
+
+* pixel, column and output line
+xpixel pixel column_far row_enable 0 tb_pixel
+xcolumn column_near column_far 0 tb_column
+xline out out_far 0 tb_output_line
+
+* light: 0, 1/4, 1/2, 3/4, full, dark after full, 2.2 x full, dark after it, 1/2, same pixel again
+.param q0=0 q1={0.25*full_scale_charge} q2={0.5*full_scale_charge} q3={0.75*full_scale_charge}
+.param q4={full_scale_charge} q5=0 q6={2.2*full_scale_charge} q7=0 q8={0.5*full_scale_charge} q9=0
+.param t1={first_read + 1*read_length - 80n} t2={first_read + 2*read_length - 80n}
+.param t3={first_read + 3*read_length - 80n} t4={first_read + 4*read_length - 80n}
+.param t6={first_read + 6*read_length - 80n} t8={first_read + 8*read_length - 80n}
+ilight pixel 0 pwl(0 0
++ {t1} 0 {t1+5n} {q1/window} {t1+window-5n} {q1/window} {t1+window} 0
++ {t2} 0 {t2+5n} {q2/window} {t2+window-5n} {q2/window} {t2+window} 0
++ {t3} 0 {t3+5n} {q3/window} {t3+window-5n} {q3/window} {t3+window} 0
++ {t4} 0 {t4+5n} {q4/window} {t4+window-5n} {q4/window} {t4+window} 0
++ {t6} 0 {t6+5n} {q6/window} {t6+window-5n} {q6/window} {t6+window} 0
++ {t8} 0 {t8+5n} {q8/window} {t8+window-5n} {q8/window} {t8+window} 0)
+.csparam q0={q0} q1={q1} q2={q2} q3={q3} q4={q4} q5={q5} q6={q6} q7={q7} q8={q8} q9={q9}
+
+.control
+set num_threads=1
+save v(out) v(vref) v(calibration_done) i(vsupply) v(supply) v(xchannel.ca_out)
+tran 2n $&stop_time 0 5n
+compose charges values $&q0 $&q1 $&q2 $&q3 $&q4 $&q5 $&q6 $&q7 $&q8 $&q9
+
+* check the calibration finished in time
+let t_done = -1
+meas tran t_done when v(calibration_done)=0.9 rise=1
+if t_done lt 0
+  echo "frame: calibration_done never rose"
+  quit 1
+end
+let cycles = floor((t_done - release)/period)
+echo "frame calibration cycles $&cycles"
+
+* held output at the end of each read
+let k = 0
+while k < reads
+  let t_held = first_read + k*read_length + 23*period + 50n
+  let out_k = -1
+  meas tran out_k find v(out) at=$&t_held
+  meas tran vref_k find v(vref) at=$&t_held
+  let charge_fc = charges[k]*1e15
+  echo "frame read $&k charge_fc $&charge_fc out_v $&out_k vref_v $&vref_k"
+  let k = k + 1
+end
+
+* waveforms for the plot
+wrdata frame_waves.txt v(out) v(xchannel.ca_out) v(calibration_done)
+
+* channel power over the reads
+let power = -v(supply)*i(vsupply)
+meas tran power_avg avg power from=$&first_read to=$&stop_time
+let power_uw = power_avg*1e6
+echo "power_uw = $&power_uw"
+.endc
+.end

@@ -1,0 +1,109 @@
+* charge amplifier loop gain
+.include ../circuits/lc_ota.spice
+.include ../circuits/lc_charge_amp.spice
+.include ../circuits/lc_sample_hold.spice
+
+* supplies and references
+Vdd vdd 0 {vdd}
+Vref vref 0 dc 0.3 ac 1
+Vrefsh vrefsh 0 dc 0.3
+Vtrim vtrim 0 dc 0.3
+
+* bias sinks
+Ica vdd nca 4u
+XMCAR nca nca 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCAS ibias_ca nca 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Ish vdd nsh 2u
+XMSHR nsh nsh 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSHS ibias_sh nsh 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* phases through kit buffers, levels set per configuration
+Vreset reset_in 0 dc 0
+Vrow row_in 0 dc 0
+Vsample sample_in 0 dc 0
+Vflip flip_in 0 dc 0
+XBRST reset_in 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
+XBROW row_in 0 0 vdd vdd row_enable sky130_fd_sc_hd__buf_2
+XBSMP sample_in 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
+XBFLP flip_in 0 0 vdd vdd flip sky130_fd_sc_hd__buf_2
+
+* column line, 1 pF ladder
+Rcol1 column col1 50
+Ccol1 col1 0 250f
+Rcol2 col1 col2 50
+Ccol2 col2 0 250f
+Rcol3 col2 col3 50
+Ccol3 col3 0 250f
+Rcol4 col3 col4 50
+Ccol4 col4 0 250f
+
+* pixel behind its row switch
+XMROW col4 row_enable pixel 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD 0 pixel sky130_fd_pr__diode_pw2nd_05v5 area=700 perim=106
+
+* Hold the operating point of the read with a slow path across Cf, far below the loop's band, and set the output level with a column current.
+Rhold column ca_out 100meg
+Iphoto column 0 dc 0
+
+* amplifier and its sample-and-hold load
+XCA column ca_out vref reset ibias_ca vdd 0 lc_charge_amp
+XSH ca_out line vrefsh vtrim sample flip ibias_sh vdd 0 lc_sample_hold
+
+* output line, 2 pF ladder
+Rline1 line line1 100
+Cline1 line1 0 500f
+Rline2 line1 line2 100
+Cline2 line2 0 500f
+Rline3 line2 line3 100
+Cline3 line3 0 500f
+Rline4 line3 line4 100
+Cline4 line4 0 500f
+
+.control
+set num_threads=1
+set names = ( reset flush read_dark read_full )
+let high = @vdd[dc]
+
+* Measure the return ratio from the non-inverting input, T = H / (1 - H) with H = v(column) / v(vref), exact while the amplifier responds only to its differential input.
+foreach index 1 2 3 4
+  alter Vreset dc = 0
+  alter Vrow dc = 0
+  alter Vsample dc = 0
+  alter Vflip dc = 0
+  alter Iphoto dc = 0
+  if $index <= 2
+    alter Vreset dc = $&high
+  end
+  if $index >= 2
+    alter Vrow dc = $&high
+  end
+  if $index = 2
+    alter Vflip dc = $&high
+  end
+  if $index >= 3
+    alter Vsample dc = $&high
+  end
+  if $index = 4
+    alter Iphoto dc = 11n
+  end
+  save column ca_out
+  op
+  let level = v(ca_out)
+  let node = v(column)
+  echo "config $names[$index] output $&level V column $&node V"
+  destroy all
+  save column ca_out
+  ac dec 40 1k 1g
+  let loop = v(column) / (1 - v(column))
+  let loop_db = db(loop)
+  let loop_phase = 180 / pi * cph(loop)
+  meas ac ugf when loop_db = 0
+  meas ac phase_at_ugf find loop_phase when loop_db = 0
+  let margin = 180 + phase_at_ugf
+  let ugf_mhz = ugf / 1e6
+  echo "phase_margin_deg = $&margin"
+  echo "ugf_mhz_$names[$index] = $&ugf_mhz"
+  destroy all
+end
+.endc
+.end

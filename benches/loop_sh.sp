@@ -1,0 +1,81 @@
+* sample-and-hold loop gain
+.include ../circuits/lc_ota.spice
+.include ../circuits/lc_sample_hold.spice
+
+* supplies and references
+Vdd vdd 0 {vdd}
+Vref vref 0 dc 0.3
+Vtrim vtrim 0 dc 0.3 ac 1
+
+* bias sink
+Ish vdd nsh 2u
+XMSHR nsh nsh 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSHS ibias nsh 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input from the charge amplifier's level through its output resistance
+Vin source 0 dc 0.3
+Rin source in 1k
+
+* phases through kit buffers, levels set per configuration
+Vsample sample_in 0 dc 0
+Vflip flip_in 0 dc 0
+XBSMP sample_in 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
+XBFLP flip_in 0 0 vdd vdd flip sky130_fd_sc_hd__buf_2
+
+* Hold the operating point of the hold state with a slow path from the line to the floating top plate, far below the loop's band.
+* The flattened net name xsh.top reaches the top plate, and a current from it sets the line level.
+Rhold line xsh.top 1G
+Ihold xsh.top 0 dc 0
+
+XSH in line vref vtrim sample flip ibias vdd 0 lc_sample_hold
+
+* output line, 2 pF ladder
+Rline1 line line1 100
+Cline1 line1 0 500f
+Rline2 line1 line2 100
+Cline2 line2 0 500f
+Rline3 line2 line3 100
+Cline3 line3 0 500f
+Rline4 line3 line4 100
+Cline4 line4 0 500f
+
+.control
+set num_threads=1
+set names = ( park hold_dark hold_full )
+let high = @vdd[dc]
+
+* Measure the return ratio from the non-inverting input, T = H / (1 - H) with H = v(inn) / v(vtrim), exact while the amplifier responds only to its differential input.
+foreach index 1 2 3
+  alter Vsample dc = 0
+  alter Vflip dc = 0
+  alter Ihold dc = 0
+  if $index = 1
+    alter Vsample dc = $&high
+  end
+  if $index >= 2
+    alter Vflip dc = $&high
+  end
+  if $index = 3
+    alter Ihold dc = 1.1n
+  end
+  save line xsh.inn xsh.drive xsh.top
+  op
+  let level = v(line)
+  let drive = v(xsh.drive)
+  let summing = v(xsh.inn)
+  echo "config $names[$index] line $&level V drive $&drive V summing node $&summing V"
+  destroy all
+  ac dec 40 1k 1g
+  let loop = v(xsh.inn) / (1 - v(xsh.inn))
+  let loop_db = db(loop)
+  let loop_phase = 180 / pi * cph(loop)
+  meas ac ugf when loop_db = 0
+  meas ac phase_at_ugf find loop_phase when loop_db = 0
+  let margin = 180 + phase_at_ugf
+  let ugf_mhz = ugf / 1e6
+  echo "phase_margin_deg = $&margin"
+  echo "ugf_mhz_$names[$index] = $&ugf_mhz"
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,139 @@
+* Settling of a 1 V read
+.include fixture.spice
+.include ../circuits/lc_charge_amp.spice
+.include ../circuits/lc_sample_hold.spice
+
+.param period=100n
+.param s0=0 s1={24*period} s2={48*period} s3={72*period} s4={126*period}
+.param stop_time={180*period}
+.param step_charge=300f
+.param window=200n
+.csparam period={period}
+.csparam s1={s1} s2={s2} s3={s3} s4={s4}
+.csparam stop_time={stop_time}
+
+* supply and reference
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vreference reference 0 0.3
+rreference reference vref 20
+
+* blocks: bias, charge amplifier, sample-and-hold parked at vref
+xbias vdd 0 ibias_ca ibias_sh ibias_comparator ibias_dac lc_bias
+xcharge_amp column_near ca_out vref reset ibias_ca vdd 0 lc_charge_amp
+xsample_hold ca_out out vref vref sample flip ibias_sh vdd 0 lc_sample_hold
+cwire_ca_out ca_out 0 20f
+xload_comparator ibias_comparator ibias_comparator vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_dac ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58
++ pd=4.58 ps=4.58
+
+* pixel, column and output line
+xpixel pixel column_far row_enable 0 tb_pixel
+xcolumn column_near column_far 0 tb_column
+xline out out_far 0 tb_output_line
+
+* reads: dark, dark, 1 V, then dark and 1 V with row_enable and sample stretched four times
+ilight pixel 0 pwl(0 0
++ {s2-80n} 0 {s2-75n} {step_charge/window} {s2+115n} {step_charge/window} {s2+120n} 0
++ {s4-80n} 0 {s4-75n} {step_charge/window} {s4+115n} {step_charge/window} {s4+120n} 0)
+
+* phases through kit buffers
+vreset reset_a 0 pwl(0 {vdd}
++ {s0+2*period} {vdd} {s0+2*period+1n} 0 {s0+12*period} 0 {s0+12*period+1n} {vdd}
++ {s1+2*period} {vdd} {s1+2*period+1n} 0 {s1+12*period} 0 {s1+12*period+1n} {vdd}
++ {s2+2*period} {vdd} {s2+2*period+1n} 0 {s2+12*period} 0 {s2+12*period+1n} {vdd}
++ {s3+2*period} {vdd} {s3+2*period+1n} 0 {s3+42*period} 0 {s3+42*period+1n} {vdd}
++ {s4+2*period} {vdd} {s4+2*period+1n} 0 {s4+42*period} 0 {s4+42*period+1n} {vdd}
++ )
+vflip flip_a 0 pwl(0 {vdd}
++ {s0+8*period} {vdd} {s0+8*period+1n} 0 {s0+12*period} 0 {s0+12*period+1n} {vdd}
++ {s1+8*period} {vdd} {s1+8*period+1n} 0 {s1+12*period} 0 {s1+12*period+1n} {vdd}
++ {s2+8*period} {vdd} {s2+8*period+1n} 0 {s2+12*period} 0 {s2+12*period+1n} {vdd}
++ {s3+26*period} {vdd} {s3+26*period+1n} 0 {s3+42*period} 0 {s3+42*period+1n} {vdd}
++ {s4+26*period} {vdd} {s4+26*period+1n} 0 {s4+42*period} 0 {s4+42*period+1n} {vdd}
++ )
+vrow row_a 0 pwl(0 0
++ {s0+2*period} 0 {s0+2*period+1n} {vdd} {s0+10*period} {vdd} {s0+10*period+1n} 0
++ {s0+12*period} 0 {s0+12*period+1n} {vdd} {s0+23*period} {vdd} {s0+23*period+1n} 0
++ {s1+2*period} 0 {s1+2*period+1n} {vdd} {s1+10*period} {vdd} {s1+10*period+1n} 0
++ {s1+12*period} 0 {s1+12*period+1n} {vdd} {s1+23*period} {vdd} {s1+23*period+1n} 0
++ {s2+2*period} 0 {s2+2*period+1n} {vdd} {s2+10*period} {vdd} {s2+10*period+1n} 0
++ {s2+12*period} 0 {s2+12*period+1n} {vdd} {s2+23*period} {vdd} {s2+23*period+1n} 0
++ {s3+2*period} 0 {s3+2*period+1n} {vdd} {s3+34*period} {vdd} {s3+34*period+1n} 0
++ {s3+42*period} 0 {s3+42*period+1n} {vdd} {s3+53*period} {vdd} {s3+53*period+1n} 0
++ {s4+2*period} 0 {s4+2*period+1n} {vdd} {s4+34*period} {vdd} {s4+34*period+1n} 0
++ {s4+42*period} 0 {s4+42*period+1n} {vdd} {s4+53*period} {vdd} {s4+53*period+1n} 0
++ )
+vsample sample_a 0 pwl(0 0
++ {s0+8*period} 0 {s0+8*period+1n} {vdd} {s0+12*period} {vdd} {s0+12*period+1n} 0
++ {s1+8*period} 0 {s1+8*period+1n} {vdd} {s1+12*period} {vdd} {s1+12*period+1n} 0
++ {s2+8*period} 0 {s2+8*period+1n} {vdd} {s2+12*period} {vdd} {s2+12*period+1n} 0
++ {s3+26*period} 0 {s3+26*period+1n} {vdd} {s3+42*period} {vdd} {s3+42*period+1n} 0
++ {s4+26*period} 0 {s4+26*period+1n} {vdd} {s4+42*period} {vdd} {s4+42*period+1n} 0
++ )
+xbuf_reset reset_a 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
+xbuf_row_enable row_a 0 0 vdd vdd row_enable sky130_fd_sc_hd__buf_2
+xbuf_sample sample_a 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
+xbuf_flip flip_a 0 0 vdd vdd flip sky130_fd_sc_hd__buf_2
+
+.control
+set num_threads=1
+save v(ca_out) v(out)
+tran 1n $&stop_time 0 2n
+
+* refuse a read that did not move by about 1 V
+let t_check = s2 + 23*period + 50n
+meas tran out_check find v(out) at=$&t_check
+let t_check_dark = s1 + 23*period + 50n
+meas tran out_check_dark find v(out) at=$&t_check_dark
+let step = out_check - out_check_dark
+if abs(step - 1) gt 0.3
+  echo "settle: error, the 1 V read moved the output by $&step V"
+  quit 1
+end
+
+* charge amplifier from row_enable, against its level at the end of the stretched read
+let t_row = s4 + 2*period
+let t_end = s4 + 34*period - 5n
+meas tran ca_final find v(ca_out) at=$&t_end
+let ca_low = ca_final - 1m
+let ca_high = ca_final + 1m
+let ca_last_low = t_row
+let ca_last_high = t_row
+meas tran ca_last_low when v(ca_out)=$&ca_low cross=last from=$&t_row to=$&t_end
+meas tran ca_last_high when v(ca_out)=$&ca_high cross=last from=$&t_row to=$&t_end
+let ca_settle = (ca_last_low + ca_last_high + abs(ca_last_low - ca_last_high))/2 - t_row
+let settle_ns = ca_settle*1e9
+echo "settle: charge amplifier settles to 1 mV of $&ca_final V"
+echo "settle_ns = $&settle_ns"
+
+* sample-and-hold from the start of sampling, against its held level
+let t_sample = s2 + 8*period
+let t_held = s2 + 23*period + 50n
+meas tran out_final find v(out) at=$&t_held
+let out_low = out_final - 1m
+let out_high = out_final + 1m
+let out_last_low = t_sample
+let out_last_high = t_sample
+meas tran out_last_low when v(out)=$&out_low cross=last from=$&t_sample to=$&t_held
+meas tran out_last_high when v(out)=$&out_high cross=last from=$&t_sample to=$&t_held
+let out_settle = (out_last_low + out_last_high + abs(out_last_low - out_last_high))/2 - t_sample
+let settle_ns = out_settle*1e9
+echo "settle: sample-and-hold settles to 1 mV of $&out_final V"
+echo "settle_ns = $&settle_ns"
+
+* held read against the stretched read, each less its dark read
+let t_dark = s1 + 23*period + 50n
+let t_dark_long = s3 + 53*period + 50n
+let t_long = s4 + 53*period + 50n
+meas tran out_dark find v(out) at=$&t_dark
+meas tran out_dark_long find v(out) at=$&t_dark_long
+meas tran out_long find v(out) at=$&t_long
+let read_normal = out_final - out_dark
+let read_long = out_long - out_dark_long
+let held_error_pct = abs(read_normal - read_long)/read_long*100
+echo "settle: read $&read_normal V, stretched read $&read_long V"
+echo "held_error_pct = $&held_error_pct"
+.endc
+.end

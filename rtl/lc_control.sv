@@ -1,0 +1,28 @@
+// Channel control
+`timescale 1ns/1ps
+module lc_control (
+    input  logic       clock,
+    input  logic       reset_n,
+    input  logic       decision,
+    output logic       reset,
+    output logic       row_enable,
+    output logic       sample,
+    output logic       flip,
+    output logic       autozero,
+    output logic       strobe,
+    output logic       comparator_enable,
+    output logic [5:0] trim,
+    output logic       half,
+    output logic       calibration_done
+);
+    lc_sequencer sequencer (
+        .clock, .reset_n, .reset, .row_enable, .sample, .flip,
+        .autozero, .strobe, .comparator_enable
+    );
+
+    // Take each decision at the edge that ends its strobe
+    lc_calibration calibration (
+        .clock, .reset_n, .decide(strobe), .decision,
+        .trim, .half, .done(calibration_done)
+    );
+endmodule
