@@ -74,7 +74,6 @@ alterparam level3 = $&below
 reset
 tran 0.2n 3.5u 0 1n
 let half = v(vdd)[0] / 2
-meas tran first find v(decision) at=2.5u
 meas tran rise_ns trig v(strobe) val=$&half rise=1 td=2.85u targ v(decision) val=$&half rise=1 td=2.85u
 meas tran fall_ns trig v(strobe) val=$&half rise=1 td=3.35u targ v(decision) val=$&half fall=1 td=3.35u
 meas tran off_current avg i(vsupply) from=0.15u to=0.29u

@@ -68,7 +68,7 @@ vreset reset_a vss pulse({vdd} 0 200n 1n 1n 999n 2.4u)
 vrow row_a vss pwl(0 0 200n 0 201n {vdd} 1000n {vdd} 1001n 0 1200n 0 1201n {vdd} 2300n {vdd}
 + 2301n 0 2400n 0) r=0
 vsample sample_a vss pulse(0 {vdd} 800n 1n 1n 399n 2.4u)
-vflip flip_a vss pulse({vdd} 0 800n 1n 1n 401n 2.4u)
+vflip flip_a vss pulse(0 {vdd} 1200n 1n 1n 1199n 2.4u)
 xbuf_reset reset_a vss vss vdd vdd reset sky130_fd_sc_hd__buf_2
 xbuf_row_enable row_a vss vss vdd vdd row_enable sky130_fd_sc_hd__buf_2
 xbuf_sample sample_a vss vss vdd vdd sample sky130_fd_sc_hd__buf_2

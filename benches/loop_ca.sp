@@ -1,4 +1,5 @@
 * charge amplifier loop gain
+.include fixture.spice
 .include ../circuits/lc_ota.spice
 .include ../circuits/lc_charge_amp.spice
 .include ../circuits/lc_sample_hold.spice
@@ -27,19 +28,9 @@ XBROW row_in 0 0 vdd vdd row_enable sky130_fd_sc_hd__buf_2
 XBSMP sample_in 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 XBFLP flip_in 0 0 vdd vdd flip sky130_fd_sc_hd__buf_2
 
-* column line, 1 pF ladder
-Rcol1 column col1 50
-Ccol1 col1 0 250f
-Rcol2 col1 col2 50
-Ccol2 col2 0 250f
-Rcol3 col2 col3 50
-Ccol3 col3 0 250f
-Rcol4 col3 col4 50
-Ccol4 col4 0 250f
-
-* pixel behind its row switch
-XMROW col4 row_enable pixel 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD 0 pixel sky130_fd_pr__diode_pw2nd_05v5 area=700 perim=106
+* column line and pixel from the common fixture
+xcolumn column column_far 0 tb_column
+xpixel pixel column_far row_enable 0 tb_pixel
 
 * Hold the operating point of the read with a slow path across Cf, far below the loop's band, and set the output level with a column current.
 Rhold column ca_out 100meg
@@ -49,15 +40,8 @@ Iphoto column 0 dc 0
 XCA column ca_out vref reset ibias_ca vdd 0 lc_charge_amp
 XSH ca_out line vrefsh vtrim sample flip ibias_sh vdd 0 lc_sample_hold
 
-* output line, 2 pF ladder
-Rline1 line line1 100
-Cline1 line1 0 500f
-Rline2 line1 line2 100
-Cline2 line2 0 500f
-Rline3 line2 line3 100
-Cline3 line3 0 500f
-Rline4 line3 line4 100
-Cline4 line4 0 500f
+* output line
+xline line line_far 0 tb_output_line
 
 .control
 set num_threads=1

@@ -1,4 +1,5 @@
 * sample-and-hold loop gain
+.include fixture.spice
 .include ../circuits/lc_ota.spice
 .include ../circuits/lc_sample_hold.spice
 
@@ -29,15 +30,8 @@ Ihold xsh.top 0 dc 0
 
 XSH in line vref vtrim sample flip ibias vdd 0 lc_sample_hold
 
-* output line, 2 pF ladder
-Rline1 line line1 100
-Cline1 line1 0 500f
-Rline2 line1 line2 100
-Cline2 line2 0 500f
-Rline3 line2 line3 100
-Cline3 line3 0 500f
-Rline4 line3 line4 100
-Cline4 line4 0 500f
+* output line
+xline line line_far 0 tb_output_line
 
 .control
 set num_threads=1

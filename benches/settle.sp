@@ -46,12 +46,12 @@ vreset reset_a 0 pwl(0 {vdd}
 + {s3+2*period} {vdd} {s3+2*period+1n} 0 {s3+42*period} 0 {s3+42*period+1n} {vdd}
 + {s4+2*period} {vdd} {s4+2*period+1n} 0 {s4+42*period} 0 {s4+42*period+1n} {vdd}
 + )
-vflip flip_a 0 pwl(0 {vdd}
-+ {s0+8*period} {vdd} {s0+8*period+1n} 0 {s0+12*period} 0 {s0+12*period+1n} {vdd}
-+ {s1+8*period} {vdd} {s1+8*period+1n} 0 {s1+12*period} 0 {s1+12*period+1n} {vdd}
-+ {s2+8*period} {vdd} {s2+8*period+1n} 0 {s2+12*period} 0 {s2+12*period+1n} {vdd}
-+ {s3+26*period} {vdd} {s3+26*period+1n} 0 {s3+42*period} 0 {s3+42*period+1n} {vdd}
-+ {s4+26*period} {vdd} {s4+26*period+1n} 0 {s4+42*period} 0 {s4+42*period+1n} {vdd}
+vflip flip_a 0 pwl(0 0
++ {s0+12*period} 0 {s0+12*period+1n} {vdd} {s0+24*period-1n} {vdd} {s0+24*period} 0
++ {s1+12*period} 0 {s1+12*period+1n} {vdd} {s1+24*period-1n} {vdd} {s1+24*period} 0
++ {s2+12*period} 0 {s2+12*period+1n} {vdd} {s2+24*period-1n} {vdd} {s2+24*period} 0
++ {s3+42*period} 0 {s3+42*period+1n} {vdd} {s3+54*period-1n} {vdd} {s3+54*period} 0
++ {s4+42*period} 0 {s4+42*period+1n} {vdd} {s4+54*period-1n} {vdd} {s4+54*period} 0
 + )
 vrow row_a 0 pwl(0 0
 + {s0+2*period} 0 {s0+2*period+1n} {vdd} {s0+10*period} {vdd} {s0+10*period+1n} 0
@@ -93,9 +93,9 @@ if abs(step - 1) gt 0.3
   quit 1
 end
 
-* charge amplifier from row_enable, against its level at the end of the stretched read
+* charge amplifier from row_enable, against its level just before the stretched read samples
 let t_row = s4 + 2*period
-let t_end = s4 + 34*period - 5n
+let t_end = s4 + 26*period - 5n
 meas tran ca_final find v(ca_out) at=$&t_end
 let ca_low = ca_final - 1m
 let ca_high = ca_final + 1m

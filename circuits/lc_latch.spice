@@ -7,12 +7,12 @@ Xstrobe_n strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 * twice the nfet width for equal edges
 Xstrobe_p strobe_b strobe vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Use a pfet input pair, because the inputs sit at the 0.30 V reference.
+* Use a pfet input pair, because the preamplifier's outputs sit near 0.65 V.
 * tail switch, regular pfet with the full supply on its gate
 Xtail tail strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* input pair, 10 mV sigma with the cross pairs; divided by the preamp's gain
+* input pair, about 10 mV sigma with the cross pairs, divided by the preamp's gain
 Xpair_p stack_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* input pair, 10 mV sigma with the cross pairs; divided by the preamp's gain
+* input pair, about 10 mV sigma with the cross pairs, divided by the preamp's gain
 Xpair_n stack_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled pair

@@ -4,8 +4,8 @@
 * bias diode, 0.5 uA/um at 4 uA
 XMPB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* tail, four times the bias diode
-XMPT tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tail, five times the bias diode
+XMPT tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * input pair, four fingers a side, gm/ID near 16, 100 um2 a side for 1 mV sigma
 XMP1A foldn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -39,12 +39,12 @@ XMNAB gatep vabn gaten vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58
 XMPO out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNO out gaten vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* cascode Miller compensation, 1 pF into each folding node
-XCCN foldp out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCCP topp out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* cascode Miller compensation, 0.88 pF into each folding node
+XCCN foldp out sky130_fd_pr__cap_mim_m3_1 w=20.8 l=20.8
+XCCP topp out sky130_fd_pr__cap_mim_m3_1 w=20.8 l=20.8
 
 * sink reference, a quarter of each sink
-XMPR1 nbias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08
+XMPR1 nbias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=1 ad=1.6 as=1.6 pd=11.58 ps=11.58
 XMNR nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * n-cascode bias, self-cascode stack that puts the folding nodes near 0.22 V

@@ -86,18 +86,18 @@ Xpark1_n stage2_n enable_b inn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=
 * second stage
 * tail 4 uA, twice the diode
 Xtail2 tail2 bias_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pair, gm/ID 14.5 at 2 uA, small gate load on the coupling capacitors
-Xpair2_p drain2_p stage2_p tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pair, gm/ID 14.5 at 2 uA, small gate load on the coupling capacitors
-Xpair2_n drain2_n stage2_n tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pair, 1 um long for output resistance, small gate load on the coupling capacitors
+Xpair2_p drain2_p stage2_p tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pair, 1 um long for output resistance, small gate load on the coupling capacitors
+Xpair2_n drain2_n stage2_n tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * current-source load, long channel for matching
 Xload2_p drain2_p common2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * current-source load, long channel for matching
 Xload2_n drain2_n common2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 375 kohm, gain near 6 with gm 32 uS and the devices' output resistance
-Xsense2_p drain2_p common2 vss sky130_fd_pr__res_high_po w=0.35 l=375
-* 375 kohm, gain near 6 with gm 32 uS and the devices' output resistance
-Xsense2_n drain2_n common2 vss sky130_fd_pr__res_high_po w=0.35 l=375
+* 750 kohm, gain near 6 at fast and hot, where the output resistance falls
+Xsense2_p drain2_p common2 vss sky130_fd_pr__res_high_po w=0.35 l=750
+* 750 kohm, gain near 6 at fast and hot, where the output resistance falls
+Xsense2_n drain2_n common2 vss sky130_fd_pr__res_high_po w=0.35 l=750
 
 * second offset storage
 * 100 fF coupling, eight times the next stage's input
@@ -120,18 +120,18 @@ Xpark2_n stage3_n enable_b inn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=
 * third stage
 * tail 4 uA, twice the diode
 Xtail3 tail3 bias_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pair, gm/ID 14.5 at 2 uA, small gate load on the coupling capacitors
-Xpair3_p drain3_p stage3_p tail3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pair, gm/ID 14.5 at 2 uA, small gate load on the coupling capacitors
-Xpair3_n drain3_n stage3_n tail3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pair, 1 um long for output resistance, small gate load on the coupling capacitors
+Xpair3_p drain3_p stage3_p tail3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pair, 1 um long for output resistance, small gate load on the coupling capacitors
+Xpair3_n drain3_n stage3_n tail3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * current-source load, long channel for matching
 Xload3_p drain3_p common3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * current-source load, long channel for matching
 Xload3_n drain3_n common3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 375 kohm, gain near 6 with gm 32 uS and the devices' output resistance
-Xsense3_p drain3_p common3 vss sky130_fd_pr__res_high_po w=0.35 l=375
-* 375 kohm, gain near 6 with gm 32 uS and the devices' output resistance
-Xsense3_n drain3_n common3 vss sky130_fd_pr__res_high_po w=0.35 l=375
+* 750 kohm, gain near 6 at fast and hot, where the output resistance falls
+Xsense3_p drain3_p common3 vss sky130_fd_pr__res_high_po w=0.35 l=750
+* 750 kohm, gain near 6 at fast and hot, where the output resistance falls
+Xsense3_n drain3_n common3 vss sky130_fd_pr__res_high_po w=0.35 l=750
 
 * third offset storage
 * 206 fF coupling, four times the last stage's input
@@ -163,9 +163,9 @@ Xpair4_n outn stage4_n tail4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=
 Xload4_p outp common4 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * current-source load, long channel for matching
 Xload4_n outn common4 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 375 kohm, gain near 6 with gm 32 uS and the devices' output resistance
+* 375 kohm, gain near 8 with the long pair's output resistance
 Xsense4_p outp common4 vss sky130_fd_pr__res_high_po w=0.35 l=375
-* 375 kohm, gain near 6 with gm 32 uS and the devices' output resistance
+* 375 kohm, gain near 8 with the long pair's output resistance
 Xsense4_n outn common4 vss sky130_fd_pr__res_high_po w=0.35 l=375
 * pull-down, defines the output while disabled
 Xpark4_p outp enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -84,7 +84,7 @@ XMSTOP top toptrack vref vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 XMSPARKN drive park inn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSPARKP drive parkb inn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Keep the input switch narrow, about 4 kohm into 2.5 pF, so the line draws its charge from the charge amplifier over about 10 ns.
+* Keep the input switch narrow, a few kohm into 2.5 pF, so the line draws its charge from the charge amplifier over about 10 ns.
 * A wide switch dips the charge amplifier output by 0.3 V at the start of sampling, and its loop needs over 400 ns to recover to 1 mV.
 XMSINN in track out vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSINP in trackb out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

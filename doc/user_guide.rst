@@ -127,12 +127,12 @@ back, 24 cycles a read.
      - high
      - low
      - low
-     - high
+     - low
    * - 2 to 7
      - low
      - high
      - low
-     - high
+     - low
    * - 8 to 9
      - low
      - high
@@ -154,7 +154,9 @@ back, 24 cycles a read.
      - low
      - high
 
-The output is valid for the ADC from cycle 12 to cycle 23. While the output is held,
+The output is valid for the ADC from cycle 12 to cycle 23. From cycle 0 to cycle 7 the
+sample-and-hold's amplifier parks in unity gain at the trim level, so it starts each
+flip from there rather than from the previous read's output. While the output is held,
 the charge amplifier flushes the pixel just read with ``reset`` and ``row_enable`` both
 closed, so a pixel driven far above full scale is left at ``vref`` and leaves no ghost
 in the next frame. The row switch opens two cycles before sampling ends, so its charge

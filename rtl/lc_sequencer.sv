@@ -76,7 +76,7 @@ module lc_sequencer (
                     autozero          <= 1'b0;
                     comparator_enable <= 1'b0;
                     sample            <= 1'b0;
-                    flip              <= 1'b1;
+                    flip              <= 1'b0;
                     strobe            <= 1'b0;
                 end
                 default: begin
@@ -90,7 +90,7 @@ module lc_sequencer (
                     autozero          <= 1'b0;
                     comparator_enable <= 1'b0;
                     sample            <= next_cycle >= 8 && next_cycle <= 11;
-                    flip              <= !(next_cycle >= 8 && next_cycle <= 11);
+                    flip              <= next_cycle >= 12;
                     strobe            <= 1'b0;
                 end
             endcase

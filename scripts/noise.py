@@ -104,6 +104,11 @@ def value(output, name):
 
 
 def integrated_noise(settings, state_name, node):
+    """Output noise at a node, integrated over the whole band, with the read held in one state.
+
+    The reset level is taken at the column, the charge amplifier's input, where it is
+    frozen when the reset switch opens.
+    """
     text = channel(settings, STATES[state_name], "vreference vref 0 dc 0.3 ac 1") + f"""
 .control
 set num_threads=1
@@ -219,7 +224,7 @@ def main():
         sampling_cap = sampling_capacitance(settings)
         terms, total = noise_terms(
             settings["temp"], feedback_cap, pixel_cap, sampling_cap, reset_gain,
-            reset_noise=integrated_noise(settings, "reset", "ca_out"),
+            reset_noise=integrated_noise(settings, "reset", "column_near"),
             read_noise=integrated_noise(settings, "read", "ca_out"),
             hold_noise=integrated_noise(settings, "hold", "out"))
     except NoiseError as error:
