@@ -8,9 +8,9 @@
 .param period=100n
 .param release=250n
 .param first_edge={release + period/2}
-.param done_time={first_edge + 84*period}
+.param done_time={first_edge + 86*period}
 .param dark_read={done_time + 12*period}
-.param untrimmed_time={first_edge + 33*period + 80n}
+.param untrimmed_time={first_edge + 35*period + 80n}
 .param residual_time={dark_read + 23*period + 50n}
 .param stop_time={residual_time + 20n}
 .csparam period={period}

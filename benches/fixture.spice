@@ -64,11 +64,11 @@ xbuf_half half_a vss vss vdd vdd half sky130_fd_sc_hd__buf_2
 
 * Phases of back-to-back normal reads through kit buffers, 24 cycles of 100 ns
 .subckt tb_read_phases reset row_enable sample flip vdd vss
-vreset reset_a vss pulse({vdd} 0 200n 1n 1n 999n 2.4u)
-vrow row_a vss pwl(0 0 200n 0 201n {vdd} 1000n {vdd} 1001n 0 1200n 0 1201n {vdd} 2300n {vdd}
+vreset reset_a vss pulse({vdd} 0 200n 1n 1n 1199n 2.4u)
+vrow row_a vss pwl(0 0 200n 0 201n {vdd} 1200n {vdd} 1201n 0 1400n 0 1401n {vdd} 2300n {vdd}
 + 2301n 0 2400n 0) r=0
-vsample sample_a vss pulse(0 {vdd} 800n 1n 1n 399n 2.4u)
-vflip flip_a vss pulse(0 {vdd} 1200n 1n 1n 1199n 2.4u)
+vsample sample_a vss pulse(0 {vdd} 1000n 1n 1n 399n 2.4u)
+vflip flip_a vss pulse(0 {vdd} 1400n 1n 1n 999n 2.4u)
 xbuf_reset reset_a vss vss vdd vdd reset sky130_fd_sc_hd__buf_2
 xbuf_row_enable row_a vss vss vdd vdd row_enable sky130_fd_sc_hd__buf_2
 xbuf_sample sample_a vss vss vdd vdd sample sky130_fd_sc_hd__buf_2

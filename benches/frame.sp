@@ -10,7 +10,7 @@
 * reset_n is held low 20 us past 90% of the supply and let go on a falling clock edge
 .param release={floor((0.9*ramp + 20u)/period + 1)*period - period/2}
 .param first_edge={release + period/2}
-.param first_read={first_edge + 96*period}
+.param first_read={first_edge + 98*period}
 .param read_length={24*period}
 .param reads=10
 .param stop_time={first_read + reads*read_length}

@@ -4,8 +4,8 @@
 .include ../circuits/lc_sample_hold.spice
 
 .param period=100n
-.param s0=0 s1={24*period} s2={48*period} s3={72*period} s4={126*period}
-.param stop_time={180*period}
+.param s0=0 s1={24*period} s2={48*period} s3={72*period} s4={134*period}
+.param stop_time={196*period}
 .param step_charge=300f
 .param window=200n
 .csparam period={period}
@@ -40,37 +40,37 @@ ilight pixel 0 pwl(0 0
 
 * phases through kit buffers
 vreset reset_a 0 pwl(0 {vdd}
-+ {s0+2*period} {vdd} {s0+2*period+1n} 0 {s0+12*period} 0 {s0+12*period+1n} {vdd}
-+ {s1+2*period} {vdd} {s1+2*period+1n} 0 {s1+12*period} 0 {s1+12*period+1n} {vdd}
-+ {s2+2*period} {vdd} {s2+2*period+1n} 0 {s2+12*period} 0 {s2+12*period+1n} {vdd}
-+ {s3+2*period} {vdd} {s3+2*period+1n} 0 {s3+42*period} 0 {s3+42*period+1n} {vdd}
-+ {s4+2*period} {vdd} {s4+2*period+1n} 0 {s4+42*period} 0 {s4+42*period+1n} {vdd}
++ {s0+2*period} {vdd} {s0+2*period+1n} 0 {s0+14*period} 0 {s0+14*period+1n} {vdd}
++ {s1+2*period} {vdd} {s1+2*period+1n} 0 {s1+14*period} 0 {s1+14*period+1n} {vdd}
++ {s2+2*period} {vdd} {s2+2*period+1n} 0 {s2+14*period} 0 {s2+14*period+1n} {vdd}
++ {s3+2*period} {vdd} {s3+2*period+1n} 0 {s3+50*period} 0 {s3+50*period+1n} {vdd}
++ {s4+2*period} {vdd} {s4+2*period+1n} 0 {s4+50*period} 0 {s4+50*period+1n} {vdd}
 + )
 vflip flip_a 0 pwl(0 0
-+ {s0+12*period} 0 {s0+12*period+1n} {vdd} {s0+24*period-1n} {vdd} {s0+24*period} 0
-+ {s1+12*period} 0 {s1+12*period+1n} {vdd} {s1+24*period-1n} {vdd} {s1+24*period} 0
-+ {s2+12*period} 0 {s2+12*period+1n} {vdd} {s2+24*period-1n} {vdd} {s2+24*period} 0
-+ {s3+42*period} 0 {s3+42*period+1n} {vdd} {s3+54*period-1n} {vdd} {s3+54*period} 0
-+ {s4+42*period} 0 {s4+42*period+1n} {vdd} {s4+54*period-1n} {vdd} {s4+54*period} 0
++ {s0+14*period} 0 {s0+14*period+1n} {vdd} {s0+24*period-1n} {vdd} {s0+24*period} 0
++ {s1+14*period} 0 {s1+14*period+1n} {vdd} {s1+24*period-1n} {vdd} {s1+24*period} 0
++ {s2+14*period} 0 {s2+14*period+1n} {vdd} {s2+24*period-1n} {vdd} {s2+24*period} 0
++ {s3+50*period} 0 {s3+50*period+1n} {vdd} {s3+62*period-1n} {vdd} {s3+62*period} 0
++ {s4+50*period} 0 {s4+50*period+1n} {vdd} {s4+62*period-1n} {vdd} {s4+62*period} 0
 + )
 vrow row_a 0 pwl(0 0
-+ {s0+2*period} 0 {s0+2*period+1n} {vdd} {s0+10*period} {vdd} {s0+10*period+1n} 0
-+ {s0+12*period} 0 {s0+12*period+1n} {vdd} {s0+23*period} {vdd} {s0+23*period+1n} 0
-+ {s1+2*period} 0 {s1+2*period+1n} {vdd} {s1+10*period} {vdd} {s1+10*period+1n} 0
-+ {s1+12*period} 0 {s1+12*period+1n} {vdd} {s1+23*period} {vdd} {s1+23*period+1n} 0
-+ {s2+2*period} 0 {s2+2*period+1n} {vdd} {s2+10*period} {vdd} {s2+10*period+1n} 0
-+ {s2+12*period} 0 {s2+12*period+1n} {vdd} {s2+23*period} {vdd} {s2+23*period+1n} 0
-+ {s3+2*period} 0 {s3+2*period+1n} {vdd} {s3+34*period} {vdd} {s3+34*period+1n} 0
-+ {s3+42*period} 0 {s3+42*period+1n} {vdd} {s3+53*period} {vdd} {s3+53*period+1n} 0
-+ {s4+2*period} 0 {s4+2*period+1n} {vdd} {s4+34*period} {vdd} {s4+34*period+1n} 0
-+ {s4+42*period} 0 {s4+42*period+1n} {vdd} {s4+53*period} {vdd} {s4+53*period+1n} 0
++ {s0+2*period} 0 {s0+2*period+1n} {vdd} {s0+12*period} {vdd} {s0+12*period+1n} 0
++ {s0+14*period} 0 {s0+14*period+1n} {vdd} {s0+23*period} {vdd} {s0+23*period+1n} 0
++ {s1+2*period} 0 {s1+2*period+1n} {vdd} {s1+12*period} {vdd} {s1+12*period+1n} 0
++ {s1+14*period} 0 {s1+14*period+1n} {vdd} {s1+23*period} {vdd} {s1+23*period+1n} 0
++ {s2+2*period} 0 {s2+2*period+1n} {vdd} {s2+12*period} {vdd} {s2+12*period+1n} 0
++ {s2+14*period} 0 {s2+14*period+1n} {vdd} {s2+23*period} {vdd} {s2+23*period+1n} 0
++ {s3+2*period} 0 {s3+2*period+1n} {vdd} {s3+42*period} {vdd} {s3+42*period+1n} 0
++ {s3+50*period} 0 {s3+50*period+1n} {vdd} {s3+61*period} {vdd} {s3+61*period+1n} 0
++ {s4+2*period} 0 {s4+2*period+1n} {vdd} {s4+42*period} {vdd} {s4+42*period+1n} 0
++ {s4+50*period} 0 {s4+50*period+1n} {vdd} {s4+61*period} {vdd} {s4+61*period+1n} 0
 + )
 vsample sample_a 0 pwl(0 0
-+ {s0+8*period} 0 {s0+8*period+1n} {vdd} {s0+12*period} {vdd} {s0+12*period+1n} 0
-+ {s1+8*period} 0 {s1+8*period+1n} {vdd} {s1+12*period} {vdd} {s1+12*period+1n} 0
-+ {s2+8*period} 0 {s2+8*period+1n} {vdd} {s2+12*period} {vdd} {s2+12*period+1n} 0
-+ {s3+26*period} 0 {s3+26*period+1n} {vdd} {s3+42*period} {vdd} {s3+42*period+1n} 0
-+ {s4+26*period} 0 {s4+26*period+1n} {vdd} {s4+42*period} {vdd} {s4+42*period+1n} 0
++ {s0+10*period} 0 {s0+10*period+1n} {vdd} {s0+14*period} {vdd} {s0+14*period+1n} 0
++ {s1+10*period} 0 {s1+10*period+1n} {vdd} {s1+14*period} {vdd} {s1+14*period+1n} 0
++ {s2+10*period} 0 {s2+10*period+1n} {vdd} {s2+14*period} {vdd} {s2+14*period+1n} 0
++ {s3+34*period} 0 {s3+34*period+1n} {vdd} {s3+50*period} {vdd} {s3+50*period+1n} 0
++ {s4+34*period} 0 {s4+34*period+1n} {vdd} {s4+50*period} {vdd} {s4+50*period+1n} 0
 + )
 xbuf_reset reset_a 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
 xbuf_row_enable row_a 0 0 vdd vdd row_enable sky130_fd_sc_hd__buf_2
@@ -95,7 +95,7 @@ end
 
 * charge amplifier from row_enable, against its level just before the stretched read samples
 let t_row = s4 + 2*period
-let t_end = s4 + 26*period - 5n
+let t_end = s4 + 34*period - 5n
 meas tran ca_final find v(ca_out) at=$&t_end
 let ca_low = ca_final - 1m
 let ca_high = ca_final + 1m
@@ -109,7 +109,7 @@ echo "settle: charge amplifier settles to 1 mV of $&ca_final V"
 echo "settle_ns = $&settle_ns"
 
 * sample-and-hold from the start of sampling, against its held level
-let t_sample = s2 + 8*period
+let t_sample = s2 + 10*period
 let t_held = s2 + 23*period + 50n
 meas tran out_final find v(out) at=$&t_held
 let out_low = out_final - 1m
@@ -125,8 +125,8 @@ echo "settle_ns = $&settle_ns"
 
 * held read against the stretched read, each less its dark read
 let t_dark = s1 + 23*period + 50n
-let t_dark_long = s3 + 53*period + 50n
-let t_long = s4 + 53*period + 50n
+let t_dark_long = s3 + 61*period + 50n
+let t_long = s4 + 61*period + 50n
 meas tran out_dark find v(out) at=$&t_dark
 meas tran out_dark_long find v(out) at=$&t_dark_long
 meas tran out_long find v(out) at=$&t_long

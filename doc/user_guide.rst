@@ -86,7 +86,7 @@ Hold ``reset_n`` low until 20 us after the supply has reached 90% of its final v
 The bias needs that long to start at the slowest ramp and corner, and a calibration
 that runs on an unsettled bias keeps a wrong code until the next reset.
 
-Calibration takes 84 clock cycles from the release of ``reset_n``:
+Calibration takes 86 clock cycles from the release of ``reset_n``:
 
 .. list-table::
    :header-rows: 1
@@ -96,13 +96,13 @@ Calibration takes 84 clock cycles from the release of ``reset_n``:
    * - 0 to 11
      - flush: ``reset`` and ``row_enable`` closed, so the pixel recharges to ``vref`` through
        the amplifier in unity gain; the comparator is enabled and auto-zeroed
-   * - 12 to 23
+   * - 12 to 25
      - dark read of the pixel, sampled but not held
-   * - 24 to 83
+   * - 26 to 85
      - six search steps of 10 cycles, MSB first: the trial code is applied, the
        sample-and-hold samples again (3 cycles) and flips (6 cycles), and the comparator
        strobes in the last cycle
-   * - 84
+   * - 86
      - ``calibration_done`` rises, the half cell turns on and the comparator turns off
 
 The half cell stays off during the search, which keeps the largest code whose output
@@ -128,22 +128,22 @@ back, 24 cycles a read.
      - low
      - low
      - low
-   * - 2 to 7
+   * - 2 to 9
      - low
      - high
      - low
-     - low
-   * - 8 to 9
-     - low
-     - high
-     - high
      - low
    * - 10 to 11
      - low
+     - high
+     - high
+     - low
+   * - 12 to 13
+     - low
      - low
      - high
      - low
-   * - 12 to 22
+   * - 14 to 22
      - high
      - high
      - low
@@ -154,7 +154,7 @@ back, 24 cycles a read.
      - low
      - high
 
-The output is valid for the ADC from cycle 12 to cycle 23. From cycle 0 to cycle 7 the
+The output is valid for the ADC from cycle 14 to cycle 23. From cycle 0 to cycle 9 the
 sample-and-hold's amplifier parks in unity gain at the trim level, so it starts each
 flip from there rather than from the previous read's output. While the output is held,
 the charge amplifier flushes the pixel just read with ``reset`` and ``row_enable`` both

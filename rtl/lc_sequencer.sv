@@ -13,10 +13,10 @@ module lc_sequencer (
 );
     typedef enum logic [1:0] {CALIBRATE, FLUSH, READ} mode_t;
 
-    localparam int CalibrationCycles = 84;
+    localparam int CalibrationCycles = 86;
     localparam int FlushCycles = 12;
     localparam int ReadCycles = 24;
-    localparam int SearchStart = 24;
+    localparam int SearchStart = 26;
     localparam int StepCycles = 10;
 
     mode_t mode, next_mode;
@@ -62,10 +62,10 @@ module lc_sequencer (
             case (next_mode)
                 CALIBRATE: begin
                     reset             <= next_cycle < 14;
-                    row_enable        <= next_cycle <= 10 || (next_cycle >= 14 && next_cycle <= 21);
+                    row_enable        <= next_cycle <= 10 || (next_cycle >= 14 && next_cycle <= 23);
                     autozero          <= next_cycle <= 11;
                     comparator_enable <= 1'b1;
-                    sample            <= (next_cycle >= 20 && next_cycle < SearchStart)
+                    sample            <= (next_cycle >= 22 && next_cycle < SearchStart)
                                          || (next_cycle >= SearchStart && step_cycle < 3);
                     flip              <= next_cycle >= SearchStart && step_cycle >= 3;
                     strobe            <= next_cycle >= SearchStart && step_cycle == StepCycles - 1;
@@ -82,15 +82,15 @@ module lc_sequencer (
                 default: begin
                     // Flush the pixel just read while the output is held, so an
                     // overexposed pixel leaves no charge for the next frame.
-                    reset             <= next_cycle <= 1 || next_cycle >= 12;
+                    reset             <= next_cycle <= 1 || next_cycle >= 14;
                     // Open the row switch two cycles before sampling ends, so the charge
                     // amplifier settles from its injection as it does before each trial.
-                    row_enable        <= (next_cycle >= 2 && next_cycle <= 9)
-                                         || (next_cycle >= 12 && next_cycle <= 22);
+                    row_enable        <= (next_cycle >= 2 && next_cycle <= 11)
+                                         || (next_cycle >= 14 && next_cycle <= 22);
                     autozero          <= 1'b0;
                     comparator_enable <= 1'b0;
-                    sample            <= next_cycle >= 8 && next_cycle <= 11;
-                    flip              <= next_cycle >= 12;
+                    sample            <= next_cycle >= 10 && next_cycle <= 13;
+                    flip              <= next_cycle >= 14;
                     strobe            <= 1'b0;
                 end
             endcase
