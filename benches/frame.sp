@@ -61,6 +61,10 @@ ilight pixel 0 pwl(0 0
 + {t8} 0 {t8+5n} {q8/window} {t8+window-5n} {q8/window} {t8+window} 0)
 .csparam q0={q0} q1={q1} q2={q2} q3={q3} q4={q4} q5={q5} q6={q6} q7={q7} q8={q8} q9={q9}
 
+* Use gear integration: trapezoidal steps stall on the row switch as the overexposed pixel
+* is read at ff, 85 C.
+.options method=gear
+
 .control
 set num_threads=1
 save v(out) v(vref) v(calibration_done) i(vsupply) v(supply) v(xchannel.ca_out)

@@ -1,6 +1,5 @@
 * charge amplifier loop gain
 .include fixture.spice
-.include ../circuits/lc_ota.spice
 .include ../circuits/lc_charge_amp.spice
 .include ../circuits/lc_sample_hold.spice
 
@@ -10,13 +9,11 @@ Vref vref 0 dc 0.3 ac 1
 Vrefsh vrefsh 0 dc 0.3
 Vtrim vtrim 0 dc 0.3
 
-* bias sinks
-Ica vdd nca 4u
-XMCAR nca nca 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCAS ibias_ca nca 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Ish vdd nsh 2u
-XMSHR nsh nsh 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSHS ibias_sh nsh 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias from the channel's own block, its other outputs into consumer diodes
+xbias vdd 0 ibias_ca ibias_sh ibias_comparator ibias_dac lc_bias
+xload_comparator ibias_comparator ibias_comparator vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_dac ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * phases through kit buffers, levels set per configuration
 Vreset reset_in 0 dc 0

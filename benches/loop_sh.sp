@@ -1,6 +1,5 @@
 * sample-and-hold loop gain
 .include fixture.spice
-.include ../circuits/lc_ota.spice
 .include ../circuits/lc_sample_hold.spice
 
 * supplies and references
@@ -8,10 +7,12 @@ Vdd vdd 0 {vdd}
 Vref vref 0 dc 0.3
 Vtrim vtrim 0 dc 0.3 ac 1
 
-* bias sink
-Ish vdd nsh 2u
-XMSHR nsh nsh 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSHS ibias nsh 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias from the channel's own block, its other outputs into consumer diodes
+xbias vdd 0 ibias_ca ibias ibias_comparator ibias_dac lc_bias
+xload_ca ibias_ca ibias_ca vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_comparator ibias_comparator ibias_comparator vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_dac ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input from the charge amplifier's level through its output resistance
 Vin source 0 dc 0.3

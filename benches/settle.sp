@@ -94,18 +94,22 @@ if abs(step - 1) gt 0.3
 end
 
 * charge amplifier from row_enable, against its level just before the stretched read samples
+* Follow the dark pixel's leakage, which ramps ca_out at 85 C, with the slope of the stretched dark read.
 let t_row = s4 + 2*period
 let t_end = s4 + 34*period - 5n
+let t_dark_early = s3 + 20*period
+let t_dark_late = s3 + 34*period - 5n
 meas tran ca_final find v(ca_out) at=$&t_end
-let ca_low = ca_final - 1m
-let ca_high = ca_final + 1m
-let ca_last_low = t_row
-let ca_last_high = t_row
-meas tran ca_last_low when v(ca_out)=$&ca_low cross=last from=$&t_row to=$&t_end
-meas tran ca_last_high when v(ca_out)=$&ca_high cross=last from=$&t_row to=$&t_end
-let ca_settle = (ca_last_low + ca_last_high + abs(ca_last_low - ca_last_high))/2 - t_row
+meas tran ca_dark_early find v(ca_out) at=$&t_dark_early
+meas tran ca_dark_late find v(ca_out) at=$&t_dark_late
+let drift = (ca_dark_late - ca_dark_early)/(t_dark_late - t_dark_early)
+let ca_error = v(ca_out) - ca_final - drift*(time - t_end)
+let ca_outside = (time gt t_row)*(time lt t_end)*(abs(ca_error) gt 1m)
+let ca_last = vecmax(time*ca_outside)
+let ca_settle = (ca_last - t_row + abs(ca_last - t_row))/2
 let settle_ns = ca_settle*1e9
-echo "settle: charge amplifier settles to 1 mV of $&ca_final V"
+let drift_mv_us = drift*1e-3
+echo "settle: charge amplifier settles to 1 mV of $&ca_final V, dark drift $&drift_mv_us mV/us"
 echo "settle_ns = $&settle_ns"
 
 * sample-and-hold from the start of sampling, against its held level

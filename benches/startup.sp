@@ -20,6 +20,9 @@ xloaddac dac dac pdac pdac sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 
 vramp rampvalue 0 {ramp}
 
 * follow the ramp, coarse once the supply is flat
+* Use gear integration: trapezoidal steps ring point to point on the load currents once the
+* step grows to its maximum, by up to 4% after the bias has settled.
+.options method=gear
 .tran {ramp/500} {ramp+40u} 0 {max(ramp/500, 20n)}
 .save v(vdd) v(rampvalue) v(xbias.kick) i(vca) i(vsh) i(vcomparator) i(vdac) i(vsupply)
 
@@ -41,7 +44,7 @@ foreach out vca vsh vcomparator vdac
   if abs(ifinal) lt 0.3e-6
     let started = 0
   end
-  let outside = abs(i($out) - ifinal) gt 0.02 * abs(ifinal)
+  let outside = (time lt tend) * (abs(i($out) - ifinal) gt 0.02 * abs(ifinal))
   let tout = vecmax(time * outside)
   if tout > tlast
     let tlast = tout

@@ -64,7 +64,7 @@ ilight pixel 0 pwl(0 0
 
 .control
 set num_threads=1
-save v(out) v(vref) v(ca_out)
+save v(out) v(vref) v(ca_out) v(xsample_hold.top)
 tran 2n $&stop_time 0 5n
 compose fractions values $&f0 $&f1 $&f2 $&f3 $&f4 $&f5 $&f6 $&f7 $&f8 $&f9 $&f10 $&f11 $&f12 $&f13 $&f14
 
@@ -77,6 +77,16 @@ while k < reads
   let charge_fc = fractions[k]*full_scale_charge*1e15
   echo "swing read $&k charge_fc $&charge_fc out_v $&out_k"
   let k = k + 1
+end
+
+* lowest top plate in the hold at full scale and at 130%
+foreach k 8 14
+  let t_flip = first_read + $k*read_length + 14*period
+  let t_end = first_read + $k*read_length + 24*period
+  meas tran top_min min v(xsample_hold.top) from=$&t_flip to=$&t_end
+  let top_mv = top_min*1000
+  let fraction = fractions[$k]*100
+  echo "swing: top plate at least $&top_mv mV in the hold of the read at $&fraction% of full scale"
 end
 .endc
 .end

@@ -57,15 +57,26 @@ XMPCB vcp vcp vcphigh vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.14
 XMPCL vcphigh vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMNR2 vcp nbias vss vss sky130_fd_pr__nfet_01v8 w=1.52 l=6 ad=0.44 as=0.44 pd=3.62 ps=3.62
 
-* class-AB n-side bias, an eighth of the output device in series with the control device
+* class-AB n-side bias, a replica 25% wider than an eighth of the output device, in series with the control device
+* Widen both replicas to trim the quiescent output current, which is highest at ff, 85 C, so the amplifier stays under 60 uA there.
 XMPR3 vabn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNAD vabn vabn abn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNOD abn abn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMNOD abn abn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* class-AB p-side bias, an eighth of the output device in series with the control device
-XMPOD abp abp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* class-AB p-side bias, a replica 25% wider than an eighth of the output device, in series with the control device
+XMPOD abp abp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPAD vabp vabp abp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNR3 vabp nbias vss vss sky130_fd_pr__nfet_01v8 w=1.52 l=6 ad=0.44 as=0.44 pd=3.62 ps=3.62
+
+* Decouple every bias node to its source rail with about 1 pF.
+* Without it the diode-stack noise reaches the output through the cascodes and the class-AB control above the loop bandwidth,
+* and doubles the reset level frozen on the column.
+XCDIBIAS ibias vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XCDNBIAS nbias vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XCDVCN vcn vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XCDVCP vcp vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XCDVABN vabn vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XCDVABP vabp vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * wire estimates
 CWTAIL tail vss 3f

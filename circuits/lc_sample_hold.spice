@@ -86,8 +86,9 @@ XMSPARKP drive parkb inn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 
 * Keep the input switch narrow, a few kohm into 2.5 pF, so the line draws its charge from the charge amplifier over about 10 ns.
 * A wide switch dips the charge amplifier output by 0.3 V at the start of sampling, and its loop needs over 400 ns to recover to 1 mV.
-XMSINN in track out vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSINP in trackb out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Use lvt devices: with regular ones a signal near 0.9 V finds neither side on at ss, -20 C, 1.62 V.
+XMSINN in track out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSINP in trackb out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * flip the capacitor around the amplifier, summing-node switch as small as the top-plate switch
 XMSFTOP top hold inn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
