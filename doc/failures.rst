@@ -23,6 +23,44 @@ Sample-and-hold amplifier with no time to park
    its settling at slow. ``flip`` now falls at the end of cycle 23 and the amplifier parks
    in unity gain in cycles 0 to 7.
 
+Charge amplifier still settling from the reset switch
+   In ``cal`` at fast the charge amplifier was still 1.1 to 1.4 mV short of its final level
+   when a normal read sampled it, because the reset switch's injection settles slowly
+   with the pixel attached, while each search step re-sampled the settled level. The read
+   now gives the amplifier two more cycles (``row_enable`` 2 to 11, ``sample`` 10 to 13,
+   ``flip`` 14 to 23), and the calibration's dark read is two cycles longer, 86 cycles in
+   all. A 6 um reset switch for more flush margin was tried and dropped: its larger
+   injection raised the untrimmed offset at fast from 15 to 24 mV and the residual to
+   -1.8 mV.
+
+Sample-and-hold input switch dead at slow
+   At ss, -20 C, 1.62 V a regular-threshold transmission gate leaves a signal near 0.9 V
+   with neither device on, so the output line did not follow ``ca_out`` while sampling
+   and ``swing`` read 0.16 V. The switch is now lvt (nfet 1/0.15, pfet 4/0.35).
+
+Input switch width against dark offset
+   The lvt input switch at nfet 1/0.15 and pfet 4/0.35 kicks the charge amplifier harder
+   when sampling starts, and leaves the dark residual about 1.6 mV low at tt. Narrower
+   switches (0.5 and 1 um, then 0.7 and 2 um) brought the residual at tt to -0.34 mV but
+   lost the swing at slow (0.55 V) because the line no longer reached ``ca_out``. The wide
+   switch is kept, and the dark-offset row is open.
+
+Sample-and-hold ringing after the flip at slow
+   At slow the flip pulled the line down by up to 0.25 V and the amplifier, at 1.4 uA of
+   bias, rang for most of the hold, so mid-scale reads were 2% off. Its bias is now 4 uA,
+   the same as the charge amplifier's, for about 30 uA more at tt.
+
+Trapezoidal ringing in the start-up and frame benches
+   With the step at its maximum, trapezoidal integration rang point to point on the bias
+   load currents by up to 4%, and ``startup`` charged the ringing as a start-up time of
+   40 us. The frame bench stalled with a time step too small on the row switch while the
+   overexposed pixel was read at ff, 85 C. Both benches use gear integration.
+
+Dark current read as slow settling
+   At 85 C the dark pixel's leakage ramps ``ca_out`` by about 0.2 mV/us while the row switch
+   is closed, so ``settle`` measured the charge amplifier at 2.7 us against a fixed final
+   level. The band now follows the drift of the equally stretched dark read.
+
 Comparator expressions read as redirections
    ngspice took ``>`` in a ``let`` line of the ``cal`` bench for an output redirection and
    voided the run. Comparisons in control lines use ``gt`` and ``lt``.
@@ -76,6 +114,18 @@ Wide input switch disturbing the charge amplifier
 Half-size reset dummies
    Half-size dummies on the reset switch overshot and moved the output by -10.9 mV.
    Minimum-size dummies leave -1.3 to -2.6 mV, which the calibration trims.
+
+Bias-node noise of the OTA
+   The cascode and class-AB bias nodes were undecoupled diode stacks at about 1 uA, with
+   about 30 nV/rtHz up to 100 MHz, and gave a reset level of 690 uV at the column.
+   About 1 pF of MIM on each bias node brings it to about 300 uV. The plateau that remains
+   from 10 to 100 MHz comes from the weak-inversion cascodes in series with the cascode
+   compensation; a design with about 10 uA in the cascodes met the noise at tt and slow
+   but lost 5 to 10 degrees of loop margin at slow and fast, and was not kept.
+
+OTA current at fast
+   61.8 uA at fast against the 60 uA budget. Class-AB replicas 25% wider lower the
+   quiescent output current to 59.2 uA.
 
 Pixel leakage in the loop bench
    The full-scale read of ``loop_ca`` railed at ff, 85 C, from pixel leakage through its

@@ -146,29 +146,35 @@ print feedback_cap reset_gain
     return value(output, "feedback_cap"), value(output, "reset_gain")
 
 
+def ac_capacitance(settings, name, circuit, source):
+    """Capacitance seen by a 1 V ac source at 100 kHz, from its current."""
+    text = circuit + f"""
+.control
+set num_threads=1
+ac lin 1 100k 100k
+let {name} = abs(imag(i({source})))/(2*pi*100e3)
+print {name}
+.endc
+.end
+"""
+    return value(run_deck(settings, name, text), name)
+
+
 def pixel_capacitance(settings):
-    text = f"""* pixel capacitance
+    return ac_capacitance(settings, "pixel_cap", f"""* pixel capacitance
 .include {settings['SIGNOFF_HEADER']}
 .include {ROOT}/benches/fixture.spice
 vpixel pixel 0 dc 0.3 ac 1
 vcolumn column 0 0.3
 vrow row_enable 0 0
 xpixel pixel column row_enable 0 tb_pixel
-.control
-set num_threads=1
-ac lin 1 100k 100k
-let pixel_cap = abs(imag(i(vpixel)))/(2*pi*100e3)
-print pixel_cap
-.endc
-.end
-"""
-    return value(run_deck(settings, "pixel_capacitance", text), "pixel_cap")
+""", "vpixel")
 
 
 def sampling_capacitance(settings):
     """Cs from the current through the top-plate switch while the input moves, in sampling."""
     vdd = settings["vdd"]
-    text = f"""* sampling capacitance
+    return ac_capacitance(settings, "sampling_cap", f"""* sampling capacitance
 .include {settings['SIGNOFF_HEADER']}
 .include {settings['SIGNOFF_NETLIST']}
 .include {ROOT}/circuits/lc_sample_hold.spice
@@ -186,15 +192,7 @@ xload_comparator ibias_comparator ibias_comparator vdd vdd sky130_fd_pr__pfet_01
 xload_dac ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsample_hold in out top_switch vref sample flip ibias_sh vdd 0 lc_sample_hold
 xline out out_far 0 tb_output_line
-.control
-set num_threads=1
-ac lin 1 100k 100k
-let sampling_cap = abs(imag(i(vsense)))/(2*pi*100e3)
-print sampling_cap
-.endc
-.end
-"""
-    return value(run_deck(settings, "sampling_capacitance", text), "sampling_cap")
+""", "vsense")
 
 
 def noise_terms(temp_c, feedback_cap, pixel_cap, sampling_cap, reset_gain, reset_noise,
