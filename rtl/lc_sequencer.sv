@@ -83,8 +83,8 @@ module lc_sequencer (
                     // Flush the pixel just read while the output is held, so an
                     // overexposed pixel leaves no charge for the next frame.
                     reset             <= next_cycle <= 1 || next_cycle >= 14;
-                    // Open the row switch two cycles before sampling ends, so the charge
-                    // amplifier settles from its injection as it does before each trial.
+                    // Open the row switch two cycles before sampling ends, so its charge
+                    // injection is part of every sampled level, the calibration's included.
                     row_enable        <= (next_cycle >= 2 && next_cycle <= 11)
                                          || (next_cycle >= 14 && next_cycle <= 22);
                     autozero          <= 1'b0;

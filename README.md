@@ -25,7 +25,38 @@ and runs inside ngspice through `d_cosim` with Icarus Verilog. The user guide,
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic, with every block as transistors and the logic in
+Icarus, from the sign-off run of commit 70a8e01 in CI (`signoff run
+signoff/lucidcolumn.toml` at tt, slow and fast, ten fixed mismatch seeds for the dark
+offset and the comparator). A range gives the least and the greatest figure over
+corners, samples and configurations. Rows marked open are not met yet and stand in
+`signoff/pending` with the parts not built yet; the last four rows are the design's own
+budgets. `doc/frame_tt.png` shows the frame bench at tt from the same run.
+
+| row | limit | result | bench and corners | status |
+| --- | --- | --- | --- | --- |
+| main_typical | at most 1 % of full scale | 0.1088 (tt) | `frame`, tt | met |
+| main | at most 1 % of full scale | 0.0928 (slow) to 0.1887 (fast) | `frame`, fast, slow, tt | met |
+| swing | at least 1.1 V | 1.238 (slow) to 1.591 (fast) | `swing`, fast, slow, tt | met |
+| settling | at most 1000 ns | 566.7 (fast) to 934.3 (slow) | `settle`, fast, slow, tt | met |
+| dark_offset | at least -2 and at most 2 mV | -2.261 (tt sample 1) to 0.6899 (slow sample 2) | `cal`, fast, slow, tt | open |
+| calibration_time | at most 100 cycles | 86 (fast) to 86 (tt) | `cal`, fast, slow, tt | met |
+| noise | at most 800 uV rms | 881.8 (slow) to 1624 (fast) | `noise`, fast, slow, tt | open |
+| power | at most 470 uW | 188.4 (tt) | `frame`, tt | met |
+| startup | at most 20 us | 0 (fast ramp=100u) to 4.839 (slow ramp=1u) | `startup`, fast, slow, tt | met |
+| stability_charge_amp | at least 60 degrees | 59.86 (fast) to 89.46 (slow) | `loop_ca`, fast, slow, tt | open |
+| stability_sample_hold | at least 60 degrees | 63.01 (fast) to 72.58 (slow) | `loop_sh`, fast, slow, tt | met |
+| model_agreement | at most 1 % of full scale | not built | `model` | pending |
+| inl | at most 0.1 % of full scale | not built | `model` | pending |
+| logic_bench | at most 0 failures | not built | `logic` | pending |
+| logic_reset | at most 0 outputs | not built | `logic` | pending |
+| flow_routing | at most 0 violations | not built | `flow` | pending |
+| flow_setup | at least 0 ns | not built | `flow` | pending |
+| flow_hold | at least 0 ns | not built | `flow` | pending |
+| settled_read | at most 0.1 % of the read | 0.02581 (tt) to 0.05234 (slow) | `settle`, fast, slow, tt | met |
+| comparator_offset | at least -400 and at most 400 uV | -28.38 (tt sample 3) to 24.35 (tt sample 1) | `comparator`, tt | met |
+| dac_step | at least 0.7 and at most 1.3 mV | 0.8257 (slow) to 1.218 (fast) | `dac`, fast, slow, tt | met |
+| dac_range | at least 22 mV | 25.27 (slow) to 39.14 (fast) | `dac`, fast, slow, tt | met |
 
 ## Running it
 
@@ -50,7 +81,11 @@ Run the tests, which are the script tests and `signoff run` on every configurati
 make test
 ```
 
-RUN_TIME
+`make test` runs every bench of `signoff/lucidcolumn.toml` at the three corners, with
+ten mismatch samples a corner for the dark offset: 22 minutes on 8 cores in CI for commit 70a8e01, and 26 to 28 minutes when other simulations shared the machine. One `cal` run, the longest
+that is repeated (33 times), took 2 min 22 s of one core at tt
+(`signoff sim signoff/lucidcolumn.toml cal --corner tt --samples 0`, with other
+simulations sharing the machine), and one `frame` run about 7 minutes.
 
 ## Layout of the repository
 
