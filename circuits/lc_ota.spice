@@ -78,13 +78,4 @@ XCDVCP vcp vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCDVABN vabn vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCDVABP vabp vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
-* wire estimates
-CWTAIL tail vss 3f
-CWFOLDN foldn vss 3f
-CWFOLDP foldp vss 3f
-CWMIRROR mirror vss 3f
-CWTOPP topp vss 3f
-CWGATEP gatep vss 3f
-CWGATEN gaten vss 3f
-
 .ends

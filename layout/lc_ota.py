@@ -1,0 +1,497 @@
+# lc_ota layout
+"""Draws the charge amplifier's OTA on sky130A with raw layers.
+
+Writes build/layout/lc_ota.gds and doc/lc_ota_layout.png. Connectivity comes from
+circuits/lc_ota.spice, sizes from the table below, which must agree with it.
+Rows of transistors stack bottom to top, each row's drains and sources reach horizontal
+met2 tracks in the channel above, its gates reach tracks in the channel below, and nets
+used in more than one place meet on vertical met1 spines between the capacitor bank and
+the rows. The MIM capacitors sit in two columns at the left.
+"""
+import math
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "circuits" / "lc_ota.spice"
+GDS = ROOT / "build" / "layout" / "lc_ota.gds"
+PNG = ROOT / "doc" / "lc_ota_layout.png"
+CELL = "lc_ota"
+PORTS = ["inp", "inn", "out", "ibias", "vdd", "vss"]
+
+# devices, W and L in um as in the netlist, fingers drawn
+DEVICES = {
+    "XMPB": (8, 1, 1),
+    "XMPT": (8, 1, 5),
+    "XMP1A": (25, 1, 2),
+    "XMP1B": (25, 1, 2),
+    "XMP1C": (25, 1, 2),
+    "XMP1D": (25, 1, 2),
+    "XMP2A": (25, 1, 2),
+    "XMP2B": (25, 1, 2),
+    "XMP2C": (25, 1, 2),
+    "XMP2D": (25, 1, 2),
+    "XMN1": (16, 6, 4),
+    "XMN2": (16, 6, 4),
+    "XMNC1": (4, 0.5, 1),
+    "XMNC2": (4, 0.5, 1),
+    "XMP3": (24, 2, 4),
+    "XMP4": (24, 2, 4),
+    "XMPC3": (4, 0.5, 1),
+    "XMPC4": (4, 0.5, 1),
+    "XMPAB": (6, 0.5, 1),
+    "XMNAB": (2, 0.5, 1),
+    "XMPO": (10, 1, 4),
+    "XMNO": (10, 0.5, 2),
+    "XMPR1": (5.5, 1, 1),
+    "XMNR": (4, 6, 1),
+    "XMPR2": (2, 1, 1),
+    "XMNCB": (0.5, 1, 1),
+    "XMNCL": (1, 4, 1),
+    "XMPCB": (0.5, 1, 1),
+    "XMPCL": (1.5, 1, 1),
+    "XMNR2": (1.52, 6, 1),
+    "XMPR3": (2, 1, 1),
+    "XMNAD": (2, 0.5, 1),
+    "XMNOD": (1, 0.5, 1),
+    "XMPOD": (2, 1, 1),
+    "XMPAD": (6, 0.5, 1),
+    "XMNR3": (1.52, 6, 1),
+}
+
+# capacitors, capm W and L in um, column and row in the bank
+CAPACITORS = {
+    "XCCN": (20.8, 20.8, 1, 3),
+    "XCCP": (20.8, 20.8, 0, 3),
+    "XCDIBIAS": (22.4, 22.4, 0, 2),
+    "XCDVCP": (22.4, 22.4, 1, 2),
+    "XCDVABP": (22.4, 22.4, 0, 1),
+    "XCDNBIAS": (22.4, 22.4, 1, 1),
+    "XCDVCN": (22.4, 22.4, 0, 0),
+    "XCDVABN": (22.4, 22.4, 1, 0),
+}
+
+# rows bottom to top, islands of shared diffusion, one name per finger
+# A dummy D takes its neighbour's diffusion net on all three terminals, so that LVS drops it.
+ROWS = [
+    [["XMNO", "XMNO"], ["XMNOD"], ["XMNCL"], ["XMNR"], ["XMNR2"], ["XMNR3"],
+     ["XMNC1"], ["XMNC2"], ["XMNAB"], ["XMNAD"], ["XMNCB"]],
+    [["D", "XMN2", "XMN2", "XMN1", "XMN1", "D"]],
+    [["D", "XMN1", "XMN1", "XMN2", "XMN2", "D"]],
+    [["XMPO", "XMPO", "XMPO", "XMPO"], ["XMPOD"], ["XMPCL"], ["XMPCB"],
+     ["XMPC3"], ["XMPC4"], ["XMPAB"], ["XMPAD"]],
+    [["D", "XMP4", "XMP4", "XMP3", "XMP3", "D"]],
+    [["D", "XMP3", "XMP3", "XMP4", "XMP4", "D"]],
+    [["D", "XMPB", "XMPT", "XMPT", "XMPT", "XMPT", "XMPT", "D"], ["XMPR1"], ["XMPR2"], ["XMPR3"]],
+    [["D", "XMP2C", "XMP2C", "XMP1C", "XMP1C", "XMP1D", "XMP1D", "XMP2D", "XMP2D", "D"]],
+    [["D", "XMP1A", "XMP1A", "XMP2A", "XMP2A", "XMP2B", "XMP2B", "XMP1B", "XMP1B", "D"]],
+]
+
+# layers
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_LABEL = (68, 5)
+MET1_PIN = (68, 16)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+LVTN = (125, 44)
+
+# pitches and clearances in um
+SD = 0.5             # contacted diffusion between gates and at island ends
+ISLAND_GAP = 0.6
+VT_GAP = 1.0         # between an lvt island and a regular one, room for the lvtn edge
+TAP_W = 0.47
+TAP_GAP = 0.6
+STRIP_GAP = 0.3      # diffusion to the tap strip, the implants meet halfway
+STRIP_W = 0.41
+GATE_CONTACT = 0.45  # below the diffusion, clear of it by the poly licon rule
+TRACK_PITCH = 0.62
+TRACK_W = 0.32
+SPINE_PITCH = 0.7
+POWER_W = 1.0
+CAP_GAP_Y = 1.6
+CAP_EXT = 1.0        # bottom plate widened on its right for the via2 landing
+PLATE_SPACE = 1.2    # bottom plate to unrelated met3
+
+cell = gdstk.Cell(CELL)
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def square(layer, x, y, size):
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+# netlist
+def read_netlist():
+    instances = {}
+    for line in NETLIST.read_text().splitlines():
+        if not line[:1].upper() == "X":
+            continue
+        words = line.split()
+        params = dict(w.split("=") for w in words if "=" in w)
+        nodes = [w for w in words[1:] if "=" not in w]
+        model = nodes.pop()
+        instances[words[0]] = {"nodes": nodes, "model": model,
+                               "w": float(params.get("w", 0)), "l": float(params.get("l", 0)),
+                               "m": int(params.get("m", 1))}
+    return instances
+
+
+def check_sizes(instances):
+    problems = []
+    for name, (w, l, _) in list(DEVICES.items()) + [(n, c[:3]) for n, c in CAPACITORS.items()]:
+        if name not in instances:
+            problems.append(f"{name} is not in the netlist")
+        elif (instances[name]["w"], instances[name]["l"]) != (w, l):
+            problems.append(f"{name}: netlist w={instances[name]['w']:g} l={instances[name]['l']:g}, table {w:g}/{l:g}")
+    drawn = set(DEVICES) | set(CAPACITORS)
+    problems += [f"{name} is in the netlist but not drawn" for name in instances if name not in drawn]
+    for name in DEVICES:
+        count = sum(island.count(name) for row in ROWS for island in row)
+        if count != DEVICES[name][2]:
+            problems.append(f"{name}: {count} fingers placed, table says {DEVICES[name][2]}")
+    if problems:
+        sys.exit("lc_ota.py: the table does not match the netlist\n  " + "\n  ".join(problems))
+
+
+# MOS finger row
+def contact_column(x, y0, y1):
+    """Draw licons, li1 and mcons up a strip of diffusion; return the met1 bottom."""
+    count = max(1, math.floor((y1 - y0 - 0.12 - 0.17) / 0.34) + 1)
+    span = 0.17 + (count - 1) * 0.34
+    start = (y0 + y1 - span) / 2
+    for k in range(count):
+        rect(LICON, x - 0.085, start + k * 0.34, x + 0.085, start + k * 0.34 + 0.17)
+    li0, li1 = start - 0.1, start + span + 0.1
+    rect(LI, x - 0.085, li0, x + 0.085, li1)
+    mcons = max(1, math.floor((li1 - li0 - 0.17) / 0.36) + 1)
+    first = (li0 + li1 - 0.17 - (mcons - 1) * 0.36) / 2
+    for k in range(mcons):
+        rect(MCON, x - 0.085, first + k * 0.36, x + 0.085, first + k * 0.36 + 0.17)
+    return first - 0.06
+
+
+def island_nets(island, instances):
+    """Order each finger so that neighbours share a diffusion; return diffusion and gate nets."""
+    real = [f for f in island if f != "D"]
+    first = instances[real[0]]["nodes"]
+    for start in (first[2], first[0]):
+        diffusion, gates, ok = [], [], True
+        left = start
+        pending = 0
+        for finger in island:
+            if finger == "D":
+                if not diffusion:
+                    pending += 1
+                    continue
+                diffusion.append(left)
+                gates.append(("D", left))
+                continue
+            drain, gate, source = instances[finger]["nodes"][:3]
+            if left not in (drain, source):
+                ok = False
+                break
+            if not diffusion:
+                diffusion = [left] * (pending + 1)
+                gates = [("D", left)] * pending
+            right = source if left == drain else drain
+            diffusion.append(right)
+            gates.append((finger, gate))
+            left = right
+        if ok:
+            return diffusion, gates
+    sys.exit(f"lc_ota.py: fingers {island} cannot share one diffusion")
+
+
+def plan_row(row, instances):
+    """Lay a row out in x from 0 and list its straps, nets and heights."""
+    models = [instances[f]["model"] for island in row for f in island if f != "D"]
+    pmos = "pfet" in models[0]
+    body = "vdd" if pmos else "vss"
+    plan = {"pmos": pmos, "body": body, "islands": [], "sd": [], "gates": []}
+    x = TAP_W + TAP_GAP
+    previous_lvt = None
+    for island in row:
+        real = [f for f in island if f != "D"]
+        lvt = "lvt" in instances[real[0]]["model"]
+        widths = {instances[f]["w"] * instances[f]["m"] / DEVICES[f][2] for f in real}
+        lengths = {DEVICES[f][1] for f in real}
+        if len(widths) != 1 or len(lengths) != 1:
+            sys.exit(f"lc_ota.py: island {island} mixes finger sizes")
+        if previous_lvt is not None:
+            x += ISLAND_GAP if lvt == previous_lvt else VT_GAP
+        previous_lvt = lvt
+        width, length = widths.pop(), lengths.pop()
+        diffusion, gates = island_nets(island, instances)
+        x1 = x + len(gates) * length + (len(gates) + 1) * SD
+        plan["islands"].append({"x0": x, "x1": x1, "w": width, "l": length, "lvt": lvt,
+                                "diffusion": diffusion, "gates": gates})
+        for k, net in enumerate(diffusion):
+            plan["sd"].append((x + SD / 2 + k * (SD + length), width, net))
+        for k, (finger, net) in enumerate(gates):
+            plan["gates"].append((x + SD + k * (SD + length) + length / 2, net))
+        x = x1
+    plan["width"] = x + TAP_GAP + TAP_W
+    plan["height"] = max(i["w"] for i in plan["islands"])
+    plan["top"] = plan["height"] + STRIP_GAP + STRIP_W
+    plan["sd"] += [(TAP_W / 2, plan["top"], body), (plan["width"] - TAP_W / 2, plan["top"], body)]
+    return plan
+
+
+def draw_row(plan, x0, y0):
+    """Draw a planned row at (x0, y0); return strap starts for drains, sources and gates."""
+    height = plan["height"]
+    straps_up, straps_down = [], []
+    first, last = plan["islands"][0], plan["islands"][-1]
+    # taps at both ends joined by a strip above, which keeps every diffusion near a tap
+    implant, tap_implant = (PSDM, NSDM) if plan["pmos"] else (NSDM, PSDM)
+    top, x1 = y0 + plan["top"], x0 + plan["width"]
+    strip = y0 + height + STRIP_GAP
+    for tx in (x0, x1 - TAP_W):
+        rect(TAP, tx, y0, tx + TAP_W, top)
+    rect(TAP, x0, strip, x1, top)
+    rect(tap_implant, x0 - 0.3, y0 - 0.2, x0 + TAP_W + TAP_GAP / 2, top + 0.2)
+    rect(tap_implant, x1 - TAP_W - TAP_GAP / 2, y0 - 0.2, x1 + 0.3, top + 0.2)
+    rect(tap_implant, x0 - 0.3, strip - STRIP_GAP / 2, x1 + 0.3, top + 0.2)
+    rect(implant, x0 + first["x0"] - TAP_GAP / 2, y0 - 0.2, x0 + last["x1"] + TAP_GAP / 2, strip - STRIP_GAP / 2)
+    # contact the strip along its length on li1
+    count = math.floor((plan["width"] - 2 * TAP_W) / 0.34)
+    for k in range(count):
+        square(LICON, x0 + TAP_W + 0.17 + k * 0.34, (strip + top) / 2, 0.17)
+    rect(LI, x0 + TAP_W / 2, (strip + top) / 2 - 0.085, x1 - TAP_W / 2, (strip + top) / 2 + 0.085)
+    # diffusion and gates
+    for island in plan["islands"]:
+        rect(DIFF, x0 + island["x0"], y0, x0 + island["x1"], y0 + island["w"])
+        for k in range(len(island["gates"])):
+            gx = x0 + island["x0"] + SD + k * (SD + island["l"])
+            rect(POLY, gx, y0 - GATE_CONTACT - 0.165, gx + island["l"], y0 + island["w"] + 0.13)
+    # lvtn over runs of lvt islands
+    runs = []
+    for k, island in enumerate(plan["islands"]):
+        if island["lvt"] and k and plan["islands"][k - 1]["lvt"]:
+            runs[-1][1] = island
+        elif island["lvt"]:
+            runs.append([island, island])
+    for a, b in runs:
+        rect(LVTN, x0 + a["x0"] - 0.18, y0 - 0.18, x0 + b["x1"] + 0.18, y0 + height + 0.18)
+    # drain, source and tap contacts
+    for x, width, net in plan["sd"]:
+        bottom = contact_column(x0 + x, y0, y0 + width)
+        straps_up.append((x0 + x, bottom, net))
+    # gate contacts on poly, one npc strip for the row
+    gy = y0 - GATE_CONTACT
+    for x, net in plan["gates"]:
+        square(LICON, x0 + x, gy, 0.17)
+        rect(LI, x0 + x - 0.125, gy - 0.165, x0 + x + 0.125, gy + 0.165)
+        square(MCON, x0 + x, gy, 0.17)
+        straps_down.append((x0 + x, gy + 0.145, net))
+    rect(NPC, x0 + first["x0"] + SD - 0.1, gy - 0.185, x0 + last["x1"] - SD + 0.1, gy + 0.185)
+    return straps_up, straps_down
+
+
+# routing
+def via1(x, y):
+    square(VIA1, x, y, 0.15)
+
+
+def via2(x, y):
+    square(VIA2, x, y, 0.2)
+
+
+def strap(x, y_from, y_to):
+    """Draw a met1 strap from a contact to a track, with the via1 on the track."""
+    low, high = min(y_from, y_to - 0.16), max(y_from, y_to + 0.16)
+    rect(MET1, x - 0.13, low, x + 0.13, high)
+    via1(x, y_to)
+
+
+# MIM capacitor
+def mim(x0, y0, width, length, y_top, y_bottom):
+    """Draw a MIM with capm at (x0, y0); return the met2 stub starts of its top and bottom plates."""
+    x1, y1 = x0 + width, y0 + length
+    rect(CAPM, x0, y0, x1, y1)
+    rect(MET3, x0 - 0.14, y0 - 0.14, x1 + CAP_EXT, y1 + 0.14)
+    rect(MET4, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+    # top plate contacts on a 1 um grid
+    columns = math.floor((width - 1.0) / 1.0) + 1
+    rows = math.floor((length - 1.0) / 1.0) + 1
+    for i in range(columns):
+        for j in range(rows):
+            square(VIA3, x0 + (width - (columns - 1)) / 2 + i, y0 + (length - (rows - 1)) / 2 + j, 0.2)
+    # top plate out on met4 to a met3 island clear of the bottom plate
+    island = x1 + CAP_EXT + PLATE_SPACE
+    rect(MET4, x1 - 0.5, y_top - 0.25, island + 0.5, y_top + 0.25)
+    rect(MET3, island, y_top - 0.25, island + 1.0, y_top + 0.25)
+    square(VIA3, island + 0.25, y_top, 0.2)
+    via2(island + 0.75, y_top)
+    # bottom plate through a via2 in its widened edge
+    via2(x1 + 0.6, y_bottom)
+    return (island + 0.75 - 0.185, y_top), (x1 + 0.6 - 0.185, y_bottom)
+
+
+def main():
+    instances = read_netlist()
+    check_sizes(instances)
+    print(f"lc_ota.py: {len(DEVICES)} transistors, {len(CAPACITORS)} capacitors, {len(ROWS)} rows")
+
+    # plan rows and channel tracks
+    plans = [plan_row(row, instances) for row in ROWS]
+    sd_nets = [sorted({net for _, _, net in p["sd"]}) for p in plans]
+    gate_nets = [sorted({net for _, net in p["gates"]}) for p in plans]
+
+    # stack rows, channel i below row i
+    channel_y = []
+    y = 0.0
+    for i, plan in enumerate(plans):
+        below = sd_nets[i - 1] if i else []
+        above = gate_nets[i]
+        sd_tracks = {net: y + 0.8 + k * TRACK_PITCH for k, net in enumerate(below)}
+        if below:
+            y = y + 0.8 + (len(below) - 1) * TRACK_PITCH + 0.16 + 0.3
+        if i and plans[i - 1]["pmos"] != plan["pmos"]:
+            y += 1.0
+        y += 0.16 + (len(above) - 1) * TRACK_PITCH + 1.0
+        gate_tracks = {net: y - 1.0 - k * TRACK_PITCH for k, net in enumerate(above)}
+        channel_y.append((sd_tracks, gate_tracks))
+        plan["y0"] = y
+        y += plan["top"]
+    channel_y.append(({net: y + 0.8 + k * TRACK_PITCH for k, net in enumerate(sd_nets[-1])}, {}))
+    core_top = y + 0.8 + len(sd_nets[-1]) * TRACK_PITCH
+
+    # nets that need a spine
+    uses = {}
+    for sd_tracks, gate_tracks in channel_y:
+        for net in list(sd_tracks) + list(gate_tracks):
+            uses[net] = uses.get(net, 0) + 1
+    cap_nets = {n for c in CAPACITORS for n in instances[c]["nodes"]}
+    spined = sorted({n for n, count in uses.items() if count > 1} | cap_nets | set(PORTS),
+                    key=lambda n: (n not in ("vss", "vdd"), n))
+
+    # capacitor bank and spine positions
+    cap_w = max(c[0] for c in CAPACITORS.values())
+    cap_h = max(c[1] for c in CAPACITORS.values())
+    column_pitch = 0.14 + cap_w + CAP_EXT + PLATE_SPACE + 1.0 + PLATE_SPACE
+    bank_right = 0.14 + cap_w + CAP_EXT + PLATE_SPACE + 1.0 + column_pitch
+    spine_x = {}
+    x = bank_right + 1.0
+    for net in spined:
+        width = POWER_W if net in ("vdd", "vss") else TRACK_W
+        spine_x[net] = x + width / 2
+        x += width + 0.38
+    core_x = x + 1.0
+
+    # stub heights inside row bands, where the spine area has no met2
+    slots = []
+    for plan in plans:
+        y = plan["y0"] + 0.4
+        while y < plan["y0"] + plan["height"] - 0.4:
+            slots.append(y)
+            y += SPINE_PITCH
+    bank_rows = max(c[3] for c in CAPACITORS.values()) + 1
+    bank_bottom = (core_top - bank_rows * (cap_h + CAP_GAP_Y) + CAP_GAP_Y) / 2
+
+    # draw rows
+    straps = []
+    for i, plan in enumerate(plans):
+        up, down = draw_row(plan, core_x, plan["y0"])
+        straps += [(i + 1, "sd", s) for s in up] + [(i, "gate", s) for s in down]
+    pmos_rows = [p for p in plans if p["pmos"]]
+    rect(NWELL, core_x - 0.3, pmos_rows[0]["y0"] - 0.3,
+         core_x + max(p["width"] for p in pmos_rows) + 0.3,
+         pmos_rows[-1]["y0"] + pmos_rows[-1]["top"] + 0.3)
+
+    # channel tracks and straps
+    spine_ys = {net: [] for net in spined}
+    track_xs = {}
+    for channel, kind, (x, y_from, net) in straps:
+        sd_tracks, gate_tracks = channel_y[channel]
+        y_track = (sd_tracks if kind == "sd" else gate_tracks)[net]
+        strap(x, y_from, y_track)
+        track_xs.setdefault((channel, kind, net, y_track), []).append(x)
+    for (channel, kind, net, y_track), xs in track_xs.items():
+        left = min(xs + ([spine_x[net]] if net in spined else []))
+        rect(MET2, left - 0.16, y_track - TRACK_W / 2, max(xs) + 0.16, y_track + TRACK_W / 2)
+        if net in spined:
+            via1(spine_x[net], y_track)
+            spine_ys[net].append(y_track)
+
+    # capacitors and their stubs
+    used = set()
+    for name, (width, length, column, row) in CAPACITORS.items():
+        top, bottom = instances[name]["nodes"]
+        cx = 0.14 + column * column_pitch + (cap_w - width)
+        cy = bank_bottom + row * (cap_h + CAP_GAP_Y) + (cap_h - length) / 2
+        free = [s for s in slots if cy + 0.5 < s < cy + length - 0.5 and s not in used]
+        if len(free) < 2:
+            sys.exit(f"lc_ota.py: no room for the stubs of {name}")
+        y_top, y_bottom = free[-1], free[0]
+        used |= {y_top, y_bottom}
+        for (sx, sy), net in zip(mim(cx, cy, width, length, y_top, y_bottom), (top, bottom)):
+            rect(MET2, sx, sy - TRACK_W / 2, spine_x[net] + 0.16, sy + TRACK_W / 2)
+            via1(spine_x[net], sy)
+            spine_ys[net].append(sy)
+
+    # spines and port labels
+    for net in spined:
+        width = POWER_W if net in ("vdd", "vss") else TRACK_W
+        x = spine_x[net]
+        low, high = min(spine_ys[net]) - 0.16, max(spine_ys[net]) + 0.16
+        rect(MET1, x - width / 2, low, x + width / 2, high)
+        if net in PORTS:
+            rect(MET1_PIN, x - width / 2, low, x + width / 2, high)
+            cell.add(gdstk.Label(net, (snap(x), snap((low + high) / 2)),
+                                 layer=MET1_LABEL[0], texttype=MET1_LABEL[1]))
+
+    # write the GDS and the picture
+    GDS.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(GDS)
+    (x_min, y_min), (x_max, y_max) = cell.bounding_box()
+    print(f"lc_ota.py: {len(spined)} spines, {x_max - x_min:.1f} x {y_max - y_min:.1f} um "
+          f"= {(x_max - x_min) * (y_max - y_min):.0f} um2, wrote {GDS.relative_to(ROOT)}")
+    render()
+
+
+def render():
+    """Draw the GDS with the kit's layer colours into a small PNG."""
+    import klayout.lay as lay
+    import os
+    view = lay.LayoutView()
+    view.load_layout(str(GDS), True)
+    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                       "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    PNG.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(PNG), 1200, 1000)
+    print(f"lc_ota.py: wrote {PNG.relative_to(ROOT)} ({PNG.stat().st_size // 1024} kB)")
+
+
+if __name__ == "__main__":
+    main()
