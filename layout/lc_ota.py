@@ -1,19 +1,11 @@
 # lc_ota layout
-"""Draws the charge amplifier's OTA on sky130A with raw layers.
-
-Writes build/layout/lc_ota.gds and doc/lc_ota_layout.png. Connectivity comes from
-circuits/lc_ota.spice, sizes from the table below, which must agree with it.
-Rows of transistors stack bottom to top, each row's drains and sources reach horizontal
-met2 tracks in the channel above, its gates reach tracks in the channel below, and nets
-used in more than one place meet on vertical met1 spines between the capacitor bank and
-the rows. The MIM capacitors sit in two columns at the left.
-"""
 import math
-import re
+import os
 import sys
 from pathlib import Path
 
 import gdstk
+import klayout.lay
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "circuits" / "lc_ota.spice"
@@ -23,6 +15,7 @@ CELL = "lc_ota"
 PORTS = ["inp", "inn", "out", "ibias", "vdd", "vss"]
 
 # devices, W and L in um as in the netlist, fingers drawn
+# The connections come from the netlist, and the script stops where this table differs from it.
 DEVICES = {
     "XMPB": (8, 1, 1),
     "XMPT": (8, 1, 5),
@@ -63,16 +56,23 @@ DEVICES = {
 }
 
 # capacitors, capm W and L in um, column and row in the bank
+# The output plates sit over the n-channel rows, the quiet rail plates over the input pair.
 CAPACITORS = {
-    "XCCN": (20.8, 20.8, 1, 3),
-    "XCCP": (20.8, 20.8, 0, 3),
-    "XCDIBIAS": (22.4, 22.4, 0, 2),
-    "XCDVCP": (22.4, 22.4, 1, 2),
-    "XCDVABP": (22.4, 22.4, 0, 1),
-    "XCDNBIAS": (22.4, 22.4, 1, 1),
-    "XCDVCN": (22.4, 22.4, 0, 0),
-    "XCDVABN": (22.4, 22.4, 1, 0),
+    "XCCN": (20.8, 20.8, 1, 0),
+    "XCCP": (20.8, 20.8, 0, 0),
+    "XCDVCN": (22.4, 22.4, 0, 1),
+    "XCDVABN": (22.4, 22.4, 1, 1),
+    "XCDVABP": (22.4, 22.4, 0, 2),
+    "XCDNBIAS": (22.4, 22.4, 1, 2),
+    "XCDIBIAS": (22.4, 22.4, 0, 3),
+    "XCDVCP": (22.4, 22.4, 1, 3),
 }
+
+# Rows stack bottom to top. A row's drains, sources and taps reach met2 tracks in the channel
+# above it, and its gates reach tracks in the channel below. Nets used in more than one channel,
+# the ports and the capacitor nets meet on met1 spines at the left. The capacitors sit over the
+# spines and rows on met3 and met4, which the rows leave free, and reach the spines on met2 at
+# heights inside the rows, where no channel track runs.
 
 # rows bottom to top, islands of shared diffusion, one name per finger
 # A dummy D takes its neighbour's diffusion net on all three terminals, so that LVS drops it.
@@ -83,11 +83,10 @@ ROWS = [
     [["D", "XMN1", "XMN1", "XMN2", "XMN2", "D"]],
     [["XMPO", "XMPO", "XMPO", "XMPO"], ["XMPOD"], ["XMPCL"], ["XMPCB"],
      ["XMPC3"], ["XMPC4"], ["XMPAB"], ["XMPAD"]],
-    [["D", "XMP4", "XMP4", "XMP3", "XMP3", "D"]],
-    [["D", "XMP3", "XMP3", "XMP4", "XMP4", "D"]],
+    [["D", "XMP4", "XMP4", "XMP3", "XMP3", "XMP3", "XMP3", "XMP4", "XMP4", "D"]],
     [["D", "XMPB", "XMPT", "XMPT", "XMPT", "XMPT", "XMPT", "D"], ["XMPR1"], ["XMPR2"], ["XMPR3"]],
-    [["D", "XMP2C", "XMP2C", "XMP1C", "XMP1C", "XMP1D", "XMP1D", "XMP2D", "XMP2D", "D"]],
-    [["D", "XMP1A", "XMP1A", "XMP2A", "XMP2A", "XMP2B", "XMP2B", "XMP1B", "XMP1B", "D"]],
+    [["D", "XMP1A", "XMP1A", "XMP2A", "XMP2A", "XMP2B", "XMP2B", "XMP1B", "XMP1B",
+      "XMP2C", "XMP2C", "XMP1C", "XMP1C", "XMP1D", "XMP1D", "XMP2D", "XMP2D", "D"]],
 ]
 
 # layers
@@ -124,13 +123,21 @@ STRIP_W = 0.41
 GATE_CONTACT = 0.45  # below the diffusion, clear of it by the poly licon rule
 TRACK_PITCH = 0.62
 TRACK_W = 0.32
-SPINE_PITCH = 0.7
+STUB_PITCH = 0.7
 POWER_W = 1.0
 CAP_GAP_Y = 1.6
 CAP_EXT = 1.0        # bottom plate widened on its right for the via2 landing
 PLATE_SPACE = 1.2    # bottom plate to unrelated met3
 
+# Order spines and tracks so that a rail or a decoupled bias lies between two moving nets.
+NET_ORDER = ["vss", "inn", "vdd", "foldn", "nbias", "foldp", "vcn", "out", "ibias", "topp", "vcp",
+             "topn", "vabn", "mirror", "vabp", "tail", "inp", "gaten", "gatep"]
+
 cell = gdstk.Cell(CELL)
+
+
+def order(net):
+    return (NET_ORDER.index(net) if net in NET_ORDER else len(NET_ORDER), net)
 
 
 def snap(value):
@@ -149,7 +156,8 @@ def square(layer, x, y, size):
 # netlist
 def read_netlist():
     instances = {}
-    for line in NETLIST.read_text().splitlines():
+    text = NETLIST.read_text().replace("\n+", " ")
+    for line in text.splitlines():
         if not line[:1].upper() == "X":
             continue
         words = line.split()
@@ -164,19 +172,22 @@ def read_netlist():
 
 def check_sizes(instances):
     problems = []
-    for name, (w, l, _) in list(DEVICES.items()) + [(n, c[:3]) for n, c in CAPACITORS.items()]:
+    tables = [(name, size, DEVICES) for name, size in DEVICES.items()]
+    tables += [(name, size, CAPACITORS) for name, size in CAPACITORS.items()]
+    for name, size, table in tables:
         if name not in instances:
             problems.append(f"{name} is not in the netlist")
-        elif (instances[name]["w"], instances[name]["l"]) != (w, l):
-            problems.append(f"{name}: netlist w={instances[name]['w']:g} l={instances[name]['l']:g}, table {w:g}/{l:g}")
+        elif (instances[name]["w"], instances[name]["l"]) != size[:2]:
+            netlist = (instances[name]["w"], instances[name]["l"]) + size[2:]
+            problems.append(f"{name} differs, the netlist needs \"{name}\": ({', '.join(f'{v:g}' for v in netlist)}),")
     drawn = set(DEVICES) | set(CAPACITORS)
     problems += [f"{name} is in the netlist but not drawn" for name in instances if name not in drawn]
     for name in DEVICES:
         count = sum(island.count(name) for row in ROWS for island in row)
         if count != DEVICES[name][2]:
-            problems.append(f"{name}: {count} fingers placed, table says {DEVICES[name][2]}")
+            problems.append(f"{name}: {count} fingers placed, the table says {DEVICES[name][2]}")
     if problems:
-        sys.exit("lc_ota.py: the table does not match the netlist\n  " + "\n  ".join(problems))
+        sys.exit("lc_ota.py: the tables do not match the netlist\n  " + "\n  ".join(problems))
 
 
 # MOS finger row
@@ -332,7 +343,7 @@ def strap(x, y_from, y_to):
 
 # MIM capacitor
 def mim(x0, y0, width, length, y_top, y_bottom):
-    """Draw a MIM with capm at (x0, y0); return the met2 stub starts of its top and bottom plates."""
+    """Draw a MIM with capm at (x0, y0); return the via2 landings of its top and bottom plates."""
     x1, y1 = x0 + width, y0 + length
     rect(CAPM, x0, y0, x1, y1)
     rect(MET3, x0 - 0.14, y0 - 0.14, x1 + CAP_EXT, y1 + 0.14)
@@ -351,7 +362,7 @@ def mim(x0, y0, width, length, y_top, y_bottom):
     via2(island + 0.75, y_top)
     # bottom plate through a via2 in its widened edge
     via2(x1 + 0.6, y_bottom)
-    return (island + 0.75 - 0.185, y_top), (x1 + 0.6 - 0.185, y_bottom)
+    return (island + 0.75, y_top), (x1 + 0.6, y_bottom)
 
 
 def main():
@@ -361,8 +372,8 @@ def main():
 
     # plan rows and channel tracks
     plans = [plan_row(row, instances) for row in ROWS]
-    sd_nets = [sorted({net for _, _, net in p["sd"]}) for p in plans]
-    gate_nets = [sorted({net for _, net in p["gates"]}) for p in plans]
+    sd_nets = [sorted({net for _, _, net in p["sd"]}, key=order) for p in plans]
+    gate_nets = [sorted({net for _, net in p["gates"]}, key=order) for p in plans]
 
     # stack rows, channel i below row i
     channel_y = []
@@ -389,29 +400,27 @@ def main():
         for net in list(sd_tracks) + list(gate_tracks):
             uses[net] = uses.get(net, 0) + 1
     cap_nets = {n for c in CAPACITORS for n in instances[c]["nodes"]}
-    spined = sorted({n for n, count in uses.items() if count > 1} | cap_nets | set(PORTS),
-                    key=lambda n: (n not in ("vss", "vdd"), n))
+    spined = sorted({n for n, count in uses.items() if count > 1} | cap_nets | set(PORTS), key=order)
 
-    # capacitor bank and spine positions
-    cap_w = max(c[0] for c in CAPACITORS.values())
-    cap_h = max(c[1] for c in CAPACITORS.values())
-    column_pitch = 0.14 + cap_w + CAP_EXT + PLATE_SPACE + 1.0 + PLATE_SPACE
-    bank_right = 0.14 + cap_w + CAP_EXT + PLATE_SPACE + 1.0 + column_pitch
+    # spine positions, then the rows
     spine_x = {}
-    x = bank_right + 1.0
+    x = 0.5
     for net in spined:
         width = POWER_W if net in ("vdd", "vss") else TRACK_W
         spine_x[net] = x + width / 2
         x += width + 0.38
     core_x = x + 1.0
 
-    # stub heights inside row bands, where the spine area has no met2
+    # capacitor bank over the spines and rows, stubs at heights inside row bands, which have no met2
+    cap_w = max(c[0] for c in CAPACITORS.values())
+    cap_h = max(c[1] for c in CAPACITORS.values())
+    column_pitch = 0.14 + cap_w + CAP_EXT + PLATE_SPACE + 1.0 + PLATE_SPACE
     slots = []
     for plan in plans:
         y = plan["y0"] + 0.4
         while y < plan["y0"] + plan["height"] - 0.4:
             slots.append(y)
-            y += SPINE_PITCH
+            y += STUB_PITCH
     bank_rows = max(c[3] for c in CAPACITORS.values()) + 1
     bank_bottom = (core_top - bank_rows * (cap_h + CAP_GAP_Y) + CAP_GAP_Y) / 2
 
@@ -452,7 +461,8 @@ def main():
         y_top, y_bottom = free[-1], free[0]
         used |= {y_top, y_bottom}
         for (sx, sy), net in zip(mim(cx, cy, width, length, y_top, y_bottom), (top, bottom)):
-            rect(MET2, sx, sy - TRACK_W / 2, spine_x[net] + 0.16, sy + TRACK_W / 2)
+            rect(MET2, min(sx - 0.185, spine_x[net] - 0.16), sy - TRACK_W / 2,
+                 max(sx + 0.185, spine_x[net] + 0.16), sy + TRACK_W / 2)
             via1(spine_x[net], sy)
             spine_ys[net].append(sy)
 
@@ -475,21 +485,19 @@ def main():
     (x_min, y_min), (x_max, y_max) = cell.bounding_box()
     print(f"lc_ota.py: {len(spined)} spines, {x_max - x_min:.1f} x {y_max - y_min:.1f} um "
           f"= {(x_max - x_min) * (y_max - y_min):.0f} um2, wrote {GDS.relative_to(ROOT)}")
-    render()
+    render(x_max - x_min, y_max - y_min)
 
 
-def render():
+def render(width, height):
     """Draw the GDS with the kit's layer colours into a small PNG."""
-    import klayout.lay as lay
-    import os
-    view = lay.LayoutView()
+    view = klayout.lay.LayoutView()
     view.load_layout(str(GDS), True)
     view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                                        "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
     view.zoom_fit()
     PNG.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(PNG), 1200, 1000)
+    view.save_image(str(PNG), round(1000 * width / height), 1000)
     print(f"lc_ota.py: wrote {PNG.relative_to(ROOT)} ({PNG.stat().st_size // 1024} kB)")
 
 
