@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Output noise of a read, from .noise and the kT/C of each reset and sampling event.
-
-ngspice has no periodic noise analysis, so this is an estimate: each state of the
-read is held still for .noise, and each event that freezes noise on a capacitor adds
-its kT/C term with the capacitance taken from a simulation of the netlist.
-"""
+"""Noise estimate of a read"""
 import math
 import os
 import re
@@ -14,11 +9,22 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
-LOW_HZ, HIGH_HZ = 1.0, 1e10
+# Integrate up to 1 THz. The output line's own RC sections carry their kT/C above 1 GHz.
+LOW_HZ, HIGH_HZ, POINTS_PER_DECADE = 1.0, 1e12, 40
+RAIL_MARGIN_V = 0.05
+# estimate-only paths, noiseless
+DC_PATH_SIEMENS = 1 / 300e6
+PIXEL_HOLD_SIEMENS = 1 / 1e6
+# Refuse a spectrum with more than this share in its first or last decade, which the band does not cover.
+EDGE_SHARE = 0.02
+
+# Phases of the read held still for .noise, 1 for closed or high
 STATES = {
-    "reset": dict(reset=1, row=0, sample=0, flip=1),
-    "read": dict(reset=0, row=1, sample=1, flip=0),
-    "hold": dict(reset=1, row=1, sample=0, flip=1),
+    "flush_end": dict(reset=0, reset_fine=1, row=1, sample=0, flip=1),
+    "fine_reset": dict(reset=0, reset_fine=1, row=0, sample=0, flip=1),
+    "transfer": dict(reset=0, reset_fine=0, row=1, sample=0, flip=1),
+    "sampling": dict(reset=0, reset_fine=0, row=0, sample=1, flip=0),
+    "hold": dict(reset=1, reset_fine=1, row=1, sample=0, flip=1),
 }
 
 
@@ -43,39 +49,119 @@ def environment():
     return settings
 
 
-def channel(settings, state, vref_source="vreference vref 0 0.3", extra=""):
-    """The read chain with its bench loads, held in one state of the read."""
-    vdd = settings["vdd"]
-    level = {name: vdd * value for name, value in state.items()}
-    return f"""* read chain
-.include {settings['SIGNOFF_HEADER']}
-.include {settings['SIGNOFF_NETLIST']}
-.include {ROOT}/circuits/lc_charge_amp.spice
-.include {ROOT}/circuits/lc_sample_hold.spice
-.include {ROOT}/benches/fixture.spice
-.options sparse
-vsupply vdd 0 {vdd}
-{vref_source}
-vreset reset 0 {level['reset']}
-vrow row_enable 0 {level['row']}
-vsample sample 0 {level['sample']}
-vflip flip 0 {level['flip']}
-vmsb trim5 0 {vdd}
-vlow trim 0 0
-vhalf half 0 {vdd}
-xbias vdd 0 ibias_ca ibias_sh ibias_comparator ibias_dac lc_bias
-xload_comparator ibias_comparator ibias_comparator vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_dac vref vtrim trim5 trim trim trim trim trim half ibias_dac vdd 0 lc_trim_dac
-xcharge_amp column_near ca_out vref reset ibias_ca vdd 0 lc_charge_amp
-xsample_hold ca_out out vref vtrim sample flip ibias_sh vdd 0 lc_sample_hold
-cwire_ca_out ca_out 0 20f
-cwire_vtrim vtrim 0 10f
-xpixel pixel column_far row_enable 0 tb_pixel
-xcolumn column_near column_far 0 tb_column
-xline out out_far 0 tb_output_line
-{extra}"""
+# netlist text
 
+def read_circuit(path):
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path}: no such netlist")
+    return path.read_text()
+
+
+def logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit(text, name):
+    """Ports and body lines of one subcircuit."""
+    ports, body, inside = None, [], False
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            ports, inside = words[2:], True
+        elif keyword == ".ends" and inside:
+            return ports, body
+        elif inside:
+            body.append(line)
+    raise NoiseError(f"no complete subcircuit {name}")
+
+
+def terminals(line):
+    """Positions of the two nodes that carry a device's current, or none for other lines."""
+    words = line.split()
+    kind = words[0][0].lower()
+    if kind in "rcl":
+        return (1, 2)
+    if kind == "x":
+        model = next((word for word in words[1:] if "=" not in word and word.startswith("sky130")), "")
+        if "fet" in model:
+            return (1, 3)
+        if "res_" in model or "cap_" in model:
+            return (1, 2)
+    return ()
+
+
+def is_switch(line):
+    return line[0].lower() == "x" and terminals(line) == (1, 3)
+
+
+def probed_subcircuit(text, name, node, joins, extra=()):
+    """Copy of a subcircuit with a zero-volt probe between node and the switches that join it to another net.
+
+    joins picks the switches by the net on their other side. The copy is named name_probed and
+    gains a last port, probe, whose voltage is the probe's current at 1 V per A. The probe sits
+    outside the switch's own junction on that side, a few fF against the island's capacitance.
+    """
+    ports, body = subcircuit(text, name)
+    nets = set(ports).union(*(line.split() for line in body))
+    if node not in nets:
+        raise NoiseError(f"{name} has no net {node}")
+    if {"probe", "probed"} & nets:
+        raise NoiseError(f"{name} already has a net named probe or probed")
+    copied, switches = [], 0
+    for line in body:
+        words = line.split()
+        pair = terminals(line)
+        nodes = [words[index] for index in pair]
+        if is_switch(line) and nodes.count(node) == 1 and joins(nodes[1 - nodes.index(node)]):
+            words[pair[nodes.index(node)]] = "probed"
+            switches += 1
+        copied.append(" ".join(words))
+    if not switches:
+        raise NoiseError(f"{name} has no switch on {node} to probe")
+    copied += ["vprobe probed " + node + " 0", "hprobe probe 0 vprobe 1", *extra]
+    return "\n".join([f".subckt {name}_probed {' '.join(ports)} probe", *copied, ".ends", ""])
+
+
+def terminal_net(text, name, model_part, node):
+    """The other plate of the one capacitor of a subcircuit that has a plate on node."""
+    _, body = subcircuit(text, name)
+    found = []
+    for line in body:
+        words = line.split()
+        if model_part in line and terminals(line) == (1, 2) and node in words[1:3]:
+            found.append(words[2] if words[1] == node else words[1])
+    if len(found) != 1:
+        raise NoiseError(f"{name} has {len(found)} capacitors of {model_part} on {node}, not one")
+    return found[0]
+
+
+def charge_amplifier_copy():
+    """The charge amplifier with its fine reset switch probed, the device joining the column to the weak path."""
+    text = read_circuit(ROOT / "circuits" / "lc_charge_amp.spice")
+    return probed_subcircuit(text, "lc_charge_amp", "column", lambda other: other not in ("column", "out"))
+
+
+def sample_hold_copy(dc_path):
+    """The sample-and-hold with its top-plate switch probed, and a DC path across Cs if asked."""
+    text = read_circuit(ROOT / "circuits" / "lc_sample_hold.spice")
+    top = terminal_net(text, "lc_sample_hold", "cap_mim", "out")
+    extra = [f"gestimate {top} out {top} out {DC_PATH_SIEMENS:.6g}"] if dc_path else []
+    return probed_subcircuit(text, "lc_sample_hold", top, lambda other: other == "vref", extra)
+
+
+# simulation
 
 def run_deck(settings, name, text):
     folder = Path(settings["SIGNOFF_DIR"])
@@ -83,8 +169,9 @@ def run_deck(settings, name, text):
     deck.write_text(text)
     print(f"noise: running {deck.name}", flush=True)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
         raise NoiseError(f"ngspice failed on {deck.name}, see {name}.log")
     return result.stdout
 
@@ -103,29 +190,172 @@ def value(output, name):
     return number
 
 
-def integrated_noise(settings, state_name, node):
-    """Output noise at a node, integrated over the whole band, with the read held in one state.
+def read_spectrum(path):
+    """Frequency and noise density pairs that wrdata wrote, each row checked."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path}: no spectrum written")
+    frequencies, densities = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            frequency, density = (float(word) for word in line.split())
+        except ValueError:
+            raise NoiseError(f"{path.name} line {number} is not two numbers: {line.strip()}") from None
+        if not (math.isfinite(frequency) and math.isfinite(density)) or frequency <= 0 or density < 0:
+            raise NoiseError(f"{path.name} line {number} holds an impossible point: {line.strip()}")
+        if frequencies and frequency <= frequencies[-1]:
+            raise NoiseError(f"{path.name} line {number} does not rise in frequency")
+        frequencies.append(frequency)
+        densities.append(density)
+    expected = round(POINTS_PER_DECADE * math.log10(HIGH_HZ / LOW_HZ)) + 1
+    if len(frequencies) != expected:
+        raise NoiseError(f"{path.name} holds {len(frequencies)} points, not {expected}")
+    return frequencies, densities
 
-    The reset level is taken at the column, the charge amplifier's input, where it is
-    frozen when the reset switch opens.
-    """
-    text = channel(settings, STATES[state_name], "vreference vref 0 dc 0.3 ac 1") + f"""
+
+def segment_integral(f1, f2, y1, y2):
+    """Integral of a power law through two points, which is exact on a log-log straight segment."""
+    if y1 <= 0 or y2 <= 0:
+        return 0.5 * (y1 + y2) * (f2 - f1)
+    slope = math.log(y2 / y1) / math.log(f2 / f1)
+    if abs(slope + 1) < 1e-9:
+        return y1 * f1 * math.log(f2 / f1)
+    return y1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+
+
+def band_power(frequencies, power, name):
+    """Integral of a power spectrum over the band, refused if its ends still carry a share of it."""
+    pieces = [segment_integral(frequencies[i], frequencies[i + 1], power[i], power[i + 1])
+              for i in range(len(frequencies) - 1)]
+    total = sum(pieces)
+    if total <= 0:
+        raise NoiseError(f"{name} has no noise in the band")
+    low = sum(piece for piece, f in zip(pieces, frequencies) if f < 10 * frequencies[0])
+    high = sum(piece for piece, f in zip(pieces, frequencies[1:]) if f > frequencies[-1] / 10)
+    running, median = 0.0, frequencies[-1]
+    for piece, f in zip(pieces, frequencies[1:]):
+        running += piece
+        if running >= total / 2:
+            median = f
+            break
+    print(f"noise: {name}, half below {median:.3g} Hz, {100 * low / total:.2f}% in the first decade "
+          f"and {100 * high / total:.2f}% in the last", flush=True)
+    if low > EDGE_SHARE * total or high > EDGE_SHARE * total:
+        raise NoiseError(f"{name} is not covered by the band {LOW_HZ:g} to {HIGH_HZ:g} Hz")
+    return total
+
+
+def voltage_rms(frequencies, densities, name):
+    """Voltage noise over all frequencies, from its density in V per root hertz."""
+    return math.sqrt(band_power(frequencies, [d * d for d in densities], name))
+
+
+def charge_rms(frequencies, densities, name):
+    """Charge through a probe over all frequencies, from its current density in A per root hertz."""
+    power = [(d / (2 * math.pi * f)) ** 2 for f, d in zip(frequencies, densities)]
+    return math.sqrt(band_power(frequencies, power, name))
+
+
+def noise_run(settings, name, circuit, output, source, levels):
+    """Operating point levels and the noise spectrum of v(output), from one ngspice run."""
+    spectrum = f"{name}_spectrum.txt"
+    prints = "\n".join(f"let level_{node} = v({node})\nprint level_{node}" for node in levels)
+    text = circuit + f"""
 .control
 set num_threads=1
-noise v({node}) vreference dec 20 {LOW_HZ} {HIGH_HZ}
-setplot noise2
-let total = onoise_total
-print total
+op
+{prints}
+noise v({output}) {source} dec {POINTS_PER_DECADE} {LOW_HZ:g} {HIGH_HZ:g}
+setplot noise1
+wrdata {spectrum} onoise_spectrum
 .endc
 .end
 """
-    return value(run_deck(settings, f"noise_{state_name}_{node}", text), "total")
+    spectrum_path = Path(settings["SIGNOFF_DIR"]) / spectrum
+    spectrum_path.unlink(missing_ok=True)
+    output_text = run_deck(settings, name, text)
+    found = {node: value(output_text, f"level_{node}") for node in levels}
+    frequencies, densities = read_spectrum(spectrum_path)
+    return found, frequencies, densities
 
+
+def check_levels(levels, vdd, state_name):
+    """Print the operating point and refuse a node at a rail."""
+    print(f"noise: {state_name} operating point "
+          + ", ".join(f"{node} {volts:.3f} V" for node, volts in levels.items()), flush=True)
+    for node, volts in levels.items():
+        if volts < RAIL_MARGIN_V or volts > vdd - RAIL_MARGIN_V:
+            raise NoiseError(f"{node} sits at {volts:.3f} V, at a rail, in the {state_name} state")
+
+
+# read chain
+
+def channel(settings, state, vref_source="vreference vref 0 dc 0.3 ac 1", extra=""):
+    """The read chain with its bench loads, held in one state of the read.
+
+    In a read with both resets open and in hold, the summing nodes have no DC path, so a
+    noiseless conductance across Cf or Cs, which exists only in the estimate, sets the
+    operating point that .noise solves.
+    """
+    vdd = settings["vdd"]
+    level = {name: vdd * value for name, value in state.items()}
+    read_path = not state["reset"] and not state["reset_fine"]
+    hold_path = state["flip"] and not state["sample"]
+    feedback_path = (f"gestimate column_near ca_out column_near ca_out {DC_PATH_SIEMENS:.6g}"
+                     if read_path else "")
+    # Hold the pixel at its flushed level while its row is open. At the operating point its leakage
+    # would flow through the off row switch, and the shot noise of that current, which belongs to the
+    # exposure and not to a reset, grows without bound as charge toward DC.
+    pixel_path = "" if state["row"] else f"gpixel pixel vref pixel vref {PIXEL_HOLD_SIEMENS:.6g}"
+    return f"""* read chain
+.include {settings['SIGNOFF_HEADER']}
+.include {settings['SIGNOFF_NETLIST']}
+.include {ROOT}/benches/fixture.spice
+{charge_amplifier_copy()}
+{sample_hold_copy(hold_path)}
+.options sparse
+vsupply vdd 0 {vdd}
+{vref_source}
+vreset reset 0 {level['reset']}
+vreset_fine reset_fine 0 {level['reset_fine']}
+vrow row_enable 0 {level['row']}
+vsample sample 0 {level['sample']}
+vflip flip 0 {level['flip']}
+vmsb trim5 0 {vdd}
+vlow trim 0 0
+vhalf half 0 {vdd}
+xbias vdd 0 ibias_ca ibias_sh ibias_comparator ibias_dac lc_bias
+xload_comparator ibias_comparator ibias_comparator vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_dac vref vtrim trim5 trim trim trim trim trim half ibias_dac vdd 0 lc_trim_dac
+xcharge_amp column_near ca_out vref reset reset_fine ibias_ca vdd 0 column_probe lc_charge_amp_probed
+xsample_hold ca_out out vref vtrim sample flip ibias_sh vdd 0 top_probe lc_sample_hold_probed
+cwire_ca_out ca_out 0 20f
+cwire_vtrim vtrim 0 10f
+xpixel pixel column_far row_enable 0 tb_pixel
+xcolumn column_near column_far 0 tb_column
+xline out out_far 0 tb_output_line
+{feedback_path}
+{pixel_path}
+{extra}"""
+
+
+def state_noise(settings, state_name, output, levels):
+    levels_found, frequencies, densities = noise_run(
+        settings, f"noise_{state_name}", channel(settings, STATES[state_name]),
+        output, "vreference", levels)
+    check_levels(levels_found, settings["vdd"], state_name)
+    return frequencies, densities
+
+
+# capacitances
 
 def charge_gains(settings):
-    """Cf from a charge step, and (Ccol + Cin)/Cf from a step of vref, both with reset open."""
+    """Cf from a charge step, and (Ccol + Cin)/Cf from a step of vref, both resets open."""
     vdd = settings["vdd"]
-    state = dict(reset=1, row=0, sample=0, flip=1)
+    state = dict(reset=1, reset_fine=0, row=0, sample=0, flip=1)
     text = channel(settings, state, "vreference vref 0 pwl(0 0.3 700n 0.3 710n 0.31)",
                    "icharge column_near 0 pwl(0 0 300n 0 301n 0.3u 400n 0.3u 401n 0)\n") + f"""
 .control
@@ -146,13 +376,13 @@ print feedback_cap reset_gain
     return value(output, "feedback_cap"), value(output, "reset_gain")
 
 
-def ac_capacitance(settings, name, circuit, source):
-    """Capacitance seen by a 1 V ac source at 100 kHz, from its current."""
+def ac_capacitance(settings, name, circuit, current, voltage):
+    """Capacitance from a current and the voltage that drives it, at 100 kHz."""
     text = circuit + f"""
 .control
 set num_threads=1
 ac lin 1 100k 100k
-let {name} = abs(imag(i({source})))/(2*pi*100e3)
+let {name} = abs({current})/abs({voltage})/(2*pi*100e3)
 print {name}
 .endc
 .end
@@ -168,20 +398,19 @@ vpixel pixel 0 dc 0.3 ac 1
 vcolumn column 0 0.3
 vrow row_enable 0 0
 xpixel pixel column row_enable 0 tb_pixel
-""", "vpixel")
+""", "imag(i(vpixel))", "v(pixel)")
 
 
 def sampling_capacitance(settings):
-    """Cs from the current through the top-plate switch while the input moves, in sampling."""
+    """Cs from the top-plate switch's current while the line moves, in sampling."""
     vdd = settings["vdd"]
     return ac_capacitance(settings, "sampling_cap", f"""* sampling capacitance
 .include {settings['SIGNOFF_HEADER']}
 .include {settings['SIGNOFF_NETLIST']}
-.include {ROOT}/circuits/lc_sample_hold.spice
 .include {ROOT}/benches/fixture.spice
+{sample_hold_copy(False)}
 vsupply vdd 0 {vdd}
 vreference vref 0 0.3
-vsense vref top_switch 0
 vinput in 0 dc 0.8 ac 1
 vsample sample 0 {vdd}
 vflip flip 0 0
@@ -190,26 +419,30 @@ xload_ca ibias_ca ibias_ca vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 a
 xload_comparator ibias_comparator ibias_comparator vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_dac ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsample_hold in out top_switch vref sample flip ibias_sh vdd 0 lc_sample_hold
+xsample_hold in out vref vref sample flip ibias_sh vdd 0 top_probe lc_sample_hold_probed
 xline out out_far 0 tb_output_line
-""", "vsense")
+""", "v(top_probe)", "v(out)")
 
 
-def noise_terms(temp_c, feedback_cap, pixel_cap, sampling_cap, reset_gain, reset_noise,
-                read_noise, hold_noise):
-    """Output noise terms in V rms and their root-sum-square."""
+def check_capacitances(feedback_cap, pixel_cap, sampling_cap, reset_gain):
     for name, farads in (("Cf", feedback_cap), ("Cpd", pixel_cap), ("Cs", sampling_cap)):
-        if not 10e-15 < farads < 10e-12:
+        if not 50e-15 < farads < 5e-12:
             raise NoiseError(f"{name} of {farads:.3g} F is not a plausible capacitance")
-    if reset_gain <= 0:
-        raise NoiseError(f"reset-level gain {reset_gain:.3g} is not positive")
-    kt = BOLTZMANN * (temp_c + 273.15)
+    if not 1 < reset_gain < 20:
+        raise NoiseError(f"reset-level gain {reset_gain:.3g} is not plausible")
+
+
+# terms
+
+def output_terms(feedback_cap, pixel_cap, sampling_cap, pixel_flush_v, column_charge,
+                 pixel_transfer_v, sampling_charge, hold_v):
+    """Output noise terms in V rms and their root-sum-square."""
     terms = {
-        "pixel reset, sqrt(kT Cpd)/Cf": math.sqrt(kt * pixel_cap) / feedback_cap,
-        "charge amplifier reset level": reset_noise * reset_gain,
-        "charge amplifier in the read": read_noise,
-        "sampling, kT/Cs": math.sqrt(kt / sampling_cap),
-        "sample-and-hold in hold, with DAC and bias": hold_noise,
+        "a, pixel level frozen at the end of the flush, times Cpd/Cf": pixel_flush_v * pixel_cap / feedback_cap,
+        "b, column level frozen when reset_fine opens, charge over Cf": column_charge / feedback_cap,
+        "c, pixel share frozen when the row opens, times Cpd/Cf": pixel_transfer_v * pixel_cap / feedback_cap,
+        "d, charge amplifier noise across Cs while sampling, charge over Cs": sampling_charge / sampling_cap,
+        "e, sample-and-hold in hold at the far end of the line": hold_v,
     }
     return terms, math.sqrt(sum(volts ** 2 for volts in terms.values()))
 
@@ -217,19 +450,36 @@ def noise_terms(temp_c, feedback_cap, pixel_cap, sampling_cap, reset_gain, reset
 def main():
     try:
         settings = environment()
+        print(f"noise: {settings['temp']:g} C, {settings['vdd']:g} V", flush=True)
+
+        # Measure the capacitances
         feedback_cap, reset_gain = charge_gains(settings)
         pixel_cap = pixel_capacitance(settings)
         sampling_cap = sampling_capacitance(settings)
-        terms, total = noise_terms(
-            settings["temp"], feedback_cap, pixel_cap, sampling_cap, reset_gain,
-            reset_noise=integrated_noise(settings, "reset", "column_near"),
-            read_noise=integrated_noise(settings, "read", "ca_out"),
-            hold_noise=integrated_noise(settings, "hold", "out"))
+        print(f"noise: Cf {feedback_cap * 1e15:.1f} fF, Cpd {pixel_cap * 1e15:.1f} fF, "
+              f"Cs {sampling_cap * 1e15:.1f} fF, reset-level gain (Ccol + Cin)/Cf {reset_gain:.2f}",
+              flush=True)
+        check_capacitances(feedback_cap, pixel_cap, sampling_cap, reset_gain)
+
+        # Estimate each frozen level
+        chain = ["column_near", "ca_out", "out"]
+        pixel_flush_v = voltage_rms(*state_noise(settings, "flush_end", "pixel", chain + ["pixel"]),
+                                    "pixel voltage at the end of the flush")
+        column_charge = charge_rms(*state_noise(settings, "fine_reset", "column_probe", chain),
+                                   "charge through the fine reset switch")
+        pixel_transfer_v = voltage_rms(*state_noise(settings, "transfer", "pixel", chain + ["pixel"]),
+                                       "pixel voltage when the row opens")
+        sampling_charge = charge_rms(*state_noise(settings, "sampling", "top_probe", chain),
+                                     "charge through the top-plate switch")
+        hold_v = voltage_rms(*state_noise(settings, "hold", "out_far", chain),
+                             "far end of the output line in hold")
+        terms, total = output_terms(feedback_cap, pixel_cap, sampling_cap, pixel_flush_v,
+                                    column_charge, pixel_transfer_v, sampling_charge, hold_v)
     except NoiseError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
-    print(f"noise: Cf {feedback_cap * 1e15:.1f} fF, Cpd {pixel_cap * 1e15:.1f} fF, "
-          f"Cs {sampling_cap * 1e15:.1f} fF, reset-level gain (Ccol + Cin)/Cf {reset_gain:.2f}")
+    print(f"noise: frozen charge, column {column_charge * 1e18:.1f} aC, top plate {sampling_charge * 1e18:.1f} aC; "
+          f"pixel voltage, flush {pixel_flush_v * 1e6:.1f} uV, transfer {pixel_transfer_v * 1e6:.1f} uV")
     for name, volts in terms.items():
         print(f"noise: {name}: {volts * 1e6:.1f} uV rms")
     print(f"output_uv = {total * 1e6:.1f}")
