@@ -17,10 +17,12 @@ xload_dac ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.5
 
 * phases through kit buffers, levels set per configuration
 Vreset reset_in 0 dc 0
+Vfine fine_in 0 dc 0
 Vrow row_in 0 dc 0
 Vsample sample_in 0 dc 0
 Vflip flip_in 0 dc 0
 XBRST reset_in 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
+XBFINE fine_in 0 0 vdd vdd reset_fine sky130_fd_sc_hd__buf_2
 XBROW row_in 0 0 vdd vdd row_enable sky130_fd_sc_hd__buf_2
 XBSMP sample_in 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 XBFLP flip_in 0 0 vdd vdd flip sky130_fd_sc_hd__buf_2
@@ -34,7 +36,7 @@ Rhold column ca_out 100meg
 Iphoto column 0 dc 0
 
 * amplifier and its sample-and-hold load
-XCA column ca_out vref reset ibias_ca vdd 0 lc_charge_amp
+XCA column ca_out vref reset reset_fine ibias_ca vdd 0 lc_charge_amp
 XSH ca_out line vrefsh vtrim sample flip ibias_sh vdd 0 lc_sample_hold
 
 * output line
@@ -42,36 +44,260 @@ xline line line_far 0 tb_output_line
 
 .control
 set num_threads=1
-set names = ( reset flush read_dark read_full )
+set names = ( reset fine fine_pixel flush read_dark read_half read_full )
 let high = @vdd[dc]
 
 * Measure the return ratio from the non-inverting input, T = H / (1 - H) with H = v(column) / v(vref), exact while the amplifier responds only to its differential input.
-foreach index 1 2 3 4
+foreach index 1 2 3 4 5 6 7
   alter Vreset dc = 0
+  alter Vfine dc = 0
   alter Vrow dc = 0
   alter Vsample dc = 0
   alter Vflip dc = 0
   alter Iphoto dc = 0
-  if $index <= 2
+  * wide reset switch in reset and flush
+  if $index = 1
     alter Vreset dc = $&high
   end
-  if $index >= 2
+  if $index = 4
+    alter Vreset dc = $&high
+  end
+  * weak path in every state but the read
+  if $index <= 4
+    alter Vfine dc = $&high
+  end
+  * pixel attached at the end of a flush, in the flush and in the read
+  if $index >= 3
     alter Vrow dc = $&high
   end
-  if $index = 2
+  * output valid while a pixel is flushed
+  if $index = 3
     alter Vflip dc = $&high
   end
-  if $index >= 3
+  if $index = 4
+    alter Vflip dc = $&high
+  end
+  * sample-and-hold sampling in the read, at three output levels
+  if $index >= 5
     alter Vsample dc = $&high
   end
-  if $index = 4
+  if $index = 6
+    alter Iphoto dc = 5.5n
+  end
+  if $index = 7
     alter Iphoto dc = 11n
   end
   save column ca_out
+  * Save the charge amplifier's OTA devices for the operating-point printout.
+  if $index = 6
+    save @m.xca.xota.xmpb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmpt1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpt1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmpt2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpt2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmpt3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpt3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmpt4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpt4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmp1a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmp1b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmp1b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmp1c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmp1c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmp1d.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmp1d.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmp2b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmp2b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmp2c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmp2c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmp2d.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmp2d.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmn1.msky130_fd_pr__nfet_01v8[vds] @m.xca.xota.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xca.xota.xmn2.msky130_fd_pr__nfet_01v8[vds] @m.xca.xota.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xca.xota.xmnc1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xca.xota.xmnc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmnc2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xca.xota.xmnc2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmp4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmp4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmpc3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpc3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmpc4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpc4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmpab.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpab.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmnab.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xca.xota.xmnab.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmpoa.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpoa.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmpob.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpob.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmno.msky130_fd_pr__nfet_01v8[vds] @m.xca.xota.xmno.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xca.xota.xmpr1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpr1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmnr.msky130_fd_pr__nfet_01v8[vds] @m.xca.xota.xmnr.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xca.xota.xmpr2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpr2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmncb.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xca.xota.xmncb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmncl.msky130_fd_pr__nfet_01v8[vds] @m.xca.xota.xmncl.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xca.xota.xmpcl.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpcl.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmpcb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpcb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmnr2.msky130_fd_pr__nfet_01v8[vds] @m.xca.xota.xmnr2.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xca.xota.xmpr3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpr3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmnad.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xca.xota.xmnad.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmnod.msky130_fd_pr__nfet_01v8[vds] @m.xca.xota.xmnod.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xca.xota.xmpod.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpod.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmpad.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpad.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    save @m.xca.xota.xmnr3.msky130_fd_pr__nfet_01v8[vds] @m.xca.xota.xmnr3.msky130_fd_pr__nfet_01v8[vdsat]
+  end
   op
   let level = v(ca_out)
   let node = v(column)
   echo "config $names[$index] output $&level V column $&node V"
+  * Print each OTA device's saturation margin at mid-scale.
+  if $index = 6
+    let vds = abs(@m.xca.xota.xmpb.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmpb vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmpt1.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmpt1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmpt1 vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmpt2.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmpt2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmpt2 vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmpt3.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmpt3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmpt3 vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmpt4.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmpt4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmpt4 vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmp1a.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmp1a vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmp1b.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmp1b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmp1b vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmp1c.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmp1c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmp1c vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmp1d.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmp1d.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmp1d vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmp2a vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmp2b.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmp2b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmp2b vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmp2c.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmp2c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmp2c vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmp2d.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmp2d.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmp2d vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmn1.msky130_fd_pr__nfet_01v8[vds])
+    let vdsat = abs(@m.xca.xota.xmn1.msky130_fd_pr__nfet_01v8[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmn1 vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmn2.msky130_fd_pr__nfet_01v8[vds])
+    let vdsat = abs(@m.xca.xota.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmn2 vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmnc1.msky130_fd_pr__nfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmnc1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmnc1 vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmnc2.msky130_fd_pr__nfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmnc2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmnc2 vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmp3 vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmp4.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmp4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmp4 vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmpc3.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmpc3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmpc3 vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmpc4.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmpc4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmpc4 vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmpab.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmpab.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmpab vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmnab.msky130_fd_pr__nfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmnab.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmnab vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmpoa.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmpoa.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmpoa vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmpob.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmpob.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmpob vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmno.msky130_fd_pr__nfet_01v8[vds])
+    let vdsat = abs(@m.xca.xota.xmno.msky130_fd_pr__nfet_01v8[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmno vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmpr1.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmpr1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmpr1 vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmnr.msky130_fd_pr__nfet_01v8[vds])
+    let vdsat = abs(@m.xca.xota.xmnr.msky130_fd_pr__nfet_01v8[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmnr vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmpr2.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmpr2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmpr2 vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmncb.msky130_fd_pr__nfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmncb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmncb vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmncl.msky130_fd_pr__nfet_01v8[vds])
+    let vdsat = abs(@m.xca.xota.xmncl.msky130_fd_pr__nfet_01v8[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmncl vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmpcl.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmpcl.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmpcl vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmpcb.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmpcb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmpcb vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmnr2.msky130_fd_pr__nfet_01v8[vds])
+    let vdsat = abs(@m.xca.xota.xmnr2.msky130_fd_pr__nfet_01v8[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmnr2 vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmpr3.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmpr3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmpr3 vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmnad.msky130_fd_pr__nfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmnad.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmnad vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmnod.msky130_fd_pr__nfet_01v8[vds])
+    let vdsat = abs(@m.xca.xota.xmnod.msky130_fd_pr__nfet_01v8[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmnod vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmpod.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmpod.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmpod vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmpad.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let vdsat = abs(@m.xca.xota.xmpad.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmpad vds $&vds vdsat $&vdsat spare $&spare V"
+    let vds = abs(@m.xca.xota.xmnr3.msky130_fd_pr__nfet_01v8[vds])
+    let vdsat = abs(@m.xca.xota.xmnr3.msky130_fd_pr__nfet_01v8[vdsat])
+    let spare = vds - vdsat
+    echo "operating point xmnr3 vds $&vds vdsat $&vdsat spare $&spare V"
+  end
   destroy all
   save column ca_out
   ac dec 40 1k 1g
