@@ -3,9 +3,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/lc_sequencer.sv rtl/lc_calibration.sv rtl/lc_control.sv rtl/lc_control_cosim.sv
 
-.PHONY: all setup rtl gmid cases frame plot test script-tests signoff clean
+.PHONY: all setup rtl layout gmid cases frame plot test script-tests signoff crossings clean
 
-all: rtl
+all: rtl layout
 
 # install what the benches and tests import
 setup:
@@ -17,6 +17,12 @@ rtl: build/rtl/lc_control.vvp
 build/rtl/lc_control.vvp: $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s lc_control_cosim -o $@ $(RTL)
+
+# drawn OTA of the charge amplifier, and its picture
+layout: build/layout/lc_ota.gds
+
+build/layout/lc_ota.gds: layout/lc_ota.py
+	$(PYTHON) layout/lc_ota.py
 
 # gm/ID tables of the kit's devices
 gmid:
@@ -34,8 +40,15 @@ frame: rtl
 script-tests:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# block benches at the crossings of the ranges, outside CI; failures are recorded too
+crossings: rtl
+	signoff run benches/crossings.toml; status=$$?; \
+	$(PYTHON) scripts/datasheet.py build/signoff/crossings/spec/values.csv --limits benches/crossings.toml \
+	    --run "make crossings at commit $$(git rev-parse --short HEAD)" --out doc/crossings_table.rst; \
+	echo "crossings: signoff exited $$status"
 
 # the test command of the README
 test: rtl script-tests signoff

@@ -8,15 +8,17 @@
 .param period=100n
 .param release=250n
 .param first_edge={release + period/2}
-.param done_time={first_edge + 86*period}
-.param dark_read={done_time + 12*period}
-.param untrimmed_time={first_edge + 35*period + 80n}
-.param residual_time={dark_read + 23*period + 50n}
+.param done_time={first_edge + 85*period}
+.param dark_read={first_edge + 92*period}
+.param untrimmed_time={first_edge + 49*period + 50n}
+.param residual_time={dark_read + 34*period + 50n}
+.param line_time={first_edge + 38*period + 90n}
 .param stop_time={residual_time + 20n}
 .csparam period={period}
 .csparam release={release}
 .csparam untrimmed_time={untrimmed_time}
 .csparam residual_time={residual_time}
+.csparam line_time={line_time}
 .csparam stop_time={stop_time}
 
 * supply and reference through their source impedance
@@ -32,9 +34,9 @@ vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
 vreset_n reset_n_source 0 pwl(0 0 {release} 0 {release+1n} {vdd})
 
 * logic and channel
-xlogic clock_source reset_n_source decision reset row_enable sample flip autozero strobe
+xlogic clock_source reset_n_source decision reset reset_fine row_enable sample flip autozero strobe
 + comparator_enable trim5 trim4 trim3 trim2 trim1 trim0 half calibration_done vdd_logic 0 tb_logic
-xchannel vdd 0 vref column_near out reset sample flip autozero strobe comparator_enable
+xchannel vdd 0 vref column_near out reset reset_fine sample flip autozero strobe comparator_enable
 + trim5 trim4 trim3 trim2 trim1 trim0 half decision lc_channel
 
 * dark pixel, left at 0 V by its leakage
@@ -51,11 +53,13 @@ meas tran t_done when v(calibration_done)=0.9 rise=1
 meas tran out_held find v(out) at=$&residual_time
 meas tran vref_held find v(vref) at=$&residual_time
 meas tran out_untrimmed find v(out) at=$&untrimmed_time
+meas tran line_before find v(out) at=$&line_time
 meas tran vref_untrimmed find v(vref) at=$&untrimmed_time
 let cycles = floor((t_done - release)/period)
 let residual = (out_held - vref_held)*1000
 let untrimmed = (out_untrimmed - vref_untrimmed)*1000
 let code = 32*(v(trim5)[length(v(trim5))-1] gt 0.9) + 16*(v(trim4)[length(v(trim4))-1] gt 0.9) + 8*(v(trim3)[length(v(trim3))-1] gt 0.9) + 4*(v(trim2)[length(v(trim2))-1] gt 0.9) + 2*(v(trim1)[length(v(trim1))-1] gt 0.9) + (v(trim0)[length(v(trim0))-1] gt 0.9)
+echo "cal: output line at $&line_before V before the dark read samples"
 echo "cycles = $&cycles"
 echo "residual_mv = $&residual"
 echo "untrimmed_mv = $&untrimmed"

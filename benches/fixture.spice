@@ -30,20 +30,21 @@ c4 far vss 500f
 .ends tb_output_line
 
 * Control logic in Icarus, clock and reset through kit buffers, phases out through kit buffers
-.subckt tb_logic clock_source reset_n_source decision reset row_enable sample flip autozero
-+ strobe comparator_enable trim5 trim4 trim3 trim2 trim1 trim0 half calibration_done
+.subckt tb_logic clock_source reset_n_source decision reset reset_fine row_enable sample flip
++ autozero strobe comparator_enable trim5 trim4 trim3 trim2 trim1 trim0 half calibration_done
 + vdd vss
 xclock clock_source vss vss vdd vdd clock sky130_fd_sc_hd__buf_2
 xreset_n reset_n_source vss vss vdd vdd reset_n sky130_fd_sc_hd__buf_2
 ainputs [clock reset_n decision] [clock_d reset_n_d decision_d] to_logic
-acontrol [clock_d reset_n_d decision_d] [reset_d row_enable_d sample_d flip_d autozero_d
-+ strobe_d comparator_enable_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d half_d
+acontrol [clock_d reset_n_d decision_d] [reset_d reset_fine_d row_enable_d sample_d flip_d
++ autozero_d strobe_d comparator_enable_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d half_d
 + calibration_done_d] null control
-aoutputs [reset_d row_enable_d sample_d flip_d autozero_d strobe_d comparator_enable_d
+aoutputs [reset_d reset_fine_d row_enable_d sample_d flip_d autozero_d strobe_d comparator_enable_d
 + trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d half_d calibration_done_d]
-+ [reset_a row_enable_a sample_a flip_a autozero_a strobe_a comparator_enable_a
++ [reset_a reset_fine_a row_enable_a sample_a flip_a autozero_a strobe_a comparator_enable_a
 + trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a half_a calibration_done] from_logic
 xbuf_reset reset_a vss vss vdd vdd reset sky130_fd_sc_hd__buf_2
+xbuf_reset_fine reset_fine_a vss vss vdd vdd reset_fine sky130_fd_sc_hd__buf_2
 xbuf_row_enable row_enable_a vss vss vdd vdd row_enable sky130_fd_sc_hd__buf_2
 xbuf_sample sample_a vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
 xbuf_flip flip_a vss vss vdd vdd flip sky130_fd_sc_hd__buf_2
@@ -62,14 +63,17 @@ xbuf_half half_a vss vss vdd vdd half sky130_fd_sc_hd__buf_2
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=0.3n t_fall=0.3n
 .ends tb_logic
 
-* Phases of back-to-back normal reads through kit buffers, 24 cycles of 100 ns
-.subckt tb_read_phases reset row_enable sample flip vdd vss
-vreset reset_a vss pulse({vdd} 0 200n 1n 1n 1199n 2.4u)
-vrow row_a vss pwl(0 0 200n 0 201n {vdd} 1200n {vdd} 1201n 0 1400n 0 1401n {vdd} 2300n {vdd}
-+ 2301n 0 2400n 0) r=0
-vsample sample_a vss pulse(0 {vdd} 1000n 1n 1n 399n 2.4u)
-vflip flip_a vss pulse(0 {vdd} 1400n 1n 1n 999n 2.4u)
+* Phases of back-to-back normal reads through kit buffers, 35 cycles of 100 ns
+.subckt tb_read_phases reset reset_fine row_enable sample flip vdd vss
+vreset reset_a vss pwl(0 {vdd} 200n {vdd} 201n 0 2500n 0 2501n {vdd} 2800n {vdd} 2801n 0
++ 3499n 0 3500n {vdd}) r=0
+vfine fine_a vss pwl(0 {vdd} 800n {vdd} 801n 0 2500n 0 2501n {vdd} 3500n {vdd}) r=0
+vrow row_a vss pwl(0 0 900n 0 901n {vdd} 1900n {vdd} 1901n 0 2500n 0 2501n {vdd} 3400n {vdd}
++ 3401n 0 3500n 0) r=0
+vsample sample_a vss pulse(0 {vdd} 2000n 1n 1n 399n 3.5u)
+vflip flip_a vss pulse(0 {vdd} 2400n 1n 1n 1099n 3.5u)
 xbuf_reset reset_a vss vss vdd vdd reset sky130_fd_sc_hd__buf_2
+xbuf_reset_fine fine_a vss vss vdd vdd reset_fine sky130_fd_sc_hd__buf_2
 xbuf_row_enable row_a vss vss vdd vdd row_enable sky130_fd_sc_hd__buf_2
 xbuf_sample sample_a vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
 xbuf_flip flip_a vss vss vdd vdd flip sky130_fd_sc_hd__buf_2

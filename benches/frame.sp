@@ -10,8 +10,8 @@
 * reset_n is held low 20 us past 90% of the supply and let go on a falling clock edge
 .param release={floor((0.9*ramp + 20u)/period + 1)*period - period/2}
 .param first_edge={release + period/2}
-.param first_read={first_edge + 98*period}
-.param read_length={24*period}
+.param first_read={first_edge + 92*period}
+.param read_length={35*period}
 .param reads=10
 .param stop_time={first_read + reads*read_length}
 .param full_scale_charge=330f
@@ -36,9 +36,9 @@ vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
 vreset_n reset_n_source 0 pwl(0 0 {release} 0 {release+1n} {vdd})
 
 * logic and channel
-xlogic clock_source reset_n_source decision reset row_enable sample flip autozero strobe
+xlogic clock_source reset_n_source decision reset reset_fine row_enable sample flip autozero strobe
 + comparator_enable trim5 trim4 trim3 trim2 trim1 trim0 half calibration_done vdd_logic 0 tb_logic
-xchannel vdd 0 vref column_near out reset sample flip autozero strobe comparator_enable
+xchannel vdd 0 vref column_near out reset reset_fine sample flip autozero strobe comparator_enable
 + trim5 trim4 trim3 trim2 trim1 trim0 half decision lc_channel
 
 * pixel, column and output line
@@ -46,7 +46,8 @@ xpixel pixel column_far row_enable 0 tb_pixel
 xcolumn column_near column_far 0 tb_column
 xline out out_far 0 tb_output_line
 
-* light: 0, 1/4, 1/2, 3/4, full, dark after full, 2.2 x full, dark after it, 1/2, same pixel again
+* light: dark after the calibration's dark read, 1/4, 1/2, 3/4, full, dark after full, 2.2 x full,
+* dark after it, 1/2, same pixel again
 .param q0=0 q1={0.25*full_scale_charge} q2={0.5*full_scale_charge} q3={0.75*full_scale_charge}
 .param q4={full_scale_charge} q5=0 q6={2.2*full_scale_charge} q7=0 q8={0.5*full_scale_charge} q9=0
 .param t1={first_read + 1*read_length - 80n} t2={first_read + 2*read_length - 80n}
@@ -81,17 +82,38 @@ end
 let cycles = floor((t_done - release)/period)
 echo "frame calibration cycles $&cycles"
 
-* held output at the end of each read
+* held output at the end of each read, and its peak-to-peak over the last 300 ns of the hold
 let k = 0
 while k < reads
-  let t_held = first_read + k*read_length + 23*period + 50n
+  let t_held = first_read + k*read_length + 34*period + 50n
+  let t_end = first_read + (k + 1)*read_length
+  let t_window = t_end - 300n
   let out_k = -1
+  let pp_k = -1
   meas tran out_k find v(out) at=$&t_held
   meas tran vref_k find v(vref) at=$&t_held
+  meas tran pp_k pp v(out) from=$&t_window to=$&t_end
   let charge_fc = charges[k]*1e15
+  let held_pp_mv = pp_k*1000
   echo "frame read $&k charge_fc $&charge_fc out_v $&out_k vref_v $&vref_k"
+  echo "held_pp_mv = $&held_pp_mv"
   let k = k + 1
 end
+
+* dark reads after a dark, a full-scale and an overexposed read
+let t_dark = first_read + 34*period + 50n
+let t_after_full = t_dark + 5*read_length
+let t_after_over = t_dark + 7*read_length
+meas tran dark_out find v(out) at=$&t_dark
+meas tran dark_vref find v(vref) at=$&t_dark
+meas tran after_full_out find v(out) at=$&t_after_full
+meas tran after_over_out find v(out) at=$&t_after_over
+let dark_residual_mv = (dark_out - dark_vref)*1000
+let dark_after_full_mv = (after_full_out - dark_out)*1000
+let dark_after_over_mv = (after_over_out - dark_out)*1000
+echo "dark_residual_mv = $&dark_residual_mv"
+echo "dark_after_full_mv = $&dark_after_full_mv"
+echo "dark_after_over_mv = $&dark_after_over_mv"
 
 * waveforms for the plot
 wrdata frame_waves.txt v(out) v(xchannel.ca_out) v(calibration_done)

@@ -4,7 +4,8 @@
 
 * supplies and references
 Vdd vdd 0 {vdd}
-Vref vref 0 dc 0.3
+* Excite both references: the amplifier follows vref while parked and vtrim in the hold.
+Vref vref 0 dc 0.3 ac 1
 Vtrim vtrim 0 dc 0.3 ac 1
 
 * bias from the channel's own block, its other outputs into consumer diodes
@@ -36,29 +37,33 @@ xline line line_far 0 tb_output_line
 
 .control
 set num_threads=1
-set names = ( park hold_dark hold_full )
 let high = @vdd[dc]
 
-* Measure the return ratio from the non-inverting input, T = H / (1 - H) with H = v(inn) / v(vtrim), exact while the amplifier responds only to its differential input.
-foreach index 1 2 3
+* Measure the return ratio from the non-inverting input, T = H / (1 - H) with H = v(inn) at a unit input, exact while the amplifier responds only to its differential input.
+* Step the hold level from 0.3 to 1.4 V in 0.1 V steps, because the hold switch's resistance peaks at a level that moves with corner.
+let levels = vector(13)
+let index = 0
+while index < 13
   alter Vsample dc = 0
-  alter Vflip dc = 0
+  alter Vflip dc = $&high
   alter Ihold dc = 0
-  if $index = 1
-    alter Vsample dc = $&high
-  end
-  if $index >= 2
-    alter Vflip dc = $&high
-  end
-  if $index = 3
-    alter Ihold dc = 1.1n
+  let level_set = 0.2 + 0.1*index
+  if index = 0
+    alter Vflip dc = 0
+    set config = park
+  else
+    let current = (level_set - 0.3)*1e-9
+    alter Ihold dc = $&current
+    set config = hold
   end
   save line xsh.inn xsh.drive xsh.top
   op
   let level = v(line)
   let drive = v(xsh.drive)
   let summing = v(xsh.inn)
-  echo "config $names[$index] line $&level V drive $&drive V summing node $&summing V"
+  let switch_ohm = 1/(@m.xsh.xmsfn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xsh.xmsfp.msky130_fd_pr__pfet_01v8_lvt[gds])
+  echo "config $config line $&level V drive $&drive V summing node $&summing V hold switch $&switch_ohm ohm"
+  set level_text = "$&level"
   destroy all
   ac dec 40 1k 1g
   let loop = v(xsh.inn) / (1 - v(xsh.inn))
@@ -69,8 +74,9 @@ foreach index 1 2 3
   let margin = 180 + phase_at_ugf
   let ugf_mhz = ugf / 1e6
   echo "phase_margin_deg = $&margin"
-  echo "ugf_mhz_$names[$index] = $&ugf_mhz"
+  echo "config $config line $level_text V ugf $&ugf_mhz MHz margin $&margin degrees"
   destroy all
+  let index = index + 1
 end
 .endc
 .end

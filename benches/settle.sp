@@ -4,8 +4,8 @@
 .include ../circuits/lc_sample_hold.spice
 
 .param period=100n
-.param s0=0 s1={24*period} s2={48*period} s3={72*period} s4={134*period}
-.param stop_time={196*period}
+.param s0=0 s1={35*period} s2={70*period} s3={105*period} s4={182*period}
+.param stop_time={259*period}
 .param step_charge=300f
 .param window=200n
 .csparam period={period}
@@ -20,7 +20,7 @@ rreference reference vref 20
 
 * blocks: bias, charge amplifier, sample-and-hold parked at vref
 xbias vdd 0 ibias_ca ibias_sh ibias_comparator ibias_dac lc_bias
-xcharge_amp column_near ca_out vref reset ibias_ca vdd 0 lc_charge_amp
+xcharge_amp column_near ca_out vref reset reset_fine ibias_ca vdd 0 lc_charge_amp
 xsample_hold ca_out out vref vref sample flip ibias_sh vdd 0 lc_sample_hold
 cwire_ca_out ca_out 0 20f
 xload_comparator ibias_comparator ibias_comparator vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
@@ -40,39 +40,53 @@ ilight pixel 0 pwl(0 0
 
 * phases through kit buffers
 vreset reset_a 0 pwl(0 {vdd}
-+ {s0+2*period} {vdd} {s0+2*period+1n} 0 {s0+14*period} 0 {s0+14*period+1n} {vdd}
-+ {s1+2*period} {vdd} {s1+2*period+1n} 0 {s1+14*period} 0 {s1+14*period+1n} {vdd}
-+ {s2+2*period} {vdd} {s2+2*period+1n} 0 {s2+14*period} 0 {s2+14*period+1n} {vdd}
-+ {s3+2*period} {vdd} {s3+2*period+1n} 0 {s3+50*period} 0 {s3+50*period+1n} {vdd}
-+ {s4+2*period} {vdd} {s4+2*period+1n} 0 {s4+50*period} 0 {s4+50*period+1n} {vdd}
++ {s0+2*period} {vdd} {s0+2*period+1n} 0
++ {s0+25*period} 0 {s0+25*period+1n} {vdd} {s0+28*period} {vdd} {s0+28*period+1n} 0
++ {s1+0*period} 0 {s1+0*period+1n} {vdd} {s1+2*period} {vdd} {s1+2*period+1n} 0
++ {s1+25*period} 0 {s1+25*period+1n} {vdd} {s1+28*period} {vdd} {s1+28*period+1n} 0
++ {s2+0*period} 0 {s2+0*period+1n} {vdd} {s2+2*period} {vdd} {s2+2*period+1n} 0
++ {s2+25*period} 0 {s2+25*period+1n} {vdd} {s2+28*period} {vdd} {s2+28*period+1n} 0
++ {s3+0*period} 0 {s3+0*period+1n} {vdd} {s3+2*period} {vdd} {s3+2*period+1n} 0
++ {s3+67*period} 0 {s3+67*period+1n} {vdd} {s3+70*period} {vdd} {s3+70*period+1n} 0
++ {s4+0*period} 0 {s4+0*period+1n} {vdd} {s4+2*period} {vdd} {s4+2*period+1n} 0
++ {s4+67*period} 0 {s4+67*period+1n} {vdd} {s4+70*period} {vdd} {s4+70*period+1n} 0
++ )
+vfine fine_a 0 pwl(0 {vdd}
++ {s0+8*period} {vdd} {s0+8*period+1n} 0
++ {s0+25*period} 0 {s0+25*period+1n} {vdd} {s1+8*period} {vdd} {s1+8*period+1n} 0
++ {s1+25*period} 0 {s1+25*period+1n} {vdd} {s2+8*period} {vdd} {s2+8*period+1n} 0
++ {s2+25*period} 0 {s2+25*period+1n} {vdd} {s3+8*period} {vdd} {s3+8*period+1n} 0
++ {s3+67*period} 0 {s3+67*period+1n} {vdd} {s4+8*period} {vdd} {s4+8*period+1n} 0
++ {s4+67*period} 0 {s4+67*period+1n} {vdd} {s4+77*period} {vdd} {s4+77*period+1n} 0
 + )
 vflip flip_a 0 pwl(0 0
-+ {s0+14*period} 0 {s0+14*period+1n} {vdd} {s0+24*period-1n} {vdd} {s0+24*period} 0
-+ {s1+14*period} 0 {s1+14*period+1n} {vdd} {s1+24*period-1n} {vdd} {s1+24*period} 0
-+ {s2+14*period} 0 {s2+14*period+1n} {vdd} {s2+24*period-1n} {vdd} {s2+24*period} 0
-+ {s3+50*period} 0 {s3+50*period+1n} {vdd} {s3+62*period-1n} {vdd} {s3+62*period} 0
-+ {s4+50*period} 0 {s4+50*period+1n} {vdd} {s4+62*period-1n} {vdd} {s4+62*period} 0
++ {s0+24*period} 0 {s0+24*period+1n} {vdd} {s0+35*period} {vdd} {s0+35*period+1n} 0
++ {s1+24*period} 0 {s1+24*period+1n} {vdd} {s1+35*period} {vdd} {s1+35*period+1n} 0
++ {s2+24*period} 0 {s2+24*period+1n} {vdd} {s2+35*period} {vdd} {s2+35*period+1n} 0
++ {s3+66*period} 0 {s3+66*period+1n} {vdd} {s3+77*period} {vdd} {s3+77*period+1n} 0
++ {s4+66*period} 0 {s4+66*period+1n} {vdd} {s4+77*period} {vdd} {s4+77*period+1n} 0
 + )
 vrow row_a 0 pwl(0 0
-+ {s0+2*period} 0 {s0+2*period+1n} {vdd} {s0+12*period} {vdd} {s0+12*period+1n} 0
-+ {s0+14*period} 0 {s0+14*period+1n} {vdd} {s0+23*period} {vdd} {s0+23*period+1n} 0
-+ {s1+2*period} 0 {s1+2*period+1n} {vdd} {s1+12*period} {vdd} {s1+12*period+1n} 0
-+ {s1+14*period} 0 {s1+14*period+1n} {vdd} {s1+23*period} {vdd} {s1+23*period+1n} 0
-+ {s2+2*period} 0 {s2+2*period+1n} {vdd} {s2+12*period} {vdd} {s2+12*period+1n} 0
-+ {s2+14*period} 0 {s2+14*period+1n} {vdd} {s2+23*period} {vdd} {s2+23*period+1n} 0
-+ {s3+2*period} 0 {s3+2*period+1n} {vdd} {s3+42*period} {vdd} {s3+42*period+1n} 0
-+ {s3+50*period} 0 {s3+50*period+1n} {vdd} {s3+61*period} {vdd} {s3+61*period+1n} 0
-+ {s4+2*period} 0 {s4+2*period+1n} {vdd} {s4+42*period} {vdd} {s4+42*period+1n} 0
-+ {s4+50*period} 0 {s4+50*period+1n} {vdd} {s4+61*period} {vdd} {s4+61*period+1n} 0
++ {s0+9*period} 0 {s0+9*period+1n} {vdd} {s0+19*period} {vdd} {s0+19*period+1n} 0
++ {s0+25*period} 0 {s0+25*period+1n} {vdd} {s0+34*period} {vdd} {s0+34*period+1n} 0
++ {s1+9*period} 0 {s1+9*period+1n} {vdd} {s1+19*period} {vdd} {s1+19*period+1n} 0
++ {s1+25*period} 0 {s1+25*period+1n} {vdd} {s1+34*period} {vdd} {s1+34*period+1n} 0
++ {s2+9*period} 0 {s2+9*period+1n} {vdd} {s2+19*period} {vdd} {s2+19*period+1n} 0
++ {s2+25*period} 0 {s2+25*period+1n} {vdd} {s2+34*period} {vdd} {s2+34*period+1n} 0
++ {s3+9*period} 0 {s3+9*period+1n} {vdd} {s3+49*period} {vdd} {s3+49*period+1n} 0
++ {s3+67*period} 0 {s3+67*period+1n} {vdd} {s3+76*period} {vdd} {s3+76*period+1n} 0
++ {s4+9*period} 0 {s4+9*period+1n} {vdd} {s4+49*period} {vdd} {s4+49*period+1n} 0
++ {s4+67*period} 0 {s4+67*period+1n} {vdd} {s4+76*period} {vdd} {s4+76*period+1n} 0
 + )
 vsample sample_a 0 pwl(0 0
-+ {s0+10*period} 0 {s0+10*period+1n} {vdd} {s0+14*period} {vdd} {s0+14*period+1n} 0
-+ {s1+10*period} 0 {s1+10*period+1n} {vdd} {s1+14*period} {vdd} {s1+14*period+1n} 0
-+ {s2+10*period} 0 {s2+10*period+1n} {vdd} {s2+14*period} {vdd} {s2+14*period+1n} 0
-+ {s3+34*period} 0 {s3+34*period+1n} {vdd} {s3+50*period} {vdd} {s3+50*period+1n} 0
-+ {s4+34*period} 0 {s4+34*period+1n} {vdd} {s4+50*period} {vdd} {s4+50*period+1n} 0
++ {s0+20*period} 0 {s0+20*period+1n} {vdd} {s0+24*period} {vdd} {s0+24*period+1n} 0
++ {s1+20*period} 0 {s1+20*period+1n} {vdd} {s1+24*period} {vdd} {s1+24*period+1n} 0
++ {s2+20*period} 0 {s2+20*period+1n} {vdd} {s2+24*period} {vdd} {s2+24*period+1n} 0
++ {s3+50*period} 0 {s3+50*period+1n} {vdd} {s3+66*period} {vdd} {s3+66*period+1n} 0
++ {s4+50*period} 0 {s4+50*period+1n} {vdd} {s4+66*period} {vdd} {s4+66*period+1n} 0
 + )
 xbuf_reset reset_a 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
+xbuf_reset_fine fine_a 0 0 vdd vdd reset_fine sky130_fd_sc_hd__buf_2
 xbuf_row_enable row_a 0 0 vdd vdd row_enable sky130_fd_sc_hd__buf_2
 xbuf_sample sample_a 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 xbuf_flip flip_a 0 0 vdd vdd flip sky130_fd_sc_hd__buf_2
@@ -83,9 +97,9 @@ save v(ca_out) v(out)
 tran 1n $&stop_time 0 2n
 
 * refuse a read that did not move by about 1 V
-let t_check = s2 + 23*period + 50n
+let t_check = s2 + 34*period + 50n
 meas tran out_check find v(out) at=$&t_check
-let t_check_dark = s1 + 23*period + 50n
+let t_check_dark = s1 + 34*period + 50n
 meas tran out_check_dark find v(out) at=$&t_check_dark
 let step = out_check - out_check_dark
 if abs(step - 1) gt 0.3
@@ -95,10 +109,10 @@ end
 
 * charge amplifier from row_enable, against its level just before the stretched read samples
 * Follow the dark pixel's leakage, which ramps ca_out at 85 C, with the slope of the stretched dark read.
-let t_row = s4 + 2*period
-let t_end = s4 + 34*period - 5n
-let t_dark_early = s3 + 20*period
-let t_dark_late = s3 + 34*period - 5n
+let t_row = s4 + 9*period
+let t_end = s4 + 49*period - 5n
+let t_dark_early = s3 + 27*period
+let t_dark_late = s3 + 49*period - 5n
 meas tran ca_final find v(ca_out) at=$&t_end
 meas tran ca_dark_early find v(ca_out) at=$&t_dark_early
 meas tran ca_dark_late find v(ca_out) at=$&t_dark_late
@@ -113,8 +127,8 @@ echo "settle: charge amplifier settles to 1 mV of $&ca_final V, dark drift $&dri
 echo "settle_ns = $&settle_ns"
 
 * sample-and-hold from the start of sampling, against its held level
-let t_sample = s2 + 10*period
-let t_held = s2 + 23*period + 50n
+let t_sample = s2 + 20*period
+let t_held = s2 + 34*period + 50n
 meas tran out_final find v(out) at=$&t_held
 let out_low = out_final - 1m
 let out_high = out_final + 1m
@@ -128,9 +142,9 @@ echo "settle: sample-and-hold settles to 1 mV of $&out_final V"
 echo "settle_ns = $&settle_ns"
 
 * held read against the stretched read, each less its dark read
-let t_dark = s1 + 23*period + 50n
-let t_dark_long = s3 + 61*period + 50n
-let t_long = s4 + 61*period + 50n
+let t_dark = s1 + 34*period + 50n
+let t_dark_long = s3 + 76*period + 50n
+let t_long = s4 + 76*period + 50n
 meas tran out_dark find v(out) at=$&t_dark
 meas tran out_dark_long find v(out) at=$&t_dark_long
 meas tran out_long find v(out) at=$&t_long

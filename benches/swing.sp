@@ -4,7 +4,7 @@
 .include ../circuits/lc_sample_hold.spice
 
 .param period=100n
-.param read_length={24*period}
+.param read_length={35*period}
 .param full_scale_charge=330f
 .param window=200n
 .param first_read={2*read_length}
@@ -25,14 +25,14 @@ rreference reference vref 20
 
 * blocks: bias, charge amplifier, sample-and-hold parked at vref
 xbias vdd 0 ibias_ca ibias_sh ibias_comparator ibias_dac lc_bias
-xcharge_amp column_near ca_out vref reset ibias_ca vdd 0 lc_charge_amp
+xcharge_amp column_near ca_out vref reset reset_fine ibias_ca vdd 0 lc_charge_amp
 xsample_hold ca_out out vref vref sample flip ibias_sh vdd 0 lc_sample_hold
 cwire_ca_out ca_out 0 20f
 xload_comparator ibias_comparator ibias_comparator vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_dac ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58
 + pd=4.58 ps=4.58
-xphases reset row_enable sample flip vdd 0 tb_read_phases
+xphases reset reset_fine row_enable sample flip vdd 0 tb_read_phases
 
 * pixel, column and output line
 xpixel pixel column_far row_enable 0 tb_pixel
@@ -68,21 +68,27 @@ save v(out) v(vref) v(ca_out) v(xsample_hold.top)
 tran 2n $&stop_time 0 5n
 compose fractions values $&f0 $&f1 $&f2 $&f3 $&f4 $&f5 $&f6 $&f7 $&f8 $&f9 $&f10 $&f11 $&f12 $&f13 $&f14
 
-* held output at the end of each read
+* held output at the end of each read, and its peak-to-peak over the last 300 ns of the hold
 let k = 0
 while k < reads
-  let t_held = first_read + k*read_length + 23*period + 50n
+  let t_held = first_read + k*read_length + 34*period + 50n
+  let t_end = first_read + (k + 1)*read_length
+  let t_window = t_end - 300n
   let out_k = -1
+  let pp_k = -1
   meas tran out_k find v(out) at=$&t_held
+  meas tran pp_k pp v(out) from=$&t_window to=$&t_end
   let charge_fc = fractions[k]*full_scale_charge*1e15
+  let held_pp_mv = pp_k*1000
   echo "swing read $&k charge_fc $&charge_fc out_v $&out_k"
+  echo "held_pp_mv = $&held_pp_mv"
   let k = k + 1
 end
 
 * lowest top plate in the hold at full scale and at 130%
 foreach k 8 14
-  let t_flip = first_read + $k*read_length + 14*period
-  let t_end = first_read + $k*read_length + 24*period
+  let t_flip = first_read + $k*read_length + 24*period
+  let t_end = first_read + $k*read_length + 35*period
   meas tran top_min min v(xsample_hold.top) from=$&t_flip to=$&t_end
   let top_mv = top_min*1000
   let fraction = fractions[$k]*100

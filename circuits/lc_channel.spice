@@ -1,12 +1,12 @@
 * Readout channel
-.subckt lc_channel vdd vss vref column out reset sample flip autozero strobe comparator_enable
+.subckt lc_channel vdd vss vref column out reset reset_fine sample flip autozero strobe comparator_enable
 + trim5 trim4 trim3 trim2 trim1 trim0 half decision
 
 * bias currents
 xbias vdd vss ibias_ca ibias_sh ibias_comparator ibias_dac lc_bias
 
 * charge amplifier
-xcharge_amp column ca_out vref reset ibias_ca vdd vss lc_charge_amp
+xcharge_amp column ca_out vref reset reset_fine ibias_ca vdd vss lc_charge_amp
 
 * sample-and-hold onto the output line
 xsample_hold ca_out out vref vtrim sample flip ibias_sh vdd vss lc_sample_hold

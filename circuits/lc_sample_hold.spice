@@ -1,7 +1,12 @@
 * flip-around sample-and-hold
 .subckt lc_sample_hold in out vref vtrim sample flip ibias vdd vss
 
-XOTA vtrim inn drive ibias vdd vss lc_ota
+XOTA follow inn drive ibias vdd vss lc_ota
+
+* Let the amplifier follow vref until the hold and vtrim in the hold.
+* The charge sampled on its inverting-input side then never depends on the code present while sampling.
+XMSREF follow holdb vref vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSTRIM follow hold vtrim vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * sampling capacitor, 0.5 pF, bottom plate on the line
 XCS top out sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
@@ -49,6 +54,14 @@ XMNK2 stackk delay3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 XMPKB parkb park vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNKB parkb park vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* clear phase, NAND of park and sample inverted, then restore the polarity
+XMPC1 clearb park vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPC2 clearb sampleb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNC1 clearb park stackc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNC2 stackc sampleb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPCB clear clearb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNCB clear clearb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * hold phase, NOR of flip inverted and the last sample delay
 XMPH1 stackh flipb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPH2 hold delay4 stackh vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -90,21 +103,30 @@ XMSPARKP drive parkb inn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 XMSINN in track out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSINP in trackb out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* Clear the line to vref whenever it neither samples nor holds.
+* Every read then starts sampling from one level, so the charge amplifier's recovery from the line's kick
+* never depends on the previous read or on the line's level at power-up.
+* An nfet suffices, because its source is the vref side; minimum size keeps the kick into vref short.
+XMSCLR out clear vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * flip the capacitor around the amplifier, summing-node switch as small as the top-plate switch
 XMSFTOP top hold inn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Join the amplifier to the line through a weak switch first, so the loop can follow while the amplifier slews its compensation capacitance to the line level.
 * A strong switch at once drags the line toward the parked level and the top plate 0.4 V below ground.
-XMSWN drive hold out vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSWP drive holdb out vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* lvt, so it passes every level at the slow corner
+XMSWN drive hold out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSWP drive holdb out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* strong hold switch, wide since it sits inside the hold loop
-XMSFN drive strong out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSFP drive strongb out vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Make the strong hold switch lvt and wide, because it sits inside the hold loop.
+* Regular devices leave a dead band near 0.9 V at ss, -20 C, 1.62 V, a pole that took the loop to 14 degrees.
+XMSFN drive strong out vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMSFP drive strongb out vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * wire estimates
 CWTOP top vss 5f
 CWINN inn vss 5f
+CWFOLLOW follow vss 3f
 CWDRIVE drive vss 5f
 CWTRACK track vss 3f
 CWTRACKB trackb vss 3f
@@ -115,6 +137,7 @@ CWSTRONGB strongb vss 3f
 CWTOPTRACK toptrack vss 2f
 CWPARK park vss 2f
 CWPARKB parkb vss 2f
+CWCLEAR clear vss 2f
 CWRAMP ramp vss 3f
 
 .ends

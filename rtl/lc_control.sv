@@ -5,6 +5,7 @@ module lc_control (
     input  logic       reset_n,
     input  logic       decision,
     output logic       reset,
+    output logic       reset_fine,
     output logic       row_enable,
     output logic       sample,
     output logic       flip,
@@ -16,7 +17,7 @@ module lc_control (
     output logic       calibration_done
 );
     lc_sequencer sequencer (
-        .clock, .reset_n, .reset, .row_enable, .sample, .flip,
+        .clock, .reset_n, .reset, .reset_fine, .row_enable, .sample, .flip,
         .autozero, .strobe, .comparator_enable
     );
 

@@ -4,6 +4,7 @@ module lc_sequencer (
     input  logic clock,
     input  logic reset_n,
     output logic reset,
+    output logic reset_fine,
     output logic row_enable,
     output logic sample,
     output logic flip,
@@ -11,36 +12,85 @@ module lc_sequencer (
     output logic strobe,
     output logic comparator_enable
 );
-    typedef enum logic [1:0] {CALIBRATE, FLUSH, READ} mode_t;
+    typedef enum logic {CALIBRATE, READ} mode_t;
 
-    localparam int CalibrationCycles = 86;
+    // normal read
+    localparam int ReadCycles = 35;
+    localparam int HoldStart = 24;
+    localparam int FlushEnd = 28;
+
+    // calibration: flush, end of flush, a read up to its hold, search in the hold, end of flush
     localparam int FlushCycles = 12;
-    localparam int ReadCycles = 24;
-    localparam int SearchStart = 26;
-    localparam int StepCycles = 10;
+    localparam int AutozeroCycles = 10;
+    localparam int StepCycles = 7;
+    localparam int Steps = 6;
+    localparam int ReadStart = FlushCycles + ReadCycles - FlushEnd;
+    localparam int SearchStart = ReadStart + HoldStart;
+    localparam int SearchEnd = SearchStart + Steps * StepCycles;
+    localparam int CalibrationCycles = SearchEnd + ReadCycles - FlushEnd;
+
+    typedef struct packed {
+        logic reset;
+        logic reset_fine;
+        logic row_enable;
+        logic sample;
+        logic flip;
+    } phases_t;
+
+    // pixel flushed, sample-and-hold parked or holding
+    localparam phases_t FlushParked = 5'b11100;
+    localparam phases_t FlushHolding = 5'b11101;
 
     mode_t mode, next_mode;
     logic [6:0] cycle, next_cycle;
     logic [6:0] step_cycle;
+    phases_t read_phases, next_phases;
+
+    // Phases of a normal read at cycle c. The wide reset opens first and the weak path
+    // band-limits the frozen column level. The row opens a cycle before sampling, so the
+    // line's kick reaches the column alone. The pixel is flushed in the hold and its reset
+    // level frozen with reset_fine still closed.
+    function automatic phases_t read_at(input logic [6:0] c);
+        read_at.reset      = c <= 1 || (c >= 25 && c <= 27);
+        read_at.reset_fine = c <= 7 || c >= 25;
+        read_at.row_enable = (c >= 9 && c <= 18) || (c >= 25 && c <= 33);
+        read_at.sample     = c >= 20 && c <= 23;
+        read_at.flip       = c >= HoldStart;
+    endfunction
 
     // Advance mode and cycle
     always_comb begin
         next_mode  = mode;
         next_cycle = cycle + 7'd1;
-        case (mode)
-            CALIBRATE: if (cycle == CalibrationCycles - 1) begin
-                next_mode  = FLUSH;
-                next_cycle = '0;
-            end
-            FLUSH: if (cycle == FlushCycles - 1) begin
-                next_mode  = READ;
-                next_cycle = '0;
-            end
-            default: if (cycle == ReadCycles - 1) next_cycle = '0;
-        endcase
+        if (mode == CALIBRATE && cycle == CalibrationCycles - 1) begin
+            next_mode  = READ;
+            next_cycle = '0;
+        end else if (mode == READ && cycle == ReadCycles - 1) begin
+            next_cycle = '0;
+        end
     end
 
-    assign step_cycle = (next_cycle - 7'(SearchStart)) % 7'(StepCycles);
+    assign step_cycle = 7'((next_cycle - 7'(SearchStart)) % StepCycles);
+
+    // Map the calibration onto the read's own phases
+    always_comb begin
+        next_phases = read_at(next_cycle);
+        if (next_mode == CALIBRATE) begin
+            if (next_cycle < FlushCycles)
+                next_phases = FlushParked;
+            else if (next_cycle < ReadStart) begin
+                next_phases = read_at(7'(next_cycle - FlushCycles + FlushEnd));
+                next_phases.flip = 1'b0;
+            end else if (next_cycle < SearchStart)
+                next_phases = read_at(7'(next_cycle - ReadStart));
+            else if (next_cycle == SearchStart)
+                next_phases = read_at(7'(HoldStart));
+            else if (next_cycle < SearchEnd)
+                next_phases = FlushHolding;
+            else
+                next_phases = read_at(7'(next_cycle - SearchEnd + FlushEnd));
+        end
+    end
 
     // Register the phases of the coming cycle
     always_ff @(posedge clock or negedge reset_n) begin
@@ -50,6 +100,7 @@ module lc_sequencer (
             mode              <= CALIBRATE;
             cycle             <= '1;
             reset             <= 1'b1;
+            reset_fine        <= 1'b1;
             row_enable        <= 1'b0;
             sample            <= 1'b0;
             flip              <= 1'b0;
@@ -57,43 +108,17 @@ module lc_sequencer (
             strobe            <= 1'b0;
             comparator_enable <= 1'b0;
         end else begin
-            mode  <= next_mode;
-            cycle <= next_cycle;
-            case (next_mode)
-                CALIBRATE: begin
-                    reset             <= next_cycle < 14;
-                    row_enable        <= next_cycle <= 10 || (next_cycle >= 14 && next_cycle <= 23);
-                    autozero          <= next_cycle <= 11;
-                    comparator_enable <= 1'b1;
-                    sample            <= (next_cycle >= 22 && next_cycle < SearchStart)
-                                         || (next_cycle >= SearchStart && step_cycle < 3);
-                    flip              <= next_cycle >= SearchStart && step_cycle >= 3;
-                    strobe            <= next_cycle >= SearchStart && step_cycle == StepCycles - 1;
-                end
-                FLUSH: begin
-                    reset             <= 1'b1;
-                    row_enable        <= next_cycle <= 10;
-                    autozero          <= 1'b0;
-                    comparator_enable <= 1'b0;
-                    sample            <= 1'b0;
-                    flip              <= 1'b0;
-                    strobe            <= 1'b0;
-                end
-                default: begin
-                    // Flush the pixel just read while the output is held, so an
-                    // overexposed pixel leaves no charge for the next frame.
-                    reset             <= next_cycle <= 1 || next_cycle >= 14;
-                    // Open the row switch two cycles before sampling ends, so its charge
-                    // injection is part of every sampled level, the calibration's included.
-                    row_enable        <= (next_cycle >= 2 && next_cycle <= 11)
-                                         || (next_cycle >= 14 && next_cycle <= 22);
-                    autozero          <= 1'b0;
-                    comparator_enable <= 1'b0;
-                    sample            <= next_cycle >= 10 && next_cycle <= 13;
-                    flip              <= next_cycle >= 14;
-                    strobe            <= 1'b0;
-                end
-            endcase
+            mode              <= next_mode;
+            cycle             <= next_cycle;
+            reset             <= next_phases.reset;
+            reset_fine        <= next_phases.reset_fine;
+            row_enable        <= next_phases.row_enable;
+            sample            <= next_phases.sample;
+            flip              <= next_phases.flip;
+            autozero          <= next_mode == CALIBRATE && next_cycle < AutozeroCycles;
+            comparator_enable <= next_mode == CALIBRATE;
+            strobe            <= next_mode == CALIBRATE && next_cycle >= SearchStart
+                                 && next_cycle < SearchEnd && step_cycle == StepCycles - 1;
         end
     end
 endmodule
