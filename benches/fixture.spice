@@ -63,15 +63,15 @@ xbuf_half half_a vss vss vdd vdd half sky130_fd_sc_hd__buf_2
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=0.3n t_fall=0.3n
 .ends tb_logic
 
-* Phases of back-to-back normal reads through kit buffers, 35 cycles of 100 ns
+* Phases of back-to-back normal reads through kit buffers, 38 cycles of 100 ns
 .subckt tb_read_phases reset reset_fine row_enable sample flip vdd vss
-vreset reset_a vss pwl(0 {vdd} 200n {vdd} 201n 0 2500n 0 2501n {vdd} 2800n {vdd} 2801n 0
-+ 3499n 0 3500n {vdd}) r=0
-vfine fine_a vss pwl(0 {vdd} 800n {vdd} 801n 0 2500n 0 2501n {vdd} 3500n {vdd}) r=0
-vrow row_a vss pwl(0 0 900n 0 901n {vdd} 1900n {vdd} 1901n 0 2500n 0 2501n {vdd} 3400n {vdd}
-+ 3401n 0 3500n 0) r=0
-vsample sample_a vss pulse(0 {vdd} 2000n 1n 1n 399n 3.5u)
-vflip flip_a vss pulse(0 {vdd} 2400n 1n 1n 1099n 3.5u)
+vreset reset_a vss pwl(0 {vdd} 200n {vdd} 201n 0 2500n 0 2501n {vdd} 3100n {vdd} 3101n 0
++ 3799n 0 3800n {vdd}) r=0
+vfine fine_a vss pwl(0 {vdd} 800n {vdd} 801n 0 2500n 0 2501n {vdd} 3800n {vdd}) r=0
+vrow row_a vss pwl(0 0 900n 0 901n {vdd} 1900n {vdd} 1901n 0 2500n 0 2501n {vdd} 3700n {vdd}
++ 3701n 0 3800n 0) r=0
+vsample sample_a vss pulse(0 {vdd} 2000n 1n 1n 399n 3.8u)
+vflip flip_a vss pulse(0 {vdd} 2400n 1n 1n 1399n 3.8u)
 xbuf_reset reset_a vss vss vdd vdd reset sky130_fd_sc_hd__buf_2
 xbuf_reset_fine fine_a vss vss vdd vdd reset_fine sky130_fd_sc_hd__buf_2
 xbuf_row_enable row_a vss vss vdd vdd row_enable sky130_fd_sc_hd__buf_2

@@ -11,7 +11,7 @@
 .param release={floor((0.9*ramp + 20u)/period + 1)*period - period/2}
 .param first_edge={release + period/2}
 .param first_read={first_edge + 92*period}
-.param read_length={35*period}
+.param read_length={38*period}
 .param reads=10
 .param stop_time={first_read + reads*read_length}
 .param full_scale_charge=330f
@@ -85,7 +85,7 @@ echo "frame calibration cycles $&cycles"
 * held output at the end of each read, and its peak-to-peak over the last 300 ns of the hold
 let k = 0
 while k < reads
-  let t_held = first_read + k*read_length + 34*period + 50n
+  let t_held = first_read + k*read_length + 37*period + 50n
   let t_end = first_read + (k + 1)*read_length
   let t_window = t_end - 300n
   let out_k = -1
@@ -101,7 +101,7 @@ while k < reads
 end
 
 * dark reads after a dark, a full-scale and an overexposed read
-let t_dark = first_read + 34*period + 50n
+let t_dark = first_read + 37*period + 50n
 let t_after_full = t_dark + 5*read_length
 let t_after_over = t_dark + 7*read_length
 meas tran dark_out find v(out) at=$&t_dark

@@ -1,5 +1,6 @@
 * charge amplifier loop gain
 .include fixture.spice
+.include ../circuits/lc_bias.spice
 .include ../circuits/lc_charge_amp.spice
 .include ../circuits/lc_sample_hold.spice
 
@@ -88,215 +89,14 @@ foreach index 1 2 3 4 5 6 7
     alter Iphoto dc = 11n
   end
   save column ca_out
-  * Save the charge amplifier's OTA devices for the operating-point printout.
-  if $index = 6
-    save @m.xca.xota.xmpb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmpt1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpt1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmpt2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpt2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmpt3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpt3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmpt4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpt4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmp1a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmp1b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmp1b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmp1c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmp1c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmp1d.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmp1d.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmp2b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmp2b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmp2c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmp2c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmp2d.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmp2d.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmn1.msky130_fd_pr__nfet_01v8[vds] @m.xca.xota.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
-    save @m.xca.xota.xmn2.msky130_fd_pr__nfet_01v8[vds] @m.xca.xota.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
-    save @m.xca.xota.xmnc1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xca.xota.xmnc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmnc2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xca.xota.xmnc2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmp4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmp4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmpc3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpc3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmpc4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpc4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmpab.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpab.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmnab.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xca.xota.xmnab.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmpoa.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpoa.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmpob.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpob.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmno.msky130_fd_pr__nfet_01v8[vds] @m.xca.xota.xmno.msky130_fd_pr__nfet_01v8[vdsat]
-    save @m.xca.xota.xmpr1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpr1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmnr.msky130_fd_pr__nfet_01v8[vds] @m.xca.xota.xmnr.msky130_fd_pr__nfet_01v8[vdsat]
-    save @m.xca.xota.xmpr2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpr2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmncb.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xca.xota.xmncb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmncl.msky130_fd_pr__nfet_01v8[vds] @m.xca.xota.xmncl.msky130_fd_pr__nfet_01v8[vdsat]
-    save @m.xca.xota.xmpcl.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpcl.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmpcb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpcb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmnr2.msky130_fd_pr__nfet_01v8[vds] @m.xca.xota.xmnr2.msky130_fd_pr__nfet_01v8[vdsat]
-    save @m.xca.xota.xmpr3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpr3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmnad.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xca.xota.xmnad.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmnod.msky130_fd_pr__nfet_01v8[vds] @m.xca.xota.xmnod.msky130_fd_pr__nfet_01v8[vdsat]
-    save @m.xca.xota.xmpod.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpod.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmpad.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xca.xota.xmpad.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    save @m.xca.xota.xmnr3.msky130_fd_pr__nfet_01v8[vds] @m.xca.xota.xmnr3.msky130_fd_pr__nfet_01v8[vdsat]
-  end
   op
   let level = v(ca_out)
   let node = v(column)
   echo "config $names[$index] output $&level V column $&node V"
-  * Print each OTA device's saturation margin at mid-scale.
+  * Print every device's drain-source and saturation voltage at mid-scale.
+  * Use show rather than named devices, because the drawn OTA's devices are renumbered.
   if $index = 6
-    let vds = abs(@m.xca.xota.xmpb.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmpb vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmpt1.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmpt1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmpt1 vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmpt2.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmpt2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmpt2 vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmpt3.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmpt3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmpt3 vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmpt4.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmpt4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmpt4 vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmp1a.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmp1a vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmp1b.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmp1b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmp1b vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmp1c.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmp1c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmp1c vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmp1d.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmp1d.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmp1d vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmp2a vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmp2b.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmp2b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmp2b vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmp2c.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmp2c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmp2c vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmp2d.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmp2d.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmp2d vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmn1.msky130_fd_pr__nfet_01v8[vds])
-    let vdsat = abs(@m.xca.xota.xmn1.msky130_fd_pr__nfet_01v8[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmn1 vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmn2.msky130_fd_pr__nfet_01v8[vds])
-    let vdsat = abs(@m.xca.xota.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmn2 vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmnc1.msky130_fd_pr__nfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmnc1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmnc1 vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmnc2.msky130_fd_pr__nfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmnc2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmnc2 vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmp3 vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmp4.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmp4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmp4 vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmpc3.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmpc3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmpc3 vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmpc4.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmpc4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmpc4 vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmpab.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmpab.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmpab vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmnab.msky130_fd_pr__nfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmnab.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmnab vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmpoa.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmpoa.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmpoa vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmpob.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmpob.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmpob vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmno.msky130_fd_pr__nfet_01v8[vds])
-    let vdsat = abs(@m.xca.xota.xmno.msky130_fd_pr__nfet_01v8[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmno vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmpr1.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmpr1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmpr1 vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmnr.msky130_fd_pr__nfet_01v8[vds])
-    let vdsat = abs(@m.xca.xota.xmnr.msky130_fd_pr__nfet_01v8[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmnr vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmpr2.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmpr2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmpr2 vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmncb.msky130_fd_pr__nfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmncb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmncb vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmncl.msky130_fd_pr__nfet_01v8[vds])
-    let vdsat = abs(@m.xca.xota.xmncl.msky130_fd_pr__nfet_01v8[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmncl vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmpcl.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmpcl.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmpcl vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmpcb.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmpcb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmpcb vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmnr2.msky130_fd_pr__nfet_01v8[vds])
-    let vdsat = abs(@m.xca.xota.xmnr2.msky130_fd_pr__nfet_01v8[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmnr2 vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmpr3.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmpr3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmpr3 vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmnad.msky130_fd_pr__nfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmnad.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmnad vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmnod.msky130_fd_pr__nfet_01v8[vds])
-    let vdsat = abs(@m.xca.xota.xmnod.msky130_fd_pr__nfet_01v8[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmnod vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmpod.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmpod.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmpod vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmpad.msky130_fd_pr__pfet_01v8_lvt[vds])
-    let vdsat = abs(@m.xca.xota.xmpad.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmpad vds $&vds vdsat $&vdsat spare $&spare V"
-    let vds = abs(@m.xca.xota.xmnr3.msky130_fd_pr__nfet_01v8[vds])
-    let vdsat = abs(@m.xca.xota.xmnr3.msky130_fd_pr__nfet_01v8[vdsat])
-    let spare = vds - vdsat
-    echo "operating point xmnr3 vds $&vds vdsat $&vdsat spare $&spare V"
+    show m : vds vdsat
   end
   destroy all
   save column ca_out

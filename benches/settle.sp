@@ -4,8 +4,8 @@
 .include ../circuits/lc_sample_hold.spice
 
 .param period=100n
-.param s0=0 s1={35*period} s2={70*period} s3={105*period} s4={182*period}
-.param stop_time={259*period}
+.param s0=0 s1={38*period} s2={76*period} s3={114*period} s4={194*period}
+.param stop_time={274*period}
 .param step_charge=300f
 .param window=200n
 .csparam period={period}
@@ -41,15 +41,15 @@ ilight pixel 0 pwl(0 0
 * phases through kit buffers
 vreset reset_a 0 pwl(0 {vdd}
 + {s0+2*period} {vdd} {s0+2*period+1n} 0
-+ {s0+25*period} 0 {s0+25*period+1n} {vdd} {s0+28*period} {vdd} {s0+28*period+1n} 0
++ {s0+25*period} 0 {s0+25*period+1n} {vdd} {s0+31*period} {vdd} {s0+31*period+1n} 0
 + {s1+0*period} 0 {s1+0*period+1n} {vdd} {s1+2*period} {vdd} {s1+2*period+1n} 0
-+ {s1+25*period} 0 {s1+25*period+1n} {vdd} {s1+28*period} {vdd} {s1+28*period+1n} 0
++ {s1+25*period} 0 {s1+25*period+1n} {vdd} {s1+31*period} {vdd} {s1+31*period+1n} 0
 + {s2+0*period} 0 {s2+0*period+1n} {vdd} {s2+2*period} {vdd} {s2+2*period+1n} 0
-+ {s2+25*period} 0 {s2+25*period+1n} {vdd} {s2+28*period} {vdd} {s2+28*period+1n} 0
++ {s2+25*period} 0 {s2+25*period+1n} {vdd} {s2+31*period} {vdd} {s2+31*period+1n} 0
 + {s3+0*period} 0 {s3+0*period+1n} {vdd} {s3+2*period} {vdd} {s3+2*period+1n} 0
-+ {s3+67*period} 0 {s3+67*period+1n} {vdd} {s3+70*period} {vdd} {s3+70*period+1n} 0
++ {s3+67*period} 0 {s3+67*period+1n} {vdd} {s3+73*period} {vdd} {s3+73*period+1n} 0
 + {s4+0*period} 0 {s4+0*period+1n} {vdd} {s4+2*period} {vdd} {s4+2*period+1n} 0
-+ {s4+67*period} 0 {s4+67*period+1n} {vdd} {s4+70*period} {vdd} {s4+70*period+1n} 0
++ {s4+67*period} 0 {s4+67*period+1n} {vdd} {s4+73*period} {vdd} {s4+73*period+1n} 0
 + )
 vfine fine_a 0 pwl(0 {vdd}
 + {s0+8*period} {vdd} {s0+8*period+1n} 0
@@ -57,26 +57,26 @@ vfine fine_a 0 pwl(0 {vdd}
 + {s1+25*period} 0 {s1+25*period+1n} {vdd} {s2+8*period} {vdd} {s2+8*period+1n} 0
 + {s2+25*period} 0 {s2+25*period+1n} {vdd} {s3+8*period} {vdd} {s3+8*period+1n} 0
 + {s3+67*period} 0 {s3+67*period+1n} {vdd} {s4+8*period} {vdd} {s4+8*period+1n} 0
-+ {s4+67*period} 0 {s4+67*period+1n} {vdd} {s4+77*period} {vdd} {s4+77*period+1n} 0
++ {s4+67*period} 0 {s4+67*period+1n} {vdd} {s4+80*period} {vdd} {s4+80*period+1n} 0
 + )
 vflip flip_a 0 pwl(0 0
-+ {s0+24*period} 0 {s0+24*period+1n} {vdd} {s0+35*period} {vdd} {s0+35*period+1n} 0
-+ {s1+24*period} 0 {s1+24*period+1n} {vdd} {s1+35*period} {vdd} {s1+35*period+1n} 0
-+ {s2+24*period} 0 {s2+24*period+1n} {vdd} {s2+35*period} {vdd} {s2+35*period+1n} 0
-+ {s3+66*period} 0 {s3+66*period+1n} {vdd} {s3+77*period} {vdd} {s3+77*period+1n} 0
-+ {s4+66*period} 0 {s4+66*period+1n} {vdd} {s4+77*period} {vdd} {s4+77*period+1n} 0
++ {s0+24*period} 0 {s0+24*period+1n} {vdd} {s0+38*period} {vdd} {s0+38*period+1n} 0
++ {s1+24*period} 0 {s1+24*period+1n} {vdd} {s1+38*period} {vdd} {s1+38*period+1n} 0
++ {s2+24*period} 0 {s2+24*period+1n} {vdd} {s2+38*period} {vdd} {s2+38*period+1n} 0
++ {s3+66*period} 0 {s3+66*period+1n} {vdd} {s3+80*period} {vdd} {s3+80*period+1n} 0
++ {s4+66*period} 0 {s4+66*period+1n} {vdd} {s4+80*period} {vdd} {s4+80*period+1n} 0
 + )
 vrow row_a 0 pwl(0 0
 + {s0+9*period} 0 {s0+9*period+1n} {vdd} {s0+19*period} {vdd} {s0+19*period+1n} 0
-+ {s0+25*period} 0 {s0+25*period+1n} {vdd} {s0+34*period} {vdd} {s0+34*period+1n} 0
++ {s0+25*period} 0 {s0+25*period+1n} {vdd} {s0+37*period} {vdd} {s0+37*period+1n} 0
 + {s1+9*period} 0 {s1+9*period+1n} {vdd} {s1+19*period} {vdd} {s1+19*period+1n} 0
-+ {s1+25*period} 0 {s1+25*period+1n} {vdd} {s1+34*period} {vdd} {s1+34*period+1n} 0
++ {s1+25*period} 0 {s1+25*period+1n} {vdd} {s1+37*period} {vdd} {s1+37*period+1n} 0
 + {s2+9*period} 0 {s2+9*period+1n} {vdd} {s2+19*period} {vdd} {s2+19*period+1n} 0
-+ {s2+25*period} 0 {s2+25*period+1n} {vdd} {s2+34*period} {vdd} {s2+34*period+1n} 0
++ {s2+25*period} 0 {s2+25*period+1n} {vdd} {s2+37*period} {vdd} {s2+37*period+1n} 0
 + {s3+9*period} 0 {s3+9*period+1n} {vdd} {s3+49*period} {vdd} {s3+49*period+1n} 0
-+ {s3+67*period} 0 {s3+67*period+1n} {vdd} {s3+76*period} {vdd} {s3+76*period+1n} 0
++ {s3+67*period} 0 {s3+67*period+1n} {vdd} {s3+79*period} {vdd} {s3+79*period+1n} 0
 + {s4+9*period} 0 {s4+9*period+1n} {vdd} {s4+49*period} {vdd} {s4+49*period+1n} 0
-+ {s4+67*period} 0 {s4+67*period+1n} {vdd} {s4+76*period} {vdd} {s4+76*period+1n} 0
++ {s4+67*period} 0 {s4+67*period+1n} {vdd} {s4+79*period} {vdd} {s4+79*period+1n} 0
 + )
 vsample sample_a 0 pwl(0 0
 + {s0+20*period} 0 {s0+20*period+1n} {vdd} {s0+24*period} {vdd} {s0+24*period+1n} 0
@@ -97,9 +97,9 @@ save v(ca_out) v(out)
 tran 1n $&stop_time 0 2n
 
 * refuse a read that did not move by about 1 V
-let t_check = s2 + 34*period + 50n
+let t_check = s2 + 37*period + 50n
 meas tran out_check find v(out) at=$&t_check
-let t_check_dark = s1 + 34*period + 50n
+let t_check_dark = s1 + 37*period + 50n
 meas tran out_check_dark find v(out) at=$&t_check_dark
 let step = out_check - out_check_dark
 if abs(step - 1) gt 0.3
@@ -128,7 +128,7 @@ echo "settle_ns = $&settle_ns"
 
 * sample-and-hold from the start of sampling, against its held level
 let t_sample = s2 + 20*period
-let t_held = s2 + 34*period + 50n
+let t_held = s2 + 37*period + 50n
 meas tran out_final find v(out) at=$&t_held
 let out_low = out_final - 1m
 let out_high = out_final + 1m
@@ -142,9 +142,9 @@ echo "settle: sample-and-hold settles to 1 mV of $&out_final V"
 echo "settle_ns = $&settle_ns"
 
 * held read against the stretched read, each less its dark read
-let t_dark = s1 + 34*period + 50n
-let t_dark_long = s3 + 76*period + 50n
-let t_long = s4 + 76*period + 50n
+let t_dark = s1 + 37*period + 50n
+let t_dark_long = s3 + 79*period + 50n
+let t_long = s4 + 79*period + 50n
 meas tran out_dark find v(out) at=$&t_dark
 meas tran out_dark_long find v(out) at=$&t_dark_long
 meas tran out_long find v(out) at=$&t_long

@@ -4,7 +4,7 @@
 .include ../circuits/lc_sample_hold.spice
 
 .param period=100n
-.param read_length={35*period}
+.param read_length={38*period}
 .param full_scale_charge=330f
 .param window=200n
 .param first_read={2*read_length}
@@ -71,7 +71,7 @@ compose fractions values $&f0 $&f1 $&f2 $&f3 $&f4 $&f5 $&f6 $&f7 $&f8 $&f9 $&f10
 * held output at the end of each read, and its peak-to-peak over the last 300 ns of the hold
 let k = 0
 while k < reads
-  let t_held = first_read + k*read_length + 34*period + 50n
+  let t_held = first_read + k*read_length + 37*period + 50n
   let t_end = first_read + (k + 1)*read_length
   let t_window = t_end - 300n
   let out_k = -1
@@ -88,7 +88,7 @@ end
 * lowest top plate in the hold at full scale and at 130%
 foreach k 8 14
   let t_flip = first_read + $k*read_length + 24*period
-  let t_end = first_read + $k*read_length + 35*period
+  let t_end = first_read + $k*read_length + 38*period
   meas tran top_min min v(xsample_hold.top) from=$&t_flip to=$&t_end
   let top_mv = top_min*1000
   let fraction = fractions[$k]*100

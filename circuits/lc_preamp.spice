@@ -27,13 +27,12 @@ Xselect_n select_input select_zero vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xselect_p select_input select_zero vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bias diode and enable switches
-* Switch the diode's source, not its drain, because a series switch at the drain
-* runs out of gate drive at 1.62 V, slow and cold. The tails follow through a
-* transmission gate that carries no DC current.
-* source switch, 2 mV drop at 2 uA
-Xbias_supply diode_source enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Keep the diode on while disabled and switch only the tails. The shared bias block then
+* sees one load, and its other outputs stay still when the comparator turns off after
+* calibration. Cutting the diode kicked the common mirror gates and moved the first
+* dark read after calibration by about 1 mV.
 * diode for 2 uA, long channel for mirror accuracy
-Xbias_diode ibias ibias diode_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbias_diode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pass gate to the tails, pfet half; regular, as an lvt pfet leaks 0.4 uA when off at fast and hot
 Xbias_pass_p bias_gate enable_b ibias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pass gate to the tails, nfet half

@@ -71,6 +71,35 @@ Reset level of the charge amplifier measured at the wrong node
    is frozen is the one on the column and the amplifier's input, so the estimate now
    integrates the noise at the column.
 
+Line kick that depended on the previous read
+   With the row switch open before sampling, the calibration's dark read still sampled
+   ``ca_out`` 1.2 mV above a normal dark read at tt. Its output line powered up near
+   1.7 V, and the charge amplifier had not recovered from pulling the line down to the
+   dark level when sampling ended, while a normal dark read found the line near the dark
+   level already. Sampling for 800 ns instead of 400 ns recovered it but took the
+   sample-and-hold's settling to 1140 ns. The sample-and-hold now clears the line to
+   ``vref`` whenever it neither samples nor holds, so every read starts sampling from one
+   line level, and sampling stays at 400 ns.
+
+First dark read after calibration moved by the comparator
+   With the line cleared the residual at tt stayed at -1.35 mV, while later dark reads of
+   the same pixel came within 0.4 mV. The preamplifier switched off its bias diode's
+   supply when ``comparator_enable`` fell, so the shared bias block's cascode and mirror
+   gates were kicked at the start of the dark reference read and the charge amplifier's
+   and the DAC's currents drifted through it. The preamplifier now keeps its 2 uA diode
+   on and switches only its stages, and the residual at tt is -0.13 mV.
+
+Search after re-sampling withdrawn
+   The first landing sampled ``ca_out`` again for every trial code. The search now runs in
+   the stretched hold of one dark read timed exactly as a normal read and changes only
+   the code, and the sample-and-hold's amplifier follows ``vref`` while sampling and
+   ``vtrim`` only in the hold, so the sampled charge never depends on the code.
+
+lvt pfet shorter than 0.35 um
+   The lvt hold switch was first drawn 20/0.15, and ngspice stopped with "could not find
+   a valid modelname", because the kit's pfet_01v8_lvt has no model below L = 0.35 um.
+   The pfet is 20/0.35.
+
 OTA, charge amplifier and sample-and-hold
 -----------------------------------------
 
@@ -131,6 +160,102 @@ Pixel leakage in the loop bench
    The full-scale read of ``loop_ca`` railed at ff, 85 C, from pixel leakage through its
    1 Gohm DC hold path. The path is now 100 Mohm.
 
+Hold-loop dead band near mid-supply
+   The strong and weak hold switches were regular-threshold gates, about 98 kohm near
+   0.9 V at ss, -20 C, 1.62 V, which put a pole inside the hold loop and took it to 14
+   degrees. They are now lvt (strong nfet 10/0.15 and pfet 20/0.35), at most 972 ohm
+   over 0.3 to 1.4 V at slow, and ``loop_sh`` steps the hold level by 0.1 V.
+
+Cascode compensation sets the noise plateau
+   With the Miller capacitors on the cascode sources, the output followed those nodes,
+   so the n-cascode's gate noise (about 11 nV/rtHz at 3 uA) reached the output up to the
+   local loop's bandwidth, 45% of the unity-gain output noise (401 uV integrated at tt,
+   scratch ``.noise`` deck). The capacitors now go to the output gates through about 27
+   kohm of res_high_po, for 234 uV.
+
+Plain Miller capacitors on the output gates
+   With the capacitors on the gates and 2 to 5 um of res_high_po in series, the flush loop
+   fell to 45.6 degrees and the reset loop to 50 at tt. 31 um places the zero near the
+   crossing, for 64.6 to 71 degrees; 46 um helps slow but leaves 49 degrees in reset at
+   fast.
+
+OTA current at fast, again
+   The bias runs 13% high at ff, 85 C and the OTA drew 70.7 uA. Four tail units instead of
+   five, smaller bias branches and less quiescent output current give 53 uA.
+
+Output-side p-cascode without room
+   At ff, 85 C the p-cascode and the top mirror share the output PMOS's source-gate
+   voltage, about 0.37 V, and a fixed self-cascode bias left the output-side cascode
+   21 mV from its saturation voltage and the other in triode. A diode-connected output
+   replica now biases the cascodes and the top mirror is 16/2, for 56 mV at nominal.
+   Over ten fast seeds the margin falls to 19 to 36 mV on the top mirror, so the
+   saturation target is met at nominal only.
+
+Wider sinks add read noise
+   Folding sinks widened to 24/6 for headroom run at gm/ID about 10 at ff and give 43%
+   of the charge amplifier's read-state noise. Narrower sinks raised the current to
+   58 uA. The sinks, the zero resistors and the read bandwidth are left to be traded
+   together.
+
+Class-AB control unbalanced
+   With the smaller replica currents the floating class-AB pfet carries 0.06 to 0.3 uA
+   against 3 to 3.8 uA in its nfet, so the output quiescent current moves with mismatch.
+   It is the likely cause of the 60 to 78 degree spread of ``loop_ca`` over ten fast
+   seeds, and is not rebalanced yet.
+
+Noise estimate
+--------------
+
+Voltage at one node taken as the frozen level
+   The first estimate took each reset level as one node's voltage noise, counted only
+   sqrt(kT Cpd)/Cf for the pixel and solved the read and hold states with no DC path
+   across Cf or Cs, so those nodes sat at a rail. Corrected, the first landing gave
+   about 1.0, 1.4 and 1.8 mV at slow, tt and fast against the printed 0.88, 1.20 and
+   1.62. The estimate now integrates the charge through each opening switch over all
+   frequencies, takes the pixel terms from the pixel node in the state that the row
+   switch freezes, and adds a noiseless path across Cf and Cs in the read and hold
+   states.
+
+Output line's kT/C above 1 GHz
+   The output line's RC sections carry their own kT/C above 1 GHz, and a band ending at
+   10 GHz left 4% of the hold term uncovered. The estimate integrates to 1 THz and
+   refuses a spectrum with more than 2% in its first or last decade.
+
+Pixel leakage shot noise
+   With the row open, the operating point drove the pixel's 85 C leakage through the
+   off row switch, whose shot noise grows without bound as charge toward DC (91% of the
+   column charge fell in the first decade at fast). The pixel is held at ``vref`` through
+   a noiseless 1 Mohm path, used only in the estimate, while its row is open.
+
+Kit switch noise reads low
+   The kit nfet's thermal noise as a closed switch reads about 13% low in power in
+   ``.noise`` (59.7 aC against 64.4 aC in the known-answer test). Switch-dominated terms
+   read slightly low, and the known-answer test keeps a resistor in series with the
+   switch.
+
+Layout of the OTA
+-----------------
+
+Dummies not dropped by LVS
+   A MOS is dropped as a dummy only when its gate, drain and source are one net. Dummies
+   with the gate on a rail and the diffusion on a signal net stayed in the layout (10
+   nfet groups against 8 in the schematic). Each dummy now takes its neighbour's
+   diffusion net on all three terminals.
+
+Latch-up rule LU.2
+   n-channel rows about 46 um wide with taps only at their ends left n-diffusion more
+   than 15 um from a p-tap in Magic's full rules. A tap strip above every row joins the
+   end taps.
+
+Area of a separate capacitor bank
+   With the MIMs beside the rows the cell was 15,148 um2. The MIMs now sit over the rows
+   and spines, and the input pair and the mirror are one row each.
+
+Coupling between the folding nodes
+   Alphabetically adjacent spines gave 18.9 fF from one folding node to the other in the
+   extracted netlist. A hand-written spine order puts a rail or a decoupled bias between
+   moving nets, for 9.2 fF.
+
 Comparator
 ----------
 
@@ -164,7 +289,8 @@ Preamplifier gain limited by headroom
 
 Bias switch leaking when off
    An lvt pass switch at the bias diode's drain leaked 0.4 uA at fast. The diode's source
-   is switched instead, and the bias reaches the tails through a transmission gate.
+   was switched instead, and the bias reaches the tails through a transmission gate. The
+   source switch was later removed (see the first dark read after calibration).
 
 Gain lost at fast
    Stage gains fell to about 3.5 at fast, for 423 uV at 3 sigma. L = 1 pairs and 750 kohm

@@ -38,7 +38,7 @@ control logic is ``lc_control`` in ``rtl/``.
    * - ``out``
      - analog output
      - output line to the column ADC, up to 2 pF
-   * - ``reset``, ``sample``, ``flip``
+   * - ``reset``, ``reset_fine``, ``sample``, ``flip``
      - logic input
      - read phases from ``lc_control``
    * - ``autozero``, ``strobe``, ``comparator_enable``
@@ -66,7 +66,7 @@ control logic is ``lc_control`` in ``rtl/``.
    * - ``decision``
      - input
      - from the channel
-   * - ``reset``, ``row_enable``, ``sample``, ``flip``
+   * - ``reset``, ``reset_fine``, ``row_enable``, ``sample``, ``flip``
      - output
      - read phases; ``row_enable`` drives the selected row's switch
    * - ``autozero``, ``strobe``, ``comparator_enable``
@@ -86,7 +86,7 @@ Hold ``reset_n`` low until 20 us after the supply has reached 90% of its final v
 The bias needs that long to start at the slowest ramp and corner, and a calibration
 that runs on an unsettled bias keeps a wrong code until the next reset.
 
-Calibration takes 86 clock cycles from the release of ``reset_n``:
+Calibration takes 85 clock cycles from the release of ``reset_n``:
 
 .. list-table::
    :header-rows: 1
@@ -94,74 +94,119 @@ Calibration takes 86 clock cycles from the release of ``reset_n``:
    * - cycles
      - step
    * - 0 to 11
-     - flush: ``reset`` and ``row_enable`` closed, so the pixel recharges to ``vref`` through
-       the amplifier in unity gain; the comparator is enabled and auto-zeroed
-   * - 12 to 25
-     - dark read of the pixel, sampled but not held
-   * - 26 to 85
-     - six search steps of 10 cycles, MSB first: the trial code is applied, the
-       sample-and-hold samples again (3 cycles) and flips (6 cycles), and the comparator
-       strobes in the last cycle
-   * - 86
-     - ``calibration_done`` rises, the half cell turns on and the comparator turns off
+     - flush: ``reset``, ``reset_fine`` and ``row_enable`` closed, so the pixel recharges to
+       ``vref`` through the amplifier in unity gain; the comparator is enabled and
+       auto-zeroed in cycles 0 to 9
+   * - 12 to 18
+     - end of the flush, as in cycles 28 to 34 of a normal read
+   * - 19 to 42
+     - dark read of the pixel, exactly cycles 0 to 23 of a normal read
+   * - 43 to 84
+     - six search steps of 7 cycles in the hold of that read, MSB first: the trial code is
+       applied at the start of a step and the comparator strobes in its last cycle; the
+       pixel is flushed meanwhile
+   * - 85
+     - ``calibration_done`` rises and the half cell turns on
+   * - 85 to 91
+     - end of the flush, as in cycles 28 to 34 of a normal read; the comparator turns off at
+       cycle 92, where the first normal read starts
 
 The half cell stays off during the search, which keeps the largest code whose output
 is at or below ``vref``. Turning it on at the end moves the output up by half a step,
-so the residual lies within half a step either way.
+so the residual lies within half a step either way. The search never samples again,
+and the sample-and-hold's amplifier follows ``vref`` while sampling and ``vtrim`` only
+in the hold, so a code set in the hold moves the output exactly as the same code set
+before a normal read does.
 
 Normal read
 -----------
 
-After calibration the logic flushes the pixel once (12 cycles), then reads back to
-back, 24 cycles a read.
+A normal read takes 35 cycles, and reads follow back to back.
 
 .. list-table::
    :header-rows: 1
 
    * - cycles
      - ``reset``
+     - ``reset_fine``
      - ``row_enable``
      - ``sample``
      - ``flip``
    * - 0 to 1
      - high
+     - high
      - low
      - low
      - low
-   * - 2 to 9
+   * - 2 to 7
      - low
      - high
      - low
      - low
-   * - 10 to 11
+     - low
+   * - 8
+     - low
+     - low
+     - low
+     - low
+     - low
+   * - 9 to 18
+     - low
+     - low
+     - high
+     - low
+     - low
+   * - 19
+     - low
+     - low
+     - low
+     - low
+     - low
+   * - 20 to 23
+     - low
+     - low
+     - low
+     - high
+     - low
+   * - 24
+     - low
+     - low
+     - low
+     - low
+     - high
+   * - 25 to 27
+     - high
+     - high
+     - high
+     - low
+     - high
+   * - 28 to 33
      - low
      - high
      - high
      - low
-   * - 12 to 13
-     - low
-     - low
      - high
+   * - 34
      - low
-   * - 14 to 22
-     - high
-     - high
-     - low
-     - high
-   * - 23
      - high
      - low
      - low
      - high
 
-The output is valid for the ADC from cycle 14 to cycle 23. From cycle 0 to cycle 9 the
-sample-and-hold's amplifier parks in unity gain at the trim level, so it starts each
-flip from there rather than from the previous read's output. While the output is held,
-the charge amplifier flushes the pixel just read with ``reset`` and ``row_enable`` both
-closed, so a pixel driven far above full scale is left at ``vref`` and leaves no ghost
-in the next frame. The row switch opens two cycles before sampling ends, so its charge
-injection is part of every sampled level, the calibration's included, and the charge
-amplifier settles from it before the sample is taken.
+The output is valid for the ADC from cycle 24 to cycle 34. Each reset that freezes a
+level opens in two steps. The wide switch opens first, and the weak path
+(``reset_fine``, about 700 kohm of res_high_po) stays closed for 600 ns, about three of
+its time constants with Cf, so the level frozen on the column is band-limited. The
+pixel's own reset level is frozen the same way at the end of the flush in cycles 28 to
+34, where ``row_enable`` opens while ``reset_fine`` is still closed.
+
+The row switch opens a cycle before sampling starts, so the output line's kick at the
+start of sampling reaches the column alone, whose charge is conserved, and never the
+pixel. While the sample-and-hold neither samples nor holds (cycles 0 to 19), it clears
+the output line to ``vref``, so every read starts sampling from one line level,
+whatever the previous read or the line's level at power-up. While the output is held,
+the charge amplifier flushes the pixel just read, so a pixel driven far above full
+scale is left at ``vref`` and leaves no ghost in the next frame.
 
 A dark reference read is the first read after calibration. It sees the same interval
 since its flush as the calibration's own dark read, so the dark pixel's leakage is
@@ -171,8 +216,11 @@ Noise
 -----
 
 ngspice has no periodic noise analysis, and its devices are silent in transient. The
-noise figure is an estimate from ``.noise`` in the read and hold states, plus the kT/C
-of each reset and sampling event with capacitances simulated from the netlist
-(``scripts/noise.py``). Because the calibration uses one dark read, the temporal noise
+noise figure is an estimate from ``.noise`` (``scripts/noise.py``). Each level frozen
+when a switch opens is taken as the charge that passes that switch, integrated over
+all frequencies, and referred to the output through Cf (or Cpd/Cf for the pixel's own
+levels). The read and hold states are solved with a noiseless DC path across Cf and
+Cs that exists only in the estimate, and capacitances are simulated from the
+netlist. Because the calibration uses one dark read, the temporal noise
 of that read (about the channel's output noise) adds to the trim in silicon. The
 transient benches are noise-free and do not show it.

@@ -15,9 +15,9 @@ module lc_sequencer (
     typedef enum logic {CALIBRATE, READ} mode_t;
 
     // normal read
-    localparam int ReadCycles = 35;
+    localparam int ReadCycles = 38;
     localparam int HoldStart = 24;
-    localparam int FlushEnd = 28;
+    localparam int FlushEnd = 31;
 
     // calibration: flush, end of flush, a read up to its hold, search in the hold, end of flush
     localparam int FlushCycles = 12;
@@ -49,11 +49,13 @@ module lc_sequencer (
     // Phases of a normal read at cycle c. The wide reset opens first and the weak path
     // band-limits the frozen column level. The row opens a cycle before sampling, so the
     // line's kick reaches the column alone. The pixel is flushed in the hold and its reset
-    // level frozen with reset_fine still closed.
+    // level frozen with reset_fine still closed. The wide reset stays closed for six cycles
+    // of the flush, because an overexposed read leaves the amplifier at its upper rail and
+    // it needs about four to return at ss, -20 C.
     function automatic phases_t read_at(input logic [6:0] c);
-        read_at.reset      = c <= 1 || (c >= 25 && c <= 27);
+        read_at.reset      = c <= 1 || (c >= 25 && c <= 30);
         read_at.reset_fine = c <= 7 || c >= 25;
-        read_at.row_enable = (c >= 9 && c <= 18) || (c >= 25 && c <= 33);
+        read_at.row_enable = (c >= 9 && c <= 18) || (c >= 25 && c <= 36);
         read_at.sample     = c >= 20 && c <= 23;
         read_at.flip       = c >= HoldStart;
     endfunction
