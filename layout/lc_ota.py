@@ -18,7 +18,10 @@ PORTS = ["inp", "inn", "out", "ibias", "vdd", "vss"]
 # The connections come from the netlist, and the script stops where this table differs from it.
 DEVICES = {
     "XMPB": (8, 1, 1),
-    "XMPT": (8, 1, 5),
+    "XMPT1": (8, 1, 1),
+    "XMPT2": (8, 1, 1),
+    "XMPT3": (8, 1, 1),
+    "XMPT4": (8, 1, 1),
     "XMP1A": (25, 1, 2),
     "XMP1B": (25, 1, 2),
     "XMP1C": (25, 1, 2),
@@ -27,66 +30,78 @@ DEVICES = {
     "XMP2B": (25, 1, 2),
     "XMP2C": (25, 1, 2),
     "XMP2D": (25, 1, 2),
-    "XMN1": (16, 6, 4),
-    "XMN2": (16, 6, 4),
+    "XMN1": (24, 6, 4),
+    "XMN2": (24, 6, 4),
     "XMNC1": (4, 0.5, 1),
     "XMNC2": (4, 0.5, 1),
-    "XMP3": (24, 2, 4),
-    "XMP4": (24, 2, 4),
-    "XMPC3": (4, 0.5, 1),
-    "XMPC4": (4, 0.5, 1),
-    "XMPAB": (6, 0.5, 1),
+    "XMP3": (16, 2, 4),
+    "XMP4": (16, 2, 4),
+    "XMPC3": (20, 0.5, 4),
+    "XMPC4": (20, 0.5, 4),
+    "XMPAB": (6, 0.5, 2),
     "XMNAB": (2, 0.5, 1),
-    "XMPO": (10, 1, 4),
+    "XMPOA": (8, 1, 2),
+    "XMPOB": (8, 1, 2),
     "XMNO": (10, 0.5, 2),
-    "XMPR1": (5.5, 1, 1),
-    "XMNR": (4, 6, 1),
-    "XMPR2": (2, 1, 1),
-    "XMNCB": (0.5, 1, 1),
-    "XMNCL": (1, 4, 1),
-    "XMPCB": (0.5, 1, 1),
-    "XMPCL": (1.5, 1, 1),
-    "XMNR2": (1.52, 6, 1),
-    "XMPR3": (2, 1, 1),
+    "XMPR1": (4, 1, 1),
+    "XMNR": (5.3, 6, 1),
+    "XMPR2": (1, 1, 1),
+    "XMNCB": (10, 0.5, 2),
+    "XMNCL": (0.5, 4, 1),
+    "XMPCB": (4, 0.5, 1),
+    "XMPCL": (0.64, 1, 1),
+    "XMNR2": (0.42, 6, 1),
+    "XMPR3": (1.6, 1, 1),
     "XMNAD": (2, 0.5, 1),
     "XMNOD": (1, 0.5, 1),
-    "XMPOD": (2, 1, 1),
-    "XMPAD": (6, 0.5, 1),
-    "XMNR3": (1.52, 6, 1),
+    "XMPOD": (1.6, 1, 1),
+    "XMPAD": (6, 0.5, 2),
+    "XMNR3": (1.22, 6, 1),
 }
 
 # capacitors, capm W and L in um, column and row in the bank
-# The output plates sit over the n-channel rows, the quiet rail plates over the input pair.
+# The output plates sit over the n-channel cascodes and the upper sinks, and rail plates over the input pair.
 CAPACITORS = {
-    "XCCN": (20.8, 20.8, 1, 0),
-    "XCCP": (20.8, 20.8, 0, 0),
-    "XCDVCN": (22.4, 22.4, 0, 1),
-    "XCDVABN": (22.4, 22.4, 1, 1),
-    "XCDVABP": (22.4, 22.4, 0, 2),
-    "XCDNBIAS": (22.4, 22.4, 1, 2),
-    "XCDIBIAS": (22.4, 22.4, 0, 3),
-    "XCDVCP": (22.4, 22.4, 1, 3),
+    "XCDIBIAS": (22.4, 22.4, 0, 0),
+    "XCDVABN": (22.4, 22.4, 1, 0),
+    "XCDNBIAS": (22.4, 22.4, 0, 1),
+    "XCDVCN": (22.4, 22.4, 1, 1),
+    "XCCP": (17.2, 17.2, 0, 2),
+    "XCCN": (17.2, 17.2, 1, 2),
+    "XCDVCP": (22.4, 22.4, 0, 3),
+    "XCDVABP": (22.4, 22.4, 1, 3),
+}
+
+# poly resistors, W and L of the marked body in um, column left of the spines
+# Each stands straight up with one head at each end, so its drawn length is the netlist's.
+RESISTORS = {
+    "XRZN": (0.35, 31, 0),
+    "XRZP": (0.35, 31, 1),
 }
 
 # Rows stack bottom to top. A row's drains, sources and taps reach met2 tracks in the channel
 # above it, and its gates reach tracks in the channel below. Nets used in more than one channel,
 # the ports and the capacitor nets meet on met1 spines at the left. The capacitors sit over the
 # spines and rows on met3 and met4, which the rows leave free, and reach the spines on met2 at
-# heights inside the rows, where no channel track runs.
+# heights inside the rows, where no channel track runs. The resistors stand left of the spines
+# and reach them the same way.
 
 # rows bottom to top, islands of shared diffusion, one name per finger
+# The input pair sits right under the folding sinks and the n-channel cascodes, which keeps the
+# folding nodes short, and the two rows of class-AB devices meet in the middle.
 # A dummy D takes its neighbour's diffusion net on all three terminals, so that LVS drops it.
 ROWS = [
-    [["XMNO", "XMNO"], ["XMNOD"], ["XMNCL"], ["XMNR"], ["XMNR2"], ["XMNR3"],
-     ["XMNC1"], ["XMNC2"], ["XMNAB"], ["XMNAD"], ["XMNCB"]],
-    [["D", "XMN2", "XMN2", "XMN1", "XMN1", "D"]],
-    [["D", "XMN1", "XMN1", "XMN2", "XMN2", "D"]],
-    [["XMPO", "XMPO", "XMPO", "XMPO"], ["XMPOD"], ["XMPCL"], ["XMPCB"],
-     ["XMPC3"], ["XMPC4"], ["XMPAB"], ["XMPAD"]],
-    [["D", "XMP4", "XMP4", "XMP3", "XMP3", "XMP3", "XMP3", "XMP4", "XMP4", "D"]],
-    [["D", "XMPB", "XMPT", "XMPT", "XMPT", "XMPT", "XMPT", "D"], ["XMPR1"], ["XMPR2"], ["XMPR3"]],
+    [["D", "XMPB", "XMPT1", "XMPT2", "XMPT3", "XMPT4", "D"], ["XMPR1"], ["XMPR2"], ["XMPR3"]],
     [["D", "XMP1A", "XMP1A", "XMP2A", "XMP2A", "XMP2B", "XMP2B", "XMP1B", "XMP1B",
       "XMP2C", "XMP2C", "XMP1C", "XMP1C", "XMP1D", "XMP1D", "XMP2D", "XMP2D", "D"]],
+    [["D", "XMN2", "XMN2", "XMN1", "XMN1", "D"]],
+    [["D", "XMN1", "XMN1", "XMN2", "XMN2", "D"]],
+    [["XMNO", "XMNO"], ["XMNOD"], ["XMNCL"], ["XMNR"], ["XMNR2"], ["XMNR3"],
+     ["XMNC1"], ["XMNC2"], ["XMNAB"], ["XMNAD"], ["XMNCB", "XMNCB"]],
+    [["XMPOA", "XMPOA", "XMPOB", "XMPOB"], ["XMPOD"], ["XMPCL"], ["XMPCB"],
+     ["XMPC3", "XMPC3", "XMPC3", "XMPC3"], ["XMPC4", "XMPC4", "XMPC4", "XMPC4"],
+     ["XMPAB", "XMPAB"], ["XMPAD", "XMPAD"]],
+    [["D", "XMP4", "XMP4", "XMP3", "XMP3", "XMP3", "XMP3", "XMP4", "XMP4", "D"]],
 ]
 
 # layers
@@ -94,6 +109,7 @@ NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
+POLY_RES = (66, 13)
 LICON = (66, 44)
 LI = (67, 20)
 MCON = (67, 44)
@@ -107,6 +123,7 @@ MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
 CAPM = (89, 44)
+RPM = (86, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
@@ -128,10 +145,15 @@ POWER_W = 1.0
 CAP_GAP_Y = 1.6
 CAP_EXT = 1.0        # bottom plate widened on its right for the via2 landing
 PLATE_SPACE = 1.2    # bottom plate to unrelated met3
+HEAD = 2.08          # poly past the resistor marker, the 2 um contact slot and its surround
+RES_PITCH = 2.5      # rpm 1.27 wide and 0.84 apart, with room to spare
+RES_CLEAR = 2.0      # resistor to the first spine
 
 # Order spines and tracks so that a rail or a decoupled bias lies between two moving nets.
-NET_ORDER = ["vss", "inn", "vdd", "foldn", "nbias", "foldp", "vcn", "out", "ibias", "topp", "vcp",
-             "topn", "vabn", "mirror", "vabp", "tail", "inp", "gaten", "gatep"]
+# The folding nodes come last, next to the rows, because their capacitance sets the second pole.
+NET_ORDER = ["vss", "inn", "vdd", "tail", "ibias", "out", "vcn", "topp", "vcp", "topn", "vabn", "mirror",
+             "vabp", "inp", "abn", "gaten", "ccn", "abp", "gatep", "ccp", "vcphigh", "foldn", "nbias", "foldp",
+             "vcnlow"]
 
 cell = gdstk.Cell(CELL)
 
@@ -160,7 +182,7 @@ def read_netlist():
     for line in text.splitlines():
         if not line[:1].upper() == "X":
             continue
-        words = line.split()
+        words = line.split("$")[0].split()
         params = dict(w.split("=") for w in words if "=" in w)
         nodes = [w for w in words[1:] if "=" not in w]
         model = nodes.pop()
@@ -174,13 +196,14 @@ def check_sizes(instances):
     problems = []
     tables = [(name, size, DEVICES) for name, size in DEVICES.items()]
     tables += [(name, size, CAPACITORS) for name, size in CAPACITORS.items()]
+    tables += [(name, size, RESISTORS) for name, size in RESISTORS.items()]
     for name, size, table in tables:
         if name not in instances:
             problems.append(f"{name} is not in the netlist")
         elif (instances[name]["w"], instances[name]["l"]) != size[:2]:
             netlist = (instances[name]["w"], instances[name]["l"]) + size[2:]
             problems.append(f"{name} differs, the netlist needs \"{name}\": ({', '.join(f'{v:g}' for v in netlist)}),")
-    drawn = set(DEVICES) | set(CAPACITORS)
+    drawn = set(DEVICES) | set(CAPACITORS) | set(RESISTORS)
     problems += [f"{name} is in the netlist but not drawn" for name in instances if name not in drawn]
     for name in DEVICES:
         count = sum(island.count(name) for row in ROWS for island in row)
@@ -365,10 +388,35 @@ def mim(x0, y0, width, length, y_top, y_bottom):
     return (island + 0.75, y_top), (x1 + 0.6, y_bottom)
 
 
+# high-resistance poly resistor
+def resistor(x, y0, width, length):
+    """Draw a res_high_po standing up from (x, y0); return the met1 spans of its bottom and top heads."""
+    y1 = y0 + length + 2 * HEAD
+    rect(POLY, x - width / 2, y0, x + width / 2, y1)
+    rect(POLY_RES, x - width / 2, y0 + HEAD, x + width / 2, y1 - HEAD)
+    # implants and markers around the whole bar, rpm grown to its minimum width
+    rect(NPC, x - width / 2 - 0.095, y0 - 0.095, x + width / 2 + 0.095, y1 + 0.095)
+    rect(PSDM, x - width / 2 - 0.11, y0 - 0.11, x + width / 2 + 0.11, y1 + 0.11)
+    half = max(width / 2 + 0.2, 0.635)
+    rect(RPM, x - half, y0 - 0.2, x + half, y1 + 0.2)
+    # one contact slot per head, li reaching 0.08 into the body as Magic reads it
+    spans = []
+    for bottom, top in ((y0, y0 + HEAD + 0.08), (y1 - HEAD - 0.08, y1)):
+        rect(LICON, x - 0.095, bottom + 0.08, x + 0.095, bottom + 2.08)
+        rect(LI, x - width / 2, bottom, x + width / 2, top)
+        count = math.floor((top - bottom - 0.18 - 0.17) / 0.36) + 1
+        first = (bottom + top - 0.17 - (count - 1) * 0.36) / 2
+        for k in range(count):
+            rect(MCON, x - 0.085, first + k * 0.36, x + 0.085, first + k * 0.36 + 0.17)
+        spans.append((first - 0.06, first + (count - 1) * 0.36 + 0.23))
+    return spans
+
+
 def main():
     instances = read_netlist()
     check_sizes(instances)
-    print(f"lc_ota.py: {len(DEVICES)} transistors, {len(CAPACITORS)} capacitors, {len(ROWS)} rows")
+    print(f"lc_ota.py: {len(DEVICES)} transistors, {len(CAPACITORS)} capacitors, "
+          f"{len(RESISTORS)} resistors, {len(ROWS)} rows")
 
     # plan rows and channel tracks
     plans = [plan_row(row, instances) for row in ROWS]
@@ -399,12 +447,15 @@ def main():
     for sd_tracks, gate_tracks in channel_y:
         for net in list(sd_tracks) + list(gate_tracks):
             uses[net] = uses.get(net, 0) + 1
-    cap_nets = {n for c in CAPACITORS for n in instances[c]["nodes"]}
-    spined = sorted({n for n, count in uses.items() if count > 1} | cap_nets | set(PORTS), key=order)
+    passive_nets = {n for c in CAPACITORS for n in instances[c]["nodes"]}
+    passive_nets |= {n for r in RESISTORS for n in instances[r]["nodes"][:2]}
+    spined = sorted({n for n, count in uses.items() if count > 1} | passive_nets | set(PORTS), key=order)
 
     # spine positions, then the rows
+    # Stand the resistors left of the spines, so that no channel track has to cross them.
+    res_x = {name: 1.0 + column * RES_PITCH for name, (_, _, column) in RESISTORS.items()}
     spine_x = {}
-    x = 0.5
+    x = max(res_x.values()) + RES_CLEAR
     for net in spined:
         width = POWER_W if net in ("vdd", "vss") else TRACK_W
         spine_x[net] = x + width / 2
@@ -429,10 +480,16 @@ def main():
     for i, plan in enumerate(plans):
         up, down = draw_row(plan, core_x, plan["y0"])
         straps += [(i + 1, "sd", s) for s in up] + [(i, "gate", s) for s in down]
-    pmos_rows = [p for p in plans if p["pmos"]]
-    rect(NWELL, core_x - 0.3, pmos_rows[0]["y0"] - 0.3,
-         core_x + max(p["width"] for p in pmos_rows) + 0.3,
-         pmos_rows[-1]["y0"] + pmos_rows[-1]["top"] + 0.3)
+    # one nwell over each run of p-channel rows
+    runs = []
+    for i, plan in enumerate(plans):
+        if plan["pmos"] and i and plans[i - 1]["pmos"]:
+            runs[-1].append(plan)
+        elif plan["pmos"]:
+            runs.append([plan])
+    for run in runs:
+        rect(NWELL, core_x - 0.3, run[0]["y0"] - 0.3, core_x + max(p["width"] for p in run) + 0.3,
+             run[-1]["y0"] + run[-1]["top"] + 0.3)
 
     # channel tracks and straps
     spine_ys = {net: [] for net in spined}
@@ -463,6 +520,23 @@ def main():
         for (sx, sy), net in zip(mim(cx, cy, width, length, y_top, y_bottom), (top, bottom)):
             rect(MET2, min(sx - 0.185, spine_x[net] - 0.16), sy - TRACK_W / 2,
                  max(sx + 0.185, spine_x[net] + 0.16), sy + TRACK_W / 2)
+            via1(spine_x[net], sy)
+            spine_ys[net].append(sy)
+
+    # resistors centred on the rows that hold their first net, each head reaching its spine
+    # through the nearest free stub height
+    for name, (width, length, _) in RESISTORS.items():
+        x = res_x[name]
+        rows = [p for p, nets in zip(plans, sd_nets) if instances[name]["nodes"][0] in nets]
+        middle = sum(p["y0"] + p["height"] / 2 for p in rows) / len(rows)
+        spans = resistor(x, middle - length / 2 - HEAD, width, length)
+        for (low, high), net in zip(spans, instances[name]["nodes"][:2]):
+            free = [s for s in slots if s not in used]
+            sy = min(free, key=lambda s: abs(s - (low + high) / 2))
+            used.add(sy)
+            rect(MET1, x - 0.13, min(low, sy - 0.16), x + 0.13, max(high, sy + 0.16))
+            via1(x, sy)
+            rect(MET2, x - 0.16, sy - TRACK_W / 2, spine_x[net] + 0.16, sy + TRACK_W / 2)
             via1(spine_x[net], sy)
             spine_ys[net].append(sy)
 
@@ -497,7 +571,7 @@ def render(width, height):
     view.max_hier()
     view.zoom_fit()
     PNG.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(PNG), round(1000 * width / height), 1000)
+    view.save_image(str(PNG), round(800 * width / height), 800)
     print(f"lc_ota.py: wrote {PNG.relative_to(ROOT)} ({PNG.stat().st_size // 1024} kB)")
 
 
