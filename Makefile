@@ -44,7 +44,7 @@ signoff: rtl layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # block benches at the crossings of the ranges, outside CI; failures are recorded too
-crossings: rtl
+crossings: rtl layout
 	signoff run benches/crossings.toml; status=$$?; \
 	$(PYTHON) scripts/datasheet.py build/signoff/crossings/spec/values.csv --limits benches/crossings.toml \
 	    --run "make crossings at commit $$(git rev-parse --short HEAD)" --out doc/crossings_table.rst; \

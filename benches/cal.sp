@@ -48,7 +48,7 @@ xline out out_far 0 tb_output_line
 .control
 set num_threads=1
 save v(out) v(vref) v(calibration_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 2n $&stop_time 0 5n
+tran 2n $&stop_time 0 10n
 meas tran t_done when v(calibration_done)=0.9 rise=1
 meas tran out_held find v(out) at=$&residual_time
 meas tran vref_held find v(vref) at=$&residual_time

@@ -32,7 +32,9 @@ vreference reference 0 pwl(0 0 {ramp} 0.3)
 rreference reference vref 20
 
 * clock and reset_n
-vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
+* Start the clock ten cycles before reset_n is let go. The logic sits in reset until then,
+* and clock edges through the wait would only cost time steps.
+vclock clock_source 0 pulse(0 {vdd} {release - 10*period - period/2} 1n 1n {period/2-1n} {period})
 vreset_n reset_n_source 0 pwl(0 0 {release} 0 {release+1n} {vdd})
 
 * logic and channel
@@ -69,7 +71,7 @@ ilight pixel 0 pwl(0 0
 .control
 set num_threads=1
 save v(out) v(vref) v(calibration_done) i(vsupply) v(supply) v(xchannel.ca_out)
-tran 2n $&stop_time 0 5n
+tran 2n $&stop_time 0 10n
 compose charges values $&q0 $&q1 $&q2 $&q3 $&q4 $&q5 $&q6 $&q7 $&q8 $&q9
 
 * check the calibration finished in time
