@@ -2,8 +2,9 @@ lucidcolumn datasheet
 =====================
 
 The channel reads one column of a passive-pixel imager by recharge sampling and trims
-its own dark offset at power-up. Every figure below is from the schematic, with every
-block as transistors and the control logic running in Icarus inside ngspice, at the
+its own dark offset at power-up. Every figure below is from the whole channel with both
+OTAs extracted from the drawn layout (capacitance only), every other block as its
+schematic, and the control logic running in Icarus inside ngspice, at the
 specification's corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high
 resistors and capacitors) and fast (ff, 1.98 V, 85 C, low resistors and capacitors).
 Mismatch rows use fixed seeds. The table is written by ``scripts/datasheet.py`` from
@@ -11,10 +12,35 @@ the figures of a sign-off run, and names that run.
 
 .. include:: datasheet_table.rst
 
-The noise figure is an estimate from ``.noise`` in the read and hold states plus the
-kT/C of each reset and sampling event, because ngspice has no periodic noise
-analysis. The transient benches are noise-free, so the residual dark offset does not
-include the temporal noise of the one dark read that the calibration uses, which is
-about the channel's output noise.
+The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise
+analysis. Each level frozen by an opening switch is the charge through that switch,
+integrated over all frequencies, and the read and hold states are solved with a
+noiseless DC path across Cf and Cs that exists only in the estimate. The transient
+benches are noise-free, so the residual dark offset does not include the temporal
+noise of the one dark read that the calibration uses, which is about the channel's
+output noise.
+
+Drawn OTA
+---------
+
+The charge amplifier's OTA is drawn by ``layout/lc_ota.py`` with a common-centroid
+input pair and dummies at both ends, the folding sinks and the top mirror matched the
+same way, and its compensation and decoupling capacitors as kit MIM over the rows. It
+takes 72.0 by 102.0 um (7346 um2). In the sign-off run named above it has no error in
+the kit's KLayout deck or in Magic's full rules, its LVS matches, and both OTAs of the
+channel are simulated from its extraction.
+
+.. image:: lc_ota_layout.png
+   :width: 60%
+
+Crossings
+---------
+
+Each block's shortest bench was also run outside CI at the crossings of the
+specification's ranges: slow and cold, fast and hot at the low supply, slow at the high
+supply, and passives against transistors. The OTA is extracted there too. The table is
+written by ``make crossings``, and names the commit that it ran.
+
+.. include:: crossings_table.rst
 
 Rows that are not met, and parts not built yet, are listed in ``signoff/pending``.

@@ -39,7 +39,7 @@ def main(argv):
               color="tab:green")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title("Frame at tt, schematic: power-up, calibration, reads")
+    axis.set_title("Frame at tt, OTAs extracted: power-up, calibration, reads")
     axis.legend(loc="upper left", fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
