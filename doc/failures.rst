@@ -95,6 +95,23 @@ Search after re-sampling withdrawn
    the code, and the sample-and-hold's amplifier follows ``vref`` while sampling and
    ``vtrim`` only in the hold, so the sampled charge never depends on the code.
 
+Overload recovery with a short flush
+   After the read at 2.2 times full scale the charge amplifier sat at its upper rail, and
+   when the flush closed the wide reset its OTA took about three cycles to slew the
+   column, the pixel and Cf back, then overshot to the lower rail. With three cycles of
+   wide reset in the flush the column was still 0.13 V above ``vref`` when the wide
+   switch opened, the weak path could not return it, and the next dark read was 22 mV
+   high in ``frame`` at tt. The wide reset now stays closed for six cycles of the flush
+   and a read takes 38 cycles. In a scratch bench of the charge amplifier and the
+   sample-and-hold, the dark read after the overexposed one came within 0.05 mV of the
+   dark read before it at tt, slow and fast (schematic OTA).
+
+Frame past its time-out with the OTA extracted
+   With both OTAs extracted, ``frame`` at tt ran past its 20-minute time-out. The clock
+   now starts ten cycles before ``reset_n`` is let go, since the logic sits in reset
+   until then, and ``frame`` and ``cal`` take steps of at most 10 ns. One ``cal`` run at tt
+   fell from 3 min 47 s to 2 min 33 s with the same residual to 0.1 uV.
+
 lvt pfet shorter than 0.35 um
    The lvt hold switch was first drawn 20/0.15, and ngspice stopped with "could not find
    a valid modelname", because the kit's pfet_01v8_lvt has no model below L = 0.35 um.
