@@ -47,7 +47,8 @@ signoff: rtl layout
 crossings: rtl layout
 	signoff run benches/crossings.toml; status=$$?; \
 	$(PYTHON) scripts/datasheet.py build/signoff/crossings/spec/values.csv --limits benches/crossings.toml \
-	    --run "make crossings at commit $$(git rev-parse --short HEAD)" --out doc/crossings_table.rst; \
+	    --netlist "schematic, OTA extracted" --run "make crossings at commit $$(git rev-parse --short HEAD)" \
+	    --out doc/crossings_table.rst; \
 	echo "crossings: signoff exited $$status"
 
 # the test command of the README

@@ -40,3 +40,15 @@ def test_bad_values_fail_and_write_nothing(case, tmp_path):
                              "--limits", str(LIMITS)], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0
     assert not out.exists()
+
+
+def test_own_rows_and_netlist_label(tmp_path):
+    out = tmp_path / "table.rst"
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "datasheet.py"),
+                             str(CASES / "values_good.csv"), "--run", "run X", "--out", str(out),
+                             "--limits", str(LIMITS), "--limits", str(ROOT / "signoff" / "lucidcolumn.toml"),
+                             "--netlist", "schematic, OTAs extracted"], capture_output=True, text=True,
+                            cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert "schematic, OTAs extracted, run X" in text and "settled_read" in text
