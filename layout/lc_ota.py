@@ -38,12 +38,12 @@ DEVICES = {
     "XMP4": (16, 2, 4),
     "XMPC3": (20, 0.5, 4),
     "XMPC4": (20, 0.5, 4),
-    "XMPAB": (6, 0.5, 2),
-    "XMNAB": (2, 0.5, 1),
+    "XMPAB": (12, 0.5, 4),
+    "XMNAB": (4, 0.5, 1),
     "XMPOA": (8, 1, 2),
     "XMPOB": (8, 1, 2),
     "XMNO": (10, 0.5, 2),
-    "XMPR1": (4, 1, 1),
+    "XMPR1": (11.5, 2, 2),
     "XMNR": (5.3, 6, 1),
     "XMPR2": (1, 1, 1),
     "XMNCB": (10, 0.5, 2),
@@ -51,12 +51,12 @@ DEVICES = {
     "XMPCB": (4, 0.5, 1),
     "XMPCL": (0.64, 1, 1),
     "XMNR2": (0.42, 6, 1),
-    "XMPR3": (1.6, 1, 1),
-    "XMNAD": (2, 0.5, 1),
-    "XMNOD": (1, 0.5, 1),
-    "XMPOD": (1.6, 1, 1),
-    "XMPAD": (6, 0.5, 2),
-    "XMNR3": (1.22, 6, 1),
+    "XMPR3": (11, 2, 2),
+    "XMNAD": (4, 0.5, 1),
+    "XMNOD": (2.5, 0.5, 1),
+    "XMPOD": (4, 1, 1),
+    "XMPAD": (12, 0.5, 4),
+    "XMNR3": (2.2, 6, 1),
 }
 
 # capacitors, capm W and L in um, column and row in the bank
@@ -66,8 +66,8 @@ CAPACITORS = {
     "XCDVABN": (22.4, 22.4, 1, 0),
     "XCDNBIAS": (22.4, 22.4, 0, 1),
     "XCDVCN": (22.4, 22.4, 1, 1),
-    "XCCP": (17.2, 17.2, 0, 2),
-    "XCCN": (17.2, 17.2, 1, 2),
+    "XCCP": (18, 18, 0, 2),
+    "XCCN": (18, 18, 1, 2),
     "XCDVCP": (22.4, 22.4, 0, 3),
     "XCDVABP": (22.4, 22.4, 1, 3),
 }
@@ -91,7 +91,7 @@ RESISTORS = {
 # folding nodes short, and the two rows of class-AB devices meet in the middle.
 # A dummy D takes its neighbour's diffusion net on all three terminals, so that LVS drops it.
 ROWS = [
-    [["D", "XMPB", "XMPT1", "XMPT2", "XMPT3", "XMPT4", "D"], ["XMPR1"], ["XMPR2"], ["XMPR3"]],
+    [["D", "XMPB", "XMPT1", "XMPT2", "XMPT3", "XMPT4", "D"], ["XMPR1", "XMPR1"], ["XMPR2"], ["XMPR3", "XMPR3"]],
     [["D", "XMP1A", "XMP1A", "XMP2A", "XMP2A", "XMP2B", "XMP2B", "XMP1B", "XMP1B",
       "XMP2C", "XMP2C", "XMP1C", "XMP1C", "XMP1D", "XMP1D", "XMP2D", "XMP2D", "D"]],
     [["D", "XMN2", "XMN2", "XMN1", "XMN1", "D"]],
@@ -100,7 +100,7 @@ ROWS = [
      ["XMNC1"], ["XMNC2"], ["XMNAB"], ["XMNAD"], ["XMNCB", "XMNCB"]],
     [["XMPOA", "XMPOA", "XMPOB", "XMPOB"], ["XMPOD"], ["XMPCL"], ["XMPCB"],
      ["XMPC3", "XMPC3", "XMPC3", "XMPC3"], ["XMPC4", "XMPC4", "XMPC4", "XMPC4"],
-     ["XMPAB", "XMPAB"], ["XMPAD", "XMPAD"]],
+     ["XMPAB", "XMPAB", "XMPAB", "XMPAB"], ["XMPAD", "XMPAD", "XMPAD", "XMPAD"]],
     [["D", "XMP4", "XMP4", "XMP3", "XMP3", "XMP3", "XMP3", "XMP4", "XMP4", "D"]],
 ]
 
