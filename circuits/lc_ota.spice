@@ -75,7 +75,7 @@ XMPCB vcp vcp vcphigh vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 
 XMNR2 vcp nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/6, 0.22 uA
 
 * class-AB n-side bias, replica branch in series with the control device's twin
-* This side sets the quiescent current, with XMNAB carrying most of the folded branch and XMPAB a few tenths of a microamp.
+* This side sets the quiescent current, with XMNAB carrying most of the folded branch and XMPAB 0.1 to 0.4 uA.
 * An even split would need several microamps more at ff, 85 C, past the supply budget.
 XMPR3 vabn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 11/2, 2.2 uA at tt, long for matching
 XMNAD vabn vabn abn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of XMNAB
