@@ -22,6 +22,7 @@
 .csparam read_length={read_length}
 .csparam reads={reads}
 .csparam stop_time={stop_time}
+.csparam full_scale_charge={full_scale_charge}
 
 * supply ramp and reference through their source impedance
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
@@ -98,7 +99,12 @@ while k < reads
   let charge_fc = charges[k]*1e15
   let held_pp_mv = pp_k*1000
   echo "frame read $&k charge_fc $&charge_fc out_v $&out_k vref_v $&vref_k"
-  echo "held_pp_mv = $&held_pp_mv"
+  * Judge the hold of reads up to full scale, whose output the ADC takes.
+  if charges[k] le full_scale_charge*1.001
+    echo "held_pp_mv = $&held_pp_mv"
+  else
+    echo "frame: held output of read $&k moves $&held_pp_mv mV peak to peak, above full scale, not judged"
+  end
   let k = k + 1
 end
 

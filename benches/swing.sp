@@ -81,7 +81,12 @@ while k < reads
   let charge_fc = fractions[k]*full_scale_charge*1e15
   let held_pp_mv = pp_k*1000
   echo "swing read $&k charge_fc $&charge_fc out_v $&out_k"
-  echo "held_pp_mv = $&held_pp_mv"
+  * Judge the hold of reads up to full scale, whose output the ADC takes.
+  if fractions[k] le 1.001
+    echo "held_pp_mv = $&held_pp_mv"
+  else
+    echo "swing: held output of read $&k moves $&held_pp_mv mV peak to peak, above full scale, not judged"
+  end
   let k = k + 1
 end
 

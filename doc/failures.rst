@@ -214,11 +214,33 @@ Wider sinks add read noise
    58 uA. The sinks, the zero resistors and the read bandwidth are left to be traded
    together.
 
-Class-AB control unbalanced
-   With the smaller replica currents the floating class-AB pfet carries 0.06 to 0.3 uA
-   against 3 to 3.8 uA in its nfet, so the output quiescent current moves with mismatch.
-   It is the likely cause of the 60 to 78 degree spread of ``loop_ca`` over ten fast
-   seeds, and is not rebalanced yet.
+Quiescent current collapsing over mismatch
+   With the OTA drawn and extracted, ``loop_ca`` fell from 60.9 degrees at nominal to
+   39.1 degrees in the flush and 43.6 in reset at slow on one seed, and to 54.9 at fast,
+   because the output stage's quiescent current, set by small short devices, dropped to
+   about 2.3 uA at that seed. Shifting each device's threshold by one sigma showed the
+   sink reference (4/1) as the largest term, whose error the folded branch triples, then
+   the n-side replica source and the floating nfet pair. The sink reference is now 11.5/2,
+   the n-side replica source 11/2, the floating pair and its twins 12/0.5 and 4/0.5, the
+   output replicas a quarter of the output devices, and the Miller capacitors 0.65 pF.
+   The worst seed now gives 66.4 degrees at slow and 61.9 at fast (extracted).
+
+Long floating devices cost the reset loop
+   The floating pair drawn 24/1 and 8/2 for matching took the reset loop at fast from
+   70.4 to 57.7 degrees (schematic), because those devices carry the signal between the
+   output gates. They stay at L = 0.5, and so does the output NMOS, which at 10/1 gave
+   60.7 degrees against 68.4.
+
+Floating pair left unbalanced
+   The floating pfet carries 0.1 to 0.4 uA against about 3 uA in the floating nfet. The
+   replica currents rise about 2.1 times from slow to fast against 1.4 to 1.75 times for
+   the folded branch, and every balanced trial drew 60 to 62 uA at fast. The n side sets
+   the quiescent current, which stays 4.6 to 12.3 uA from slow to fast.
+
+Settling left with little margin
+   The longer sink reference and the 0.65 pF capacitors slowed the charge amplifier at
+   slow from 896 to 998 ns (``settle``, extracted); 0.62 pF gained 44 ns but left 59.9
+   degrees at one fast seed. The settling row is met by 2 ns at slow.
 
 Noise estimate
 --------------
@@ -272,6 +294,18 @@ Coupling between the folding nodes
    Alphabetically adjacent spines gave 18.9 fF from one folding node to the other in the
    extracted netlist. A hand-written spine order puts a rail or a decoupled bias between
    moving nets, for 9.2 fF.
+
+Folding-node wiring took the phase margin
+   The first placement put the input pair on the top row with the folding spines at the
+   far left, about 77 fF on each folding node, and the extracted ``loop_ca`` fell to 58.6
+   degrees in reset at fast and 59.1 in the flush at slow. The input pair now sits
+   directly under the sinks and cascodes, the folding spines next to the rows with the
+   sink bias between them, and the Miller resistors left of the spines, for 52 fF.
+
+Netlist comments read as nodes
+   The layout script reads the OTA's connections from its netlist, and took the words of
+   a ``$`` comment as nodes and the last one as the model. It now drops everything after
+   ``$``.
 
 Comparator
 ----------
