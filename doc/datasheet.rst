@@ -28,7 +28,10 @@ input pair and dummies at both ends, the folding sinks and the top mirror matche
 same way, and its compensation and decoupling capacitors as kit MIM over the rows. It
 takes 72.0 by 102.0 um (7346 um2). In the sign-off run named above it has no error in
 the kit's KLayout deck or in Magic's full rules, its LVS matches, and both OTAs of the
-channel are simulated from its extraction.
+channel are simulated from its extraction. The charge amplifier's loop with the OTA
+extracted is judged in its own configuration, ``signoff/lucidcolumn_ota.toml``:
+
+.. include:: datasheet_ota_table.rst
 
 .. image:: lc_ota_layout.png
    :width: 60%

@@ -98,7 +98,7 @@ Calibration takes 85 clock cycles from the release of ``reset_n``:
        ``vref`` through the amplifier in unity gain; the comparator is enabled and
        auto-zeroed in cycles 0 to 9
    * - 12 to 18
-     - end of the flush, as in cycles 28 to 34 of a normal read
+     - end of the flush, as in cycles 31 to 37 of a normal read
    * - 19 to 42
      - dark read of the pixel, exactly cycles 0 to 23 of a normal read
    * - 43 to 84
@@ -108,7 +108,7 @@ Calibration takes 85 clock cycles from the release of ``reset_n``:
    * - 85
      - ``calibration_done`` rises and the half cell turns on
    * - 85 to 91
-     - end of the flush, as in cycles 28 to 34 of a normal read; the comparator turns off at
+     - end of the flush, as in cycles 31 to 37 of a normal read; the comparator turns off at
        cycle 92, where the first normal read starts
 
 The half cell stays off during the search, which keeps the largest code whose output
@@ -121,7 +121,7 @@ before a normal read does.
 Normal read
 -----------
 
-A normal read takes 35 cycles, and reads follow back to back.
+A normal read takes 38 cycles, and reads follow back to back.
 
 .. list-table::
    :header-rows: 1
@@ -174,31 +174,31 @@ A normal read takes 35 cycles, and reads follow back to back.
      - low
      - low
      - high
-   * - 25 to 27
+   * - 25 to 30
      - high
      - high
      - high
      - low
      - high
-   * - 28 to 33
+   * - 31 to 36
      - low
      - high
      - high
      - low
      - high
-   * - 34
+   * - 37
      - low
      - high
      - low
      - low
      - high
 
-The output is valid for the ADC from cycle 24 to cycle 34. Each reset that freezes a
+The output is valid for the ADC from cycle 24 to cycle 37. Each reset that freezes a
 level opens in two steps. The wide switch opens first, and the weak path
 (``reset_fine``, about 700 kohm of res_high_po) stays closed for 600 ns, about three of
 its time constants with Cf, so the level frozen on the column is band-limited. The
-pixel's own reset level is frozen the same way at the end of the flush in cycles 28 to
-34, where ``row_enable`` opens while ``reset_fine`` is still closed.
+pixel's own reset level is frozen the same way at the end of the flush in cycles 31 to
+37, where ``row_enable`` opens while ``reset_fine`` is still closed.
 
 The row switch opens a cycle before sampling starts, so the output line's kick at the
 start of sampling reaches the column alone, whose charge is conserved, and never the
@@ -206,7 +206,9 @@ pixel. While the sample-and-hold neither samples nor holds (cycles 0 to 19), it 
 the output line to ``vref``, so every read starts sampling from one line level,
 whatever the previous read or the line's level at power-up. While the output is held,
 the charge amplifier flushes the pixel just read, so a pixel driven far above full
-scale is left at ``vref`` and leaves no ghost in the next frame.
+scale is left at ``vref`` and leaves no ghost in the next frame. The wide reset stays
+closed for six cycles of that flush, because after an overexposed read the amplifier
+needs about four cycles to return from its upper rail at ss, -20 C.
 
 A dark reference read is the first read after calibration. It sees the same interval
 since its flush as the calibration's own dark read, so the dark pixel's leakage is

@@ -23,46 +23,61 @@ the gm/ID tables in `doc/gmid/` (made by `make gmid`). The control logic is in `
 and runs inside ngspice through `d_cosim` with Icarus Verilog. The user guide,
 `doc/user_guide.rst`, gives the ports, the power-up rule and the read timing.
 
+
 ## Results
 
-Every figure is from the schematic, with every block as transistors and the logic in
-Icarus, from the sign-off run of commit 70a8e01 in CI (`signoff run
-signoff/lucidcolumn.toml` at tt, slow and fast, ten fixed mismatch seeds for the dark
-offset and the comparator). A range gives the least and the greatest figure over
-corners, samples and configurations. Rows marked open are not met yet and stand in
-`signoff/pending` with the parts not built yet; the last four rows are the design's own
-budgets. `doc/frame_tt.png` shows the frame bench at tt from the same run.
+Every figure below is from the sign-off run of commit ed79b6d in CI (`signoff run`
+on both configurations in `signoff/`, at tt, slow and fast). The charge amplifier's and
+the sample-and-hold's OTAs are simulated extracted from the drawn layout
+(`layout/lc_ota.py`, capacitance only); every other block is its schematic, and the
+logic runs in Icarus. The row marked drawn OTA judges the charge amplifier's loop with
+the OTA extracted in `signoff/lucidcolumn_ota.toml`. A range gives the least and the
+greatest figure over corners, mismatch samples (ten fixed seeds a corner, with the
+nominal run) and configurations. Rows below the line are the design's own budgets.
+Rows marked pending are not built yet and stand in `signoff/pending`.
 
-| row | limit | result | bench and corners | status |
+| row | limit | result | bench | status |
 | --- | --- | --- | --- | --- |
-| main_typical | at most 1 % of full scale | 0.1088 (tt) | `frame`, tt | met |
-| main | at most 1 % of full scale | 0.0928 (slow) to 0.1887 (fast) | `frame`, fast, slow, tt | met |
-| swing | at least 1.1 V | 1.238 (slow) to 1.591 (fast) | `swing`, fast, slow, tt | met |
-| settling | at most 1000 ns | 566.7 (fast) to 934.3 (slow) | `settle`, fast, slow, tt | met |
-| dark_offset | at least -2 and at most 2 mV | -2.261 (tt sample 1) to 0.6899 (slow sample 2) | `cal`, fast, slow, tt | open |
-| calibration_time | at most 100 cycles | 86 (fast) to 86 (tt) | `cal`, fast, slow, tt | met |
-| noise | at most 800 uV rms | 881.8 (slow) to 1624 (fast) | `noise`, fast, slow, tt | open |
-| power | at most 470 uW | 188.4 (tt) | `frame`, tt | met |
-| startup | at most 20 us | 0 (fast ramp=100u) to 4.839 (slow ramp=1u) | `startup`, fast, slow, tt | met |
-| stability_charge_amp | at least 60 degrees | 59.86 (fast) to 89.46 (slow) | `loop_ca`, fast, slow, tt | open |
-| stability_sample_hold | at least 60 degrees | 63.01 (fast) to 72.58 (slow) | `loop_sh`, fast, slow, tt | met |
-| model_agreement | at most 1 % of full scale | not built | `model` | pending |
-| inl | at most 0.1 % of full scale | not built | `model` | pending |
-| logic_bench | at most 0 failures | not built | `logic` | pending |
-| logic_reset | at most 0 outputs | not built | `logic` | pending |
-| flow_routing | at most 0 violations | not built | `flow` | pending |
-| flow_setup | at least 0 ns | not built | `flow` | pending |
-| flow_hold | at least 0 ns | not built | `flow` | pending |
-| settled_read | at most 0.1 % of the read | 0.02581 (tt) to 0.05234 (slow) | `settle`, fast, slow, tt | met |
-| comparator_offset | at least -400 and at most 400 uV | -28.38 (tt sample 3) to 24.35 (tt sample 1) | `comparator`, tt | met |
-| dac_step | at least 0.7 and at most 1.3 mV | 0.8257 (slow) to 1.218 (fast) | `dac`, fast, slow, tt | met |
-| dac_range | at least 22 mV | 25.27 (slow) to 39.14 (fast) | `dac`, fast, slow, tt | met |
+| main_typical | at most 1 % of full scale | 0.0386 (tt) | `frame`, tt | met |
+| main | at most 1 % of full scale | 0.0193 (fast) to 0.0386 (tt) | `frame`, tt, slow, fast | met |
+| swing | at least 1.1 V | 1.231 (slow) to 1.546 (fast) | `swing`, tt, slow, fast | met |
+| settling | at most 1000 ns | 585.4 (fast) to 997.9 (slow) | `settle`, tt, slow, fast | met |
+| dark_offset | at least -2, at most 2 mV | -0.7327 (fast sample 5) to 0.9256 (fast sample 7) | `cal`, tt, slow, fast, 10 seeds | met |
+| calibration_time | at most 100 cycles | 85 (tt) | `cal`, tt, slow, fast | met |
+| noise | at most 800 uV rms | 515.3 (slow) to 695.6 (fast) | `noise`, tt, slow, fast | met |
+| power | at most 470 uW | 170 (tt) | `frame`, tt | met |
+| startup | at most 20 us | 0 (tt ramp=10u) to 4.839 (slow ramp=1u) | `startup`, tt, slow, fast | met |
+| stability_charge_amp | at least 60 degrees | 64.02 (fast) to 88.55 (tt) | `loop_ca`, tt, slow, fast | met |
+| stability_charge_amp, drawn OTA | at least 60 degrees | 64.02 (fast) to 88.55 (tt) | `loop_ca` on the OTA's own configuration, tt, slow, fast | met |
+| stability_sample_hold | at least 60 degrees | 68.7 (fast) to 98.86 (slow) | `loop_sh`, tt, slow, fast | met |
+| model_agreement | at most 1 % of full scale | not built | `model`, tt, slow, fast | pending |
+| inl | at most 0.1 % of full scale | not built | `model`, tt, slow, fast | pending (stretch) |
+| logic_bench | at most 0 failures | not built | `logic`, tt | pending |
+| logic_reset | at most 0 outputs | not built | `logic`, tt | pending |
+| flow_routing | at most 0 violations | not built | `flow`, tt | pending |
+| flow_setup | at least 0 ns | not built | `flow`, tt | pending |
+| flow_hold | at least 0 ns | not built | `flow`, tt | pending |
+| | | | | |
+| settled_read | at most 0.1 % of the read | 0.01911 (slow) to 0.07049 (fast) | `settle`, tt, slow, fast | met |
+| dark_offset_mean | at least -0.3, at most 0.3 mV | -0.1247 (tt, mean of 10 samples) to 0.1217 (fast, mean of 10 samples) | `cal`, tt, slow, fast, 10 seeds | met |
+| untrimmed_offset | at least -22, at most 22 mV | -5.881 (slow sample 3) to 7.349 (fast sample 1) | `cal`, tt, slow, fast, 10 seeds | met |
+| dark_offset_line_low | at least -2, at most 2 mV | -0.4434 (tt) to 0.504 (slow) | `frame`, tt, slow, fast | met |
+| dark_after_full | at least -0.5, at most 0.5 mV | -0.0768 (slow) to 0.0213 (tt) | `frame`, tt, slow, fast | met |
+| dark_after_overexposed | at least -0.5, at most 0.5 mV | 0.0345 (slow) to 0.0718 (tt) | `frame`, tt, slow, fast | met |
+| held_ripple_frame | at most 1 mV | 3.661e-05 (slow) to 0.0003498 (fast) | `frame`, tt, slow, fast | met |
+| held_ripple_swing | at most 1 mV | 0.005746 (slow) to 0.06137 (fast) | `swing`, tt, slow, fast | met |
+| stability_charge_amp_mismatch | at least 60 degrees | 61.94 (fast sample 5) to 90.02 (tt sample 6) | `loop_ca`, tt, slow, fast, 10 seeds | met |
+| stability_sample_hold_mismatch | at least 60 degrees | 57.3 (slow sample 10) to 103.5 (slow sample 9) | `loop_sh`, tt, slow, fast, 10 seeds | open, pending |
+| comparator_offset | at least -400, at most 400 uV | -18.86 (tt sample 1) to 13.37 (tt sample 6) | `comparator`, tt, 10 seeds | met |
+| dac_step | at least 0.7, at most 1.3 mV | 0.8257 (slow) to 1.218 (fast) | `dac`, tt, slow, fast | met |
+| dac_range | at least 22 mV | 20.32 (slow sample 1) to 42.87 (fast sample 5) | `dac`, tt, slow, fast, 10 seeds | open, pending |
 
 ## Running it
 
 You need ngspice 45 with its `d_cosim` Icarus interface, Icarus Verilog 13, GNU make,
-Python 3.11, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that
-judges the project against its limits. Only a run whose last line reads
+Python 3.11 with gdstk and klayout (`requirements.txt`), Magic, Netgen and KLayout for
+the layout checks, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool
+that judges the project against its limits. Only a run whose last line reads
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure left is on the
 pending list, `signoff/pending`.
 
@@ -74,6 +89,13 @@ make setup
 make frame
 ```
 
+Draw the OTA, which writes `build/layout/lc_ota.gds` and the picture
+`doc/lc_ota_layout.png`:
+
+```
+make layout
+```
+
 Run the tests, which are the script tests and `signoff run` on every configuration in
 `signoff/`:
 
@@ -82,19 +104,23 @@ make test
 ```
 
 `make test` runs every bench of `signoff/lucidcolumn.toml` at the three corners, with
-ten mismatch samples a corner for the dark offset: 22 minutes on 8 cores in CI for commit 70a8e01, and 26 to 28 minutes when other simulations shared the machine. One `cal` run, the longest
-that is repeated (33 times), took 2 min 22 s of one core at tt
-(`signoff sim signoff/lucidcolumn.toml cal --corner tt --samples 0`, with other
-simulations sharing the machine), and one `frame` run about 7 minutes.
+ten mismatch samples a corner for the dark offset and both loop benches, then checks
+and extracts the drawn OTA and runs its loop bench and its planted fault: 30 min 8 s on 8 cores for commit ed79b6d.
+One `cal` run, the longest that is repeated (33 times), takes 2 min 33 s of one core at
+tt (measured by hand on the signoff run folder's deck on an idle core, with the OTA extracted before its last resize; 2 min 29 s to 4 min 12 s for the 33 runs under the load of CI), and one `frame` run about 15 to 18 minutes under the load of CI.
+
+`make crossings` runs each block's shortest bench outside CI at the crossings of the
+specification's ranges and writes `doc/crossings_table.rst`.
 
 ## Layout of the repository
 
 | folder | holds |
 | --- | --- |
 | `circuits/` | one subcircuit a file |
-| `benches/` | ngspice testbenches, one for each figure, and their shared fixture |
+| `benches/` | ngspice testbenches, one for each figure, their shared fixture, and the crossings configuration |
 | `rtl/` | the control logic |
+| `layout/` | the gdstk script of the drawn OTA |
 | `scripts/` | measurement, noise and datasheet scripts |
 | `tests/` | tests of the scripts, with their known-answer inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the specification's limits, the pending list and the planted faults |
-| `doc/` | user guide, design review, design failures, gm/ID tables, plots |
+| `signoff/` | the sign-off configurations, the specification's limits, the pending list and the planted faults |
+| `doc/` | user guide, datasheet, design review, design failures, gm/ID tables, plots |
