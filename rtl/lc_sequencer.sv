@@ -44,7 +44,7 @@ module lc_sequencer (
     mode_t mode, next_mode;
     logic [6:0] cycle, next_cycle;
     logic [6:0] step_cycle;
-    phases_t read_phases, next_phases;
+    phases_t next_phases;
 
     // Phases of a normal read at cycle c. The wide reset opens first and the weak path
     // band-limits the frozen column level. The row opens a cycle before sampling, so the
