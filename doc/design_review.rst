@@ -131,7 +131,7 @@ are over ten fixed seeds a corner, together with the nominal run.
    * - D5
      - medium
      - The OTA's tail and output PMOS each took one mismatch draw (``m=``), and the folded branch carried about 3 uA.
-     - Separate instances for the tail (four) and the output PMOS (two halves); the folded branch carries 3.7 uA at tt, 3.2 to 5.3 uA over ten seeds at fast (schematic).
+     - Separate instances for the tail (four) and the output PMOS (two halves); the folded branch carries 3.1 uA at tt (schematic), and the class-AB bias was resized so the output stage's quiescent current holds over mismatch (see the design failures).
      - ``loop_ca`` and ``loop_sh`` over ten seeds at every corner: stability_charge_amp_mismatch 61.9 (fast sample 5) to 90 degrees (tt sample 6); stability_sample_hold_mismatch 57.3 (slow sample 10) to 103 degrees (slow sample 9).
    * - D6
      - medium
