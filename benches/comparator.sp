@@ -47,7 +47,7 @@ save v(decision) v(strobe) v(vdd) i(vsupply)
 * Bisect the trip point. Each trial repeats the auto-zero and strobes once.
 set low = -3e-3
 set high = 3e-3
-repeat 14
+repeat 12
   let trial = ($low + $high) / 2
   alterparam level1 = $&trial
   alterparam level2 = $&trial
