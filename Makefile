@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/lc_sequencer.sv rtl/lc_calibration.sv rtl/lc_control.sv rtl/lc_control_cosim.sv
 
-.PHONY: all setup rtl layout gmid cases frame plot test script-tests signoff crossings clean
+.PHONY: all setup rtl layout gmid cases frame plot test script-tests signoff crossings results clean
 
 all: rtl layout
 
@@ -50,6 +50,11 @@ crossings: rtl layout
 	    --netlist "schematic, OTA extracted" --run "make crossings at commit $$(git rev-parse --short HEAD)" \
 	    --out doc/crossings_table.rst; \
 	echo "crossings: signoff exited $$status"
+
+# results table of the README from the last signoff run in build/
+results:
+	$(PYTHON) scripts/results_table.py --run signoff/lucidcolumn.toml,build/signoff/lucidcolumn \
+	    --run "signoff/lucidcolumn_ota.toml,build/signoff/lucidcolumn_ota,drawn OTA,on the OTA's own configuration"
 
 # the test command of the README
 test: rtl script-tests signoff

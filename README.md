@@ -36,6 +36,7 @@ greatest figure over corners, mismatch samples (ten fixed seeds a corner, with t
 nominal run) and configurations. Rows below the line are the design's own budgets.
 Rows marked pending are not built yet and stand in `signoff/pending`.
 
+<!-- results table, written by scripts/results_table.py -->
 | row | limit | result | bench | status |
 | --- | --- | --- | --- | --- |
 | main_typical | at most 1 % of full scale | 0.0386 (tt) | `frame`, tt | met |
@@ -71,6 +72,7 @@ Rows marked pending are not built yet and stand in `signoff/pending`.
 | comparator_offset | at least -400, at most 400 uV | -18.86 (tt sample 1) to 13.37 (tt sample 6) | `comparator`, tt, 10 seeds | met |
 | dac_step | at least 0.7, at most 1.3 mV | 0.8257 (slow) to 1.218 (fast) | `dac`, tt, slow, fast | met |
 | dac_range | at least 22 mV | 20.32 (slow sample 1) to 42.87 (fast sample 5) | `dac`, tt, slow, fast, 10 seeds | open, pending |
+<!-- end of results table -->
 
 ## Running it
 
