@@ -1,5 +1,5 @@
 * flip-around sample-and-hold
-.subckt lc_sample_hold in out vref vtrim sample flip ibias vdd vss
+.subckt lc_sample_hold in line vref vtrim sample flip ibias vdd vss
 
 XOTA follow inn drive ibias vdd vss lc_ota
 
@@ -8,7 +8,7 @@ XOTA follow inn drive ibias vdd vss lc_ota
 XMSREF follow holdb vref vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSTRIM follow hold vtrim vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* sampling capacitor, 0.5 pF, bottom plate on the line
+* sampling capacitor, 0.5 pF, bottom plate on the held output, joined to the line through the isolation resistor
 XCS top out sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
 * buffer the phases
@@ -100,19 +100,19 @@ XMSPARKP drive parkb inn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * Keep the input switch narrow, a few kohm into 2.5 pF, so the line draws its charge from the charge amplifier over about 10 ns.
 * A wide switch dips the charge amplifier output by 0.3 V at the start of sampling, and its loop needs over 400 ns to recover to 1 mV.
 * Use lvt devices: with regular ones a signal near 0.9 V finds neither side on at ss, -20 C, 1.62 V.
-XMSINN in track out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSINP in trackb out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSINN in track line vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSINP in trackb line vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Clear the line to vref whenever it neither samples nor holds.
 * Every read then starts sampling from one level, so the charge amplifier's recovery from the line's kick
 * never depends on the previous read or on the line's level at power-up.
 * An nfet suffices, because its source is the vref side; minimum size keeps the kick into vref short.
-XMSCLR out clear vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSCLR line clear vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * flip the capacitor around the amplifier, summing-node switch as small as the top-plate switch
 XMSFTOP top hold inn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Join the amplifier to the line through a weak switch first, so the loop can follow while the amplifier slews its compensation capacitance to the line level.
+* Join the amplifier to the bottom plate through a weak switch first, so the loop can follow while the amplifier slews its compensation capacitance to the line level.
 * A strong switch at once drags the line toward the parked level and the top plate 0.4 V below ground.
 * lvt, so it passes every level at the slow corner
 XMSWN drive hold out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -123,7 +123,14 @@ XMSWP drive holdb out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.
 XMSFN drive strong out vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMSFP drive strongb out vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
+* Isolate the line from the hold loop with about 10 kohm between the held output on Cs's bottom plate and the line.
+* The loop then feeds back from the bottom plate, and the line's 2 pF adds a zero near the crossing
+* instead of a load on the output stage, whose pole falls with its quiescent current under mismatch at slow.
+* No current flows at DC, so the held level is unchanged, and the line follows with a time constant near 25 ns.
+XRISO out line vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 9.9 kohm at tt, 8.2 to 10.9 kohm over corners
+
 * wire estimates
+CWOUT out vss 3f
 CWTOP top vss 5f
 CWINN inn vss 5f
 CWFOLLOW follow vss 3f
