@@ -242,6 +242,22 @@ Settling left with little margin
    slow from 896 to 998 ns (``settle``, extracted); 0.62 pF gained 44 ns but left 59.9
    degrees at one fast seed. The settling row is met by 2 ns at slow.
 
+Hold loop loaded by the line
+   At slow sample 10 the OTA's output stage ran at 2.9 uA against 4.8 uA at nominal, and
+   with the line's 2 pF on its output the hold loop fell to 57.3 degrees (``loop_sh``,
+   extracted); the crossing of slow transistors with low res and cap gave 59.8 at 0.9 V.
+   About 10 kohm of res_high_po now joins Cs's bottom plate to the line, and the loop
+   closes on the bottom plate, so the line adds a zero near the crossing instead of a load.
+   Slow sample 10 gives 73.9 degrees and the crossing 81.8 (``loop_sh``, scratch sweep from
+   5.7 to 14 kohm gave 67.2 to 76.7 at slow sample 10). The sample-and-hold's settling at
+   slow rose from 723 to 775 ns and the noise at tt fell from 600 to 569 uV.
+
+Bottom-plate net renamed under the noise estimate
+   The noise estimate finds Cs by its net ``out`` in the sample-and-hold. A first version
+   of the isolation resistor put the bottom plate on a new net, and the estimate stopped
+   with no capacitor found. The bottom plate keeps the name ``out`` and the port to the
+   line is ``line``.
+
 Noise estimate
 --------------
 
