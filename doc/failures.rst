@@ -255,8 +255,8 @@ Hold loop loaded by the line
 Bottom-plate net renamed under the noise estimate
    The noise estimate finds Cs by its net ``out`` in the sample-and-hold. A first version
    of the isolation resistor put the bottom plate on a new net, and the estimate, called on
-   that netlist, stopped with no capacitor found. The bottom plate keeps the name ``out`` and the port to the
-   line is ``line``.
+   that netlist, stopped with no capacitor found. The bottom plate keeps the name ``out``
+   and the port to the line is ``line``.
 
 Noise estimate
 --------------
