@@ -398,3 +398,23 @@ DAC sink without a cascode
 
 DAC current at fast
    8.8 uA at fast with units of iunit/12. Units of iunit/16 draw 6.9 uA.
+
+DAC range short at one seed
+   At slow sample 1 the range above ``vref`` was 20.3 mV against 22 (``dac``, sign-off run
+   of commit ed79b6d). Two terms took it: the step, 0.72 mV against 0.83 at nominal,
+   because ``iunit`` from the bias runs 13.7% low at that seed, and the DAC's own offset
+   at code 32, -1.9 mV, set by the four-unit sink reference. Units of W/L 1/16, an
+   eight-unit sink reference and cascodes at L = 1 cut the offset from 0.98 to 0.38 LSB
+   sigma at tt over 40 seeds (scratch operating points), but left 21.8 mV at slow sample 1
+   with the old resistor. A wider resistor of 17.8 kohm (w = 1.41 um) raises the step by 5%
+   and halves its mismatch, for 23.1 mV at slow sample 1 and a nominal step of 0.87 to
+   1.26 mV from slow to fast. The step over fast seeds still reaches 1.36 mV, because the
+   bias current's spread over corners and seeds is about 1.84 to 1, where 22 mV at slow
+   and 1.3 mV at fast allow 1.83.
+
+DAC code sweep as operating points
+   A DC sweep or one operating point per code was no faster than the transient, since
+   every point fell back to gmin stepping. The ``dac`` bench steps the codes at 0.35 us,
+   about five filter time constants, with a 20 ns maximum step, and takes the half cell
+   from two operating points: 6.4 s against 27.9 s at tt seed 3 on the same DAC, with
+   the same figures to 0.01 mV.
