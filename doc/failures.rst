@@ -113,12 +113,12 @@ Frame past its time-out with the OTA extracted
    fell from 3 min 47 s to 2 min 33 s with the same residual to 0.1 uV.
 
 CI past 30 minutes
-   The sign-off run of commit a096ad3 took 36.6 minutes of CI, and ``cal``, 33 runs of
-   about 2 to 4 minutes, was two thirds of it. Two kit buffers on ``clock`` and
+   CI took 30 min 8 s on 8 cores for commit ed79b6d, and ``cal``, 33 runs of about 2 to
+   4 minutes each, was the largest part of it. Two kit buffers on ``clock`` and
    ``reset_n`` in the fixture fed only the logic's bridge and took half of ``cal``'s
    Newton iterations at every edge: 37334 against 18462 without them, and 113 s against
-   65 s for one ``cal`` run at tt on an idle core, timed with ``time``, for a residual of
-   -0.345 mV against -0.377. The extracted OTAs, 88 devices against 40 in the
+   65 s for one ``cal`` run at tt on an idle core, timed with ``time``, with a residual of
+   -0.377 mV against -0.345. The extracted OTAs, 88 devices against 40 in the
    schematic, cost about a fifth of a ``cal`` run and stay. Three simulator settings were
    tried and dropped: ``bypass=1`` was 20% faster but moved the same residual to
    -1.93 mV, the loop benches without gmin stepping converged to other operating
