@@ -29,13 +29,13 @@ r4 c3 far 250
 c4 far vss 500f
 .ends tb_output_line
 
-* Control logic in Icarus, phases out through kit buffers
+* Control logic in Icarus, clock and reset through kit buffers, phases out through kit buffers
 .subckt tb_logic clock_source reset_n_source decision reset reset_fine row_enable sample flip
 + autozero strobe comparator_enable trim5 trim4 trim3 trim2 trim1 trim0 half calibration_done
 + vdd vss
-* Take the clock and reset_n straight into the input bridge. They reach only the logic, and a
-* kit buffer's edges on the clock took half the Newton iterations of a whole-channel run.
-ainputs [clock_source reset_n_source decision] [clock_d reset_n_d decision_d] to_logic
+xclock clock_source vss vss vdd vdd clock sky130_fd_sc_hd__buf_2
+xreset_n reset_n_source vss vss vdd vdd reset_n sky130_fd_sc_hd__buf_2
+ainputs [clock reset_n decision] [clock_d reset_n_d decision_d] to_logic
 acontrol [clock_d reset_n_d decision_d] [reset_d reset_fine_d row_enable_d sample_d flip_d
 + autozero_d strobe_d comparator_enable_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d half_d
 + calibration_done_d] null control

@@ -114,16 +114,23 @@ Frame past its time-out with the OTA extracted
 
 CI past 30 minutes
    CI took 30 min 8 s on 8 cores for commit ed79b6d, and ``cal``, 33 runs of about 2 to
-   4 minutes each, was the largest part of it. Two kit buffers on ``clock`` and
-   ``reset_n`` in the fixture fed only the logic's bridge and took half of ``cal``'s
-   Newton iterations at every edge: 37334 against 18462 without them, and 113 s against
-   65 s for one ``cal`` run at tt on an idle core, timed with ``time``, with a residual of
-   -0.377 mV against -0.345. The extracted OTAs, 88 devices against 40 in the
-   schematic, cost about a fifth of a ``cal`` run and stay. Three simulator settings were
-   tried and dropped: ``bypass=1`` was 20% faster but moved the same residual to
-   -1.93 mV, the loop benches without gmin stepping converged to other operating
-   points, and ``trtol``, ``method=gear`` and a tighter ``tmax`` gave no gain. The
-   comparator's bisection takes 12 steps instead of 14, still under 1 uV.
+   4 minutes each, was the largest part of it. The DAC bench's code sweep (below) and a
+   comparator bisection of 12 steps instead of 14, still under 1 uV, took some of it back.
+   Taking ``clock`` and ``reset_n`` straight into the logic's input bridge, without the
+   two kit buffers that fed only the logic, halved ``cal``'s Newton iterations (18462
+   against 37334) and its time at tt (65 s against 113 s on an idle core, timed with
+   ``time``), and was dropped. In the sign-off run of commit 0e6a829 without the
+   buffers, ``frame`` read the same 165 fC 2.3 mV apart in two reads, the charge
+   amplifier's output differing from the first cycle of the transfer, for main 0.52% at
+   tt against 0.020% with the buffers on the same design, and dark_offset_mean at slow
+   read 0.39 mV against 0.13 mV with the buffers (``cal``, ``signoff sim`` at slow, ten
+   seeds). The circuit is the same in both, so the difference is the simulator's, most
+   likely its longer steps at the clock edges without the buffers' sharp edges; that
+   cause was not isolated. Three simulator settings were tried on ``cal`` and dropped:
+   ``bypass=1`` was 20% faster but moved the same residual to -1.93 mV, the loop benches
+   without gmin stepping converged to other operating points, and ``trtol``,
+   ``method=gear`` and a tighter ``tmax`` gave no gain. The extracted OTAs, 88 devices
+   against 40 in the schematic, cost about a fifth of a ``cal`` run and stay.
 
 lvt pfet shorter than 0.35 um
    The lvt hold switch was first drawn 20/0.15, and ngspice stopped with "could not find
