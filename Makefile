@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/lc_sequencer.sv rtl/lc_calibration.sv rtl/lc_control.sv rtl/lc_control_cosim.sv
 
-.PHONY: all setup rtl layout gmid cases frame plot test script-tests signoff crossings results clean
+.PHONY: all setup rtl layout gmid cases frame plot test script-tests signoff crossings results datasheet clean
 
 all: rtl layout
 
@@ -55,6 +55,16 @@ crossings: rtl layout
 results:
 	$(PYTHON) scripts/results_table.py --run signoff/lucidcolumn.toml,build/signoff/lucidcolumn \
 	    --run "signoff/lucidcolumn_ota.toml,build/signoff/lucidcolumn_ota,drawn OTA,on the OTA's own configuration"
+
+# datasheet tables from the last signoff run in build/, named by RUN
+datasheet:
+	@test -n "$(RUN)" || { echo "datasheet: name the run that made build/signoff, as RUN=\"...\""; exit 1; }
+	$(PYTHON) scripts/datasheet.py build/signoff/lucidcolumn/spec/values.csv \
+	    --limits signoff/lucidcolumn.limits.toml --limits signoff/lucidcolumn.toml \
+	    --netlist "schematic, both OTAs extracted" --run "$(RUN)" --out doc/datasheet_table.rst
+	$(PYTHON) scripts/datasheet.py build/signoff/lucidcolumn_ota/spec/values.csv \
+	    --limits signoff/lucidcolumn_ota.limits.toml \
+	    --netlist "extracted layout" --run "$(RUN)" --out doc/datasheet_ota_table.rst
 
 # the test command of the README
 test: rtl script-tests signoff

@@ -5,10 +5,10 @@ The plan was reviewed before design by readers who had only the requirements and
 plan, each working concrete failing cases through it (R1 to R13, C1 to C4). The first
 transistor-level landing was then read netlist by netlist and simulated block by block,
 with more seeds and crossings than CI runs (D1 to D6), and the revised plan was given
-to one more reader (E1 to E5). Findings met while building the revision are F1 to F4.
+to one more reader (E1 to E5). Findings met while building the revision are F1 to F7.
 The table keeps each finding with its fix and the test or run that covers it.
 
-Results are from the sign-off run of commit ed79b6d in CI (``signoff run`` on
+Results are from the sign-off run of commit 7d7cea5 in CI (``signoff run`` on
 ``signoff/lucidcolumn.toml`` and ``signoff/lucidcolumn_ota.toml`` at tt, slow and fast).
 Both OTAs are simulated extracted from the drawn layout (capacitance only) and every
 other block as its schematic, except where a result says otherwise. Mismatch ranges
@@ -27,52 +27,52 @@ are over ten fixed seeds a corner, together with the nominal run.
      - high
      - The calibration's first read after power-up finds the dark pixel leaked toward 0 V, about 210 fC, above full scale. The charge amplifier saturates and leaves the pixel about 15 mV short of vref, which the trim carries as a 68 mV error.
      - The calibration starts with a 12-cycle flush with ``reset`` closed, so the pixel recharges to vref through the amplifier in unity gain and Cf never overloads.
-     - ``cal`` starts with the pixel at 0 V: dark_offset -0.733 (fast sample 5) to 0.926 mV (fast sample 7). ``frame`` reads a dark pixel after a full-scale one: dark_after_full -0.0768 (slow) to 0.0213 mV (tt).
+     - ``cal`` starts with the pixel at 0 V: dark_offset -0.794 (fast sample 1) to 0.843 mV (fast sample 2). ``frame`` reads a dark pixel after a full-scale one: dark_after_full -0.118 (slow) to 0.0202 mV (fast).
    * - R2
      - high
      - A search that only compares truncates, so the residual spans a whole step times (1 + Cp/Cs), 1.3 to 1.44 mV on one side.
      - A half-step DAC cell turns the truncation into rounding. The half cell is off during the search and on from ``calibration_done`` (finding C1).
-     - ``cal``: dark_offset_mean at tt -0.125 mV (tt, mean of 10 samples), slow 0.12 mV (slow, mean of 10 samples), fast 0.122 mV (fast, mean of 10 samples). The logic bench that checks the half cell's timing is not built yet (pending).
+     - ``cal``: dark_offset_mean at tt -0.0919 mV, slow 0.134 mV, fast -0.103 mV (means of 10 samples). The logic bench that checks the half cell's timing is not built yet (pending).
    * - R3
      - high
      - Trial codes applied in the hold see another gain than a normal read.
      - Withdrawn in the review of the first landing: the summing node's charge is conserved in sampling and in the hold alike, so a code change moves the output by the same (1 + Cp/Cs) times the change of ``vtrim`` either way. The search now changes only the code in the hold of one dark read (D4, E3).
-     - ``cal``: dark_offset -0.733 (fast sample 5) to 0.926 mV (fast sample 7).
+     - ``cal``: dark_offset -0.794 (fast sample 1) to 0.843 mV (fast sample 2).
    * - R4
      - high
      - Input offset storage with a gain of 10 leaves 0.75 to 1.1 mV sigma, which breaks the 2 mV residual at 3 sigma.
      - Output offset storage in three of four preamplifier stages, total gain about 1300 at tt.
-     - ``comparator`` bench, row comparator_offset (own budget, 400 uV): -18.9 (tt sample 1) to 13.4 uV (tt sample 6) (schematic; the comparator has no OTA).
+     - ``comparator`` bench, row comparator_offset (own budget, 400 uV): -18.3 (tt sample 1) to 13.9 uV (tt sample 6) (schematic; the comparator has no OTA).
    * - R5
      - high
      - The charge amplifier's reset level is multiplied by (Ccol + Cin)/Cf, about 7 at Cf = 150 fF, for 840 to 940 uV in total.
      - Cf is 300 fF with a 1.2 pF bench pixel, so the gain is about 3.8; the reset opens in two steps (D2).
-     - ``noise``, each term in its log: output noise 515 (slow) to 696 uV rms (fast).
+     - ``noise``, each term in its log: output noise 493 (slow) to 653 uV rms (fast).
    * - R6
      - high
      - At the flip the bottom plate drops from up to 1.4 V to the parked amplifier output and drives the floating top plate to about -0.8 V.
      - The output line and the bottom plate are precharged from ``ca_out`` while sampling, and the flip closes a weak switch before the strong one.
-     - ``swing`` records the top plate's minimum in the hold at full scale and at 130% in its log; swing 1.23 (slow) to 1.55 V (fast).
+     - ``swing`` records the top plate's minimum in the hold at full scale and at 130% in its log; swing 1.23 (slow) to 1.54 V (fast).
    * - R7
      - medium
      - At 85 C the dark pixel leaks about 0.4 nA; a read 7.4 us after the trimmed one carries about 10 mV more.
      - The dark reference read is a flush followed by a read after the same interval as in the calibration.
-     - ``cal`` at the fast corner, whose pixel is the kit diode with its leakage: dark_offset at fast -0.733 (fast sample 5) to 0.926 mV (fast sample 7).
+     - ``cal`` at the fast corner, whose pixel is the kit diode with its leakage: dark_offset at fast -0.794 (fast sample 1) to 0.843 mV (fast sample 2).
    * - R8
      - medium
      - The swing of 0.30 to 1.40 V is exactly 1.1 V, so any compression near the top fails at 1.62 V.
      - The amplifiers keep their gain from 0.24 to 1.46 V at 1.62 V, and ``swing`` reads in 5% steps above 80% of full scale and interpolates the 1% crossing.
-     - ``swing``: 1.23 (slow) to 1.55 V (fast).
+     - ``swing``: 1.23 (slow) to 1.54 V (fast).
    * - R9
      - medium
      - Input pairs sized for gm alone give about 2.9 mV sigma each, so the untrimmed offset can reach 23 mV against a DAC range that shrinks at the corners.
      - Pairs and folding sinks sized for about 1.2 mV sigma; the DAC keeps at least 22 mV each way.
-     - Row untrimmed_offset (own, at most 22 mV each way, code 32 with the half cell off): -5.88 (slow sample 3) to 7.35 mV (fast sample 1). ``dac`` (schematic): dac_range 20.3 (slow sample 1) to 42.9 mV (fast sample 5), dac_step 0.826 (slow) to 1.22 mV (fast).
+     - Row untrimmed_offset (own, at most 22 mV each way, code 32 with the half cell off): -5.36 (slow sample 9) to 8.41 mV (fast sample 1). ``dac`` (schematic): dac_range 23.1 (slow sample 1) to 44.0 mV (fast sample 5), dac_step 0.872 (slow) to 1.26 mV (fast).
    * - R10
      - medium
      - About 600 devices with a 0.1 ns step at three corners and ten seeds take hours of CPU.
      - Decks set their own step, the calibration deck starts from an operating point with ``reset_n`` low, and one ``cal`` run is held to 3 minutes.
-     - One ``cal`` run at tt with the extracted OTAs: 2 min 33 s of one core (measured by hand on the signoff run folder's deck on an idle core, with the OTA extracted before its last resize; 2 min 29 s to 4 min 12 s for the 33 runs under the load of CI). The whole of CI: 30 min 8 s on 8 cores for commit ed79b6d.
+     - With the extracted OTAs, the 33 ``cal`` runs took 62 to 97 s each and the three ``frame`` runs 425 to 458 s under the load of CI (from the run folders' file times). The whole of CI, timed with ``time``: 12 min 28 s on 8 cores for commit 7d7cea5.
    * - R11
      - low
      - The start-up row did not say where the 20 us starts.
@@ -82,104 +82,119 @@ are over ten fixed seeds a corner, together with the nominal run.
      - medium
      - The row switch's charge injection was sampled at one point in a normal read and long after in the search.
      - ``row_enable`` falls before sampling starts in every read (D4).
-     - ``cal``: dark_offset -0.733 (fast sample 5) to 0.926 mV (fast sample 7).
+     - ``cal``: dark_offset -0.794 (fast sample 1) to 0.843 mV (fast sample 2).
    * - R13
      - medium
      - The charge amplifier was still settling from the reset switch's injection when a normal read sampled it, while the search re-sampled a settled level.
      - The search no longer samples again (D4), and the two-step reset settles the injection through the weak path before the row closes.
-     - ``settle``: settled_read 0.0191 (slow) to 0.0705 % of the read (fast).
+     - ``settle``: settled_read 0.0315 (slow) to 0.0700 % of the read (fast).
    * - C1
      - high
      - The half cell switched on during the search and off at the end keeps a code 0.5 to 1.5 steps below the best.
      - The half cell is off during the search and turns on with ``calibration_done``.
-     - ``rtl/lc_calibration.sv``; ``cal``: dark_offset -0.733 (fast sample 5) to 0.926 mV (fast sample 7).
+     - ``rtl/lc_calibration.sv``; ``cal``: dark_offset -0.794 (fast sample 1) to 0.843 mV (fast sample 2).
    * - C2
      - medium
      - A settling bench that measures each amplifier against its own final value passes a level that the row switch froze before the charge amplifier had settled.
      - ``settle`` also compares the held read with the same read with ``row_enable`` and ``sample`` stretched four times, less an equally stretched dark read; own row settled_read, 0.1%.
-     - ``settle``: settled_read 0.0191 (slow) to 0.0705 % of the read (fast).
+     - ``settle``: settled_read 0.0315 (slow) to 0.0700 % of the read (fast).
    * - C3
      - high
      - With ``reset_n`` released as soon as the supply is valid, calibration can finish before the bias has started and keep a wrong code.
      - ``reset_n`` must stay low until 20 us after the supply reaches 90% (user guide), and ``frame`` starts from a supply ramp and releases ``reset_n`` then.
-     - ``frame``: main 0.0193 (fast) to 0.0386 % of full scale (tt).
+     - ``frame``: main 0.0201 (tt) to 0.0771 % of full scale (fast).
    * - C4
      - medium
      - An overexposed pixel is not reset by its read, because the clipped amplifier cannot hold the column, and leaves about 38% of full scale in the next frame.
      - The charge amplifier flushes the pixel just read during the hold, with ``reset``, ``reset_fine`` and ``row_enable`` closed (see F3).
-     - ``frame`` reads a pixel at 2.2 times full scale and then a dark one: dark_after_overexposed 0.0345 (slow) to 0.0718 mV (tt).
+     - ``frame`` reads a pixel at 2.2 times full scale and then a dark one: dark_after_overexposed -0.0069 (slow) to 0.0663 mV (tt).
    * - D1
      - high
      - The sample-and-hold's hold switches were regular-threshold gates, about 98 kohm near 0.9 V at ss, -20 C, 1.62 V, so the hold loop fell to 14 degrees and a 60% read rang 97 mV through the hold.
-     - The strong hold switch is lvt, nfet 10/0.15 and pfet 20/0.35, and the weak one lvt too; the strong switch has at most 972 ohm from 0.3 to 1.4 V at slow (schematic).
-     - ``loop_sh`` in the hold from 0.3 to 1.4 V in 0.1 V steps at every corner, with the switch's resistance in its log: stability_sample_hold 68.7 (fast) to 98.9 degrees (slow); over seeds, stability_sample_hold_mismatch 57.3 (slow sample 10) to 103 degrees (slow sample 9). Held output's peak-to-peak over the last 300 ns of each hold: held_ripple_frame 3.66e-05 (slow) to 0.00035 mV (fast), held_ripple_swing 0.00575 (slow) to 0.0614 mV (fast).
+     - The strong hold switch is lvt, nfet 10/0.15 and pfet 20/0.35, and the weak one lvt too; the strong switch has at most 972 ohm from 0.3 to 1.4 V at slow (schematic). About 10 kohm of res_high_po isolates the line from the hold loop (F5).
+     - ``loop_sh`` in the hold from 0.3 to 1.4 V in 0.1 V steps at every corner, with the switch's resistance in its log: stability_sample_hold 89.9 (slow) to 98.9 degrees (slow); over seeds, stability_sample_hold_mismatch 68.6 (fast sample 5) to 104 degrees (tt sample 5). Held output's peak-to-peak over the last 300 ns of each hold: held_ripple_frame 3.80e-05 (slow) to 0.00157 mV (tt), held_ripple_swing 0.00174 (slow) to 0.00575 mV (fast).
    * - D2
      - high
      - The OTA's output noise plateau above the loop's crossing was frozen whole by a reset switch that opens in tens of picoseconds, about 290 uV at the column at tt.
      - Each reset that freezes a level opens in two steps, ``reset`` and then ``reset_fine``, a minimum switch in series with 700 um of res_high_po (620 kohm at ff, 85 C, low res). The OTA's Miller capacitors go to the output gates through about 27 kohm, so the cascodes' noise stays out of the output; its unity-gain output noise fell from 401 to 234 uV at tt (schematic, scratch .noise deck).
-     - ``noise`` at every corner: 515 (slow) to 696 uV rms (fast). ``loop_ca`` in both fine-reset configurations: stability_charge_amp 64 (fast) to 88.6 degrees (tt). ``settle``: settling 585 (fast) to 998 ns (slow).
+     - ``noise`` at every corner: 493 (slow) to 653 uV rms (fast). ``loop_ca`` in both fine-reset configurations: stability_charge_amp 64.0 (fast) to 88.6 degrees (tt). ``settle``: settling 585 (fast) to 998 ns (slow).
    * - D3
      - high
      - The noise estimate read low: no DC path across Cf or Cs in the read and hold states, and only sqrt(kT Cpd)/Cf for the pixel.
      - Each frozen term is the charge through the opening switch integrated over all frequencies; the pixel terms are the pixel node's noise in the state that the row freezes; the read and hold states have a noiseless DC path that exists only in the estimate.
-     - ``noise`` prints every term and the operating point in its log: 515 (slow) to 696 uV rms (fast). Known-answer test on a switch, 10 kohm and 1 pF: 63.3 aC against sqrt(kT C) = 64.4 aC, and the factor-of-2 case is refused (``tests/test_noise.py``).
+     - ``noise`` prints every term and the operating point in its log: 493 (slow) to 653 uV rms (fast). Known-answer test on a switch, 10 kohm and 1 pF: 63.3 aC against sqrt(kT C) = 64.4 aC, and the factor-of-2 case is refused (``tests/test_noise.py``).
    * - D4
      - high
      - With the row switch closed when sampling started, the output line's kick reached the pixel, and the trim depended on the line's level before the read: about -1.6 mV at tt.
      - ``row_enable`` opens a cycle before ``sample`` rises in every read, the search changes only the code in the hold of one normal dark read, the sample-and-hold clears the line between reads (F1) and the comparator keeps its bias on (F2).
-     - ``cal``: dark_offset -0.733 (fast sample 5) to 0.926 mV (fast sample 7); dark_offset_mean tt -0.125 mV (tt, mean of 10 samples), slow 0.12 mV (slow, mean of 10 samples), fast 0.122 mV (fast, mean of 10 samples). ``frame``: dark_after_full -0.0768 (slow) to 0.0213 mV (tt), dark_after_overexposed 0.0345 (slow) to 0.0718 mV (tt); dark_offset_line_low (line from 0 V at power-up) -0.443 (tt) to 0.504 mV (slow), against ``cal`` whose line powers up near 1.7 V.
+     - ``cal``: dark_offset -0.794 (fast sample 1) to 0.843 mV (fast sample 2); dark_offset_mean tt -0.0919 mV, slow 0.134 mV, fast -0.103 mV (means of 10 samples). ``frame``: dark_after_full -0.118 (slow) to 0.0202 mV (fast), dark_after_overexposed -0.0069 (slow) to 0.0663 mV (tt); dark_offset_line_low (line from 0 V at power-up) -0.218 (tt) to 0.226 mV (fast), against ``cal`` whose line powers up near 1.7 V.
    * - D5
      - medium
      - The OTA's tail and output PMOS each took one mismatch draw (``m=``), and the folded branch carried about 3 uA.
      - Separate instances for the tail (four) and the output PMOS (two halves); the folded branch carries 3.1 uA at tt (schematic), and the class-AB bias was resized so the output stage's quiescent current holds over mismatch (see the design failures).
-     - ``loop_ca`` and ``loop_sh`` over ten seeds at every corner: stability_charge_amp_mismatch 61.9 (fast sample 5) to 90 degrees (tt sample 6); stability_sample_hold_mismatch 57.3 (slow sample 10) to 103 degrees (slow sample 9).
+     - ``loop_ca`` and ``loop_sh`` over ten seeds at every corner: stability_charge_amp_mismatch 61.9 (fast sample 5) to 90.0 degrees (tt sample 6); stability_sample_hold_mismatch 68.6 (fast sample 5) to 104 degrees (tt sample 5).
    * - D6
      - medium
      - At ff, 1.98 V, 85 C the output-side p-cascode had 0.184 V across it against 0.173 V of saturation voltage.
      - The p-cascode bias is a diode-connected replica of the output PMOS, so it tracks the output device's source-gate voltage; the top mirror is 16/2.
-     - ``loop_ca`` prints every device's vds and vdsat at mid-scale in its log. The smallest margin |vds| - vdsat of the charge amplifier's OTA devices at mid-scale, read from the logs of the run named above, is 90 mV at slow and 58 mV at fast at nominal, so the 50 mV target is met there. Over the ten seeds it falls to 70 mV at slow and 25 mV at fast, so it is not held under mismatch, which no row of the project judges.
+     - ``loop_ca`` prints every device's vds and vdsat at mid-scale in its log. The smallest margin ``|vds| - vdsat`` of the charge amplifier's OTA devices at mid-scale, read from the logs of the run named above with the dummies (``|vds|`` under 1 mV) left out, is 90 mV at slow and 58 mV at fast at nominal, so the 50 mV target is met there. Over the ten seeds it falls to 70 mV at slow and 25 mV at fast, so it is not held under mismatch, which no row of the project judges.
    * - E1
      - high
      - R in parallel with Cf puts a pole below a zero in the feedback factor: 200 kohm gives 45 degrees with the pixel attached at ff.
      - The weak path is 700 um of res_high_po, at least 600 kohm at the fast corner.
-     - ``loop_ca`` with and without the pixel in the fine reset, within stability_charge_amp 64 (fast) to 88.6 degrees (tt); the OTA drawn and extracted, 64 (fast) to 88.6 degrees (tt).
+     - ``loop_ca`` with and without the pixel in the fine reset, within stability_charge_amp 64.0 (fast) to 88.6 degrees (tt); the OTA drawn and extracted, 64 (fast) to 88.6 degrees (tt).
    * - E2
      - high
      - A long-channel weak switch carries about 200 fC of channel charge, 340 mV at ``ca_out``.
      - A minimum switch on the column side in series with the resistor.
-     - untrimmed_offset -5.88 (slow sample 3) to 7.35 mV (fast sample 1), inside dac_range 20.3 (slow sample 1) to 42.9 mV (fast sample 5).
+     - untrimmed_offset -5.36 (slow sample 9) to 8.41 mV (fast sample 1), inside dac_range 23.1 (slow sample 1) to 44.0 mV (fast sample 5).
    * - E3
      - high
      - In the hold, a code change also moves the charge of the OTA's inverting-input side sampled at the code present while sampling, 0.65 mV for a 12 mV trim.
      - The sample-and-hold's OTA follows vref while sampling and ``vtrim`` only in the hold, through two minimum nfet switches.
-     - ``cal``: dark_offset_mean tt -0.125 mV (tt, mean of 10 samples), slow 0.12 mV (slow, mean of 10 samples), fast 0.122 mV (fast, mean of 10 samples) (own row, within 0.3 mV).
+     - ``cal``: dark_offset_mean tt -0.0919 mV, slow 0.134 mV, fast -0.103 mV (means of 10 samples) (own row, within 0.3 mV).
    * - E4
      - medium
      - The hold switch's resistance peaks at a level that moves with corner, so a 0.3 V grid of loop points misses it.
      - Every switch in the hold loop is sized for its worst level at every corner.
-     - ``loop_sh`` steps the hold level by 0.1 V and prints the switch's resistance at each level: stability_sample_hold 68.7 (fast) to 98.9 degrees (slow).
+     - ``loop_sh`` steps the hold level by 0.1 V and prints the switch's resistance at each level: stability_sample_hold 89.9 (slow) to 98.9 degrees (slow).
    * - E5
      - medium
      - Opening the row before sampling freezes the pixel's share of the charge, about 250 uV at the output, and no term covered it.
      - The noise estimate adds the freeze at the row's opening and integrates every pixel term over all frequencies.
-     - ``noise``, term c in its log; output noise 515 (slow) to 696 uV rms (fast).
+     - ``noise``, term c in its log; output noise 493 (slow) to 653 uV rms (fast).
    * - F1
      - high
      - Found in design: the calibration's dark read sampled ``ca_out`` 1.2 mV above a normal dark read at tt, because its output line powered up near 1.7 V and the charge amplifier had not recovered from pulling the line down when sampling ended.
      - The sample-and-hold clears the line to vref whenever it neither samples nor holds, so every read starts sampling from one level.
-     - ``frame``: dark_after_full -0.0768 (slow) to 0.0213 mV (tt); dark_offset_line_low -0.443 (tt) to 0.504 mV (slow); ``cal``: dark_offset -0.733 (fast sample 5) to 0.926 mV (fast sample 7).
+     - ``frame``: dark_after_full -0.118 (slow) to 0.0202 mV (fast); dark_offset_line_low -0.218 (tt) to 0.226 mV (fast); ``cal``: dark_offset -0.794 (fast sample 1) to 0.843 mV (fast sample 2).
    * - F2
      - high
      - Found in design: the comparator switched its bias diode off when ``comparator_enable`` fell, which kicked the shared bias block's mirror gates; the first dark read after calibration sat 1.2 mV below the next ones, -1.35 mV at tt.
      - The preamplifier keeps its 2 uA diode on and switches only its stages.
-     - ``cal``: dark_offset -0.733 (fast sample 5) to 0.926 mV (fast sample 7).
+     - ``cal``: dark_offset -0.794 (fast sample 1) to 0.843 mV (fast sample 2).
    * - F3
      - high
      - Found in design: after an overexposed read the OTA leaves its upper rail slowly, and with three cycles of wide reset in the flush the next dark read was 22 mV high at tt.
      - The wide reset stays closed for six cycles of the flush, and a read takes 38 cycles.
-     - ``frame``: dark_after_overexposed 0.0345 (slow) to 0.0718 mV (tt).
+     - ``frame``: dark_after_overexposed -0.0069 (slow) to 0.0663 mV (tt).
    * - F4
      - medium
      - Found in design: with the OTA extracted, ``frame`` ran past its 20-minute time-out.
      - The clock starts ten cycles before ``reset_n`` is let go, and ``frame`` and ``cal`` take steps of at most 10 ns; the residual at tt moved by under 1 uV.
-     - One ``frame`` run and one ``cal`` run within their time-outs in CI: 30 min 8 s on 8 cores for commit ed79b6d.
+     - ``frame`` runs of 425 to 458 s against their 30-minute time-out and ``cal`` runs of 62 to 97 s against 10 minutes, in the run named above.
+   * - F5
+     - high
+     - Found in design: the output line's 2 pF loaded the sample-and-hold's output stage inside the hold loop, whose pole falls with the stage's quiescent current under mismatch at slow; slow sample 10 held 57.3 to 59.9 degrees, and the crossing of slow transistors with low passives 59.8 degrees.
+     - The hold loop feeds back from Cs's bottom plate, and about 10 kohm of res_high_po joins it to the line, so the line adds a zero near the crossing instead of a load; no current flows at DC, so the held level is unchanged.
+     - ``loop_sh``: stability_sample_hold_mismatch 68.6 (fast sample 5) to 104 degrees (tt sample 5). ``make crossings`` at commit f42d81f: stability_sample_hold at least 81.8 degrees (slow transistors with low passives). ``settle``: settling 585 (fast) to 998 ns (slow).
+   * - F6
+     - medium
+     - Found in design: at slow sample 1 the DAC spanned 20.3 mV above ``vref`` against 22, because the bias current ran 13.7% low there and the four-unit sink reference set an offset of -1.9 mV at code 32.
+     - Units of W/L 1/16, an eight-unit sink reference with cascodes at L = 1, and a 17.8 kohm resistor of twice the width for a 1.04 mV step at tt.
+     - ``dac``: dac_range 23.1 (slow sample 1) to 44.0 mV (fast sample 5), dac_step 0.872 (slow) to 1.26 mV (fast).
+   * - F7
+     - high
+     - Found in design: with ``clock`` and ``reset_n`` taken straight into the logic's input bridge to save simulation time, ``frame`` read the same 165 fC 2.3 mV apart in two reads (main 0.52% at tt) and dark_offset_mean at slow read 0.39 mV in the sign-off run of commit 0e6a829, on the same circuit. With a 2 ns maximum step instead of 10 ns the same deck gave main 0.028%, so the error came from the long steps without the buffers' edges.
+     - The kit buffers on ``clock`` and ``reset_n`` stay in the fixture.
+     - ``frame``: main 0.0201 (tt) to 0.0771 % of full scale (fast); with the buffers and a 2 ns maximum step, 0.046% at tt (scratch copy of the sign-off deck). ``cal``: dark_offset_mean at slow 0.134 mV (mean of 10 samples).

@@ -114,8 +114,11 @@ Frame past its time-out with the OTA extracted
 
 CI past 30 minutes
    CI took 30 min 8 s on 8 cores for commit ed79b6d, and ``cal``, 33 runs of about 2 to
-   4 minutes each, was the largest part of it. The DAC bench's code sweep (below) and a
-   comparator bisection of 12 steps instead of 14, still under 1 uV, took some of it back.
+   4 minutes each, was the largest part of it. For commit 7d7cea5 it took 12 min 28 s,
+   with ``cal`` runs of 62 to 97 s and ``frame`` runs of 425 to 458 s (from the run
+   folders' file times). Between the two, the DAC bench came to sweep its codes (below)
+   and the comparator's bisection to take 12 steps instead of 14, still under 1 uV; what
+   else of the difference came from the machine's load was not measured.
    Taking ``clock`` and ``reset_n`` straight into the logic's input bridge, without the
    two kit buffers that fed only the logic, halved ``cal``'s Newton iterations (18462
    against 37334) and its time at tt (65 s against 113 s on an idle core, timed with
@@ -124,9 +127,12 @@ CI past 30 minutes
    amplifier's output differing from the first cycle of the transfer, for main 0.52% at
    tt against 0.020% with the buffers on the same design, and dark_offset_mean at slow
    read 0.39 mV against 0.13 mV with the buffers (``cal``, ``signoff sim`` at slow, ten
-   seeds). The circuit is the same in both, so the difference is the simulator's, most
-   likely its longer steps at the clock edges without the buffers' sharp edges; that
-   cause was not isolated. Three simulator settings were tried on ``cal`` and dropped:
+   seeds). The circuit is the same in both, so the difference is the simulator's. With a
+   maximum step of 2 ns instead of 10, ``frame`` at tt gave main 0.028% without the
+   buffers, the two reads of 165 fC 0.05 mV apart, and 0.046% with them (scratch copies
+   of the sign-off decks of commits 0e6a829 and 7d7cea5): the error without the buffers
+   came from the long steps, and the figures with them hold to a few hundredths of a
+   percent of full scale. Three simulator settings were tried on ``cal`` and dropped:
    ``bypass=1`` was 20% faster but moved the same residual to -1.93 mV, the loop benches
    without gmin stepping converged to other operating points, and ``trtol``,
    ``method=gear`` and a tighter ``tmax`` gave no gain. The extracted OTAs, 88 devices

@@ -26,7 +26,7 @@ and runs inside ngspice through `d_cosim` with Icarus Verilog. The user guide,
 
 ## Results
 
-Every figure below is from the sign-off run of commit ed79b6d in CI (`signoff run`
+Every figure below is from the sign-off run of commit 7d7cea5 in CI (`signoff run`
 on both configurations in `signoff/`, at tt, slow and fast). The charge amplifier's and
 the sample-and-hold's OTAs are simulated extracted from the drawn layout
 (`layout/lc_ota.py`, capacitance only); every other block is its schematic, and the
@@ -34,44 +34,45 @@ logic runs in Icarus. The row marked drawn OTA judges the charge amplifier's loo
 the OTA extracted in `signoff/lucidcolumn_ota.toml`. A range gives the least and the
 greatest figure over corners, mismatch samples (ten fixed seeds a corner, with the
 nominal run) and configurations. Rows below the line are the design's own budgets.
-Rows marked pending are not built yet and stand in `signoff/pending`.
+Rows marked pending are not built yet and stand in `signoff/pending`; the stretch row
+`inl` gates nothing and is not built yet either.
 
 <!-- results table, written by scripts/results_table.py -->
 | row | limit | result | bench | status |
 | --- | --- | --- | --- | --- |
-| main_typical | at most 1 % of full scale | 0.0386 (tt) | `frame`, tt | met |
-| main | at most 1 % of full scale | 0.0193 (fast) to 0.0386 (tt) | `frame`, tt, slow, fast | met |
-| swing | at least 1.1 V | 1.231 (slow) to 1.546 (fast) | `swing`, tt, slow, fast | met |
+| main_typical | at most 1 % of full scale | 0.0201 (tt) | `frame`, tt | met |
+| main | at most 1 % of full scale | 0.0201 (tt) to 0.0771 (fast) | `frame`, tt, slow, fast | met |
+| swing | at least 1.1 V | 1.231 (slow) to 1.539 (fast) | `swing`, tt, slow, fast | met |
 | settling | at most 1000 ns | 585.4 (fast) to 997.9 (slow) | `settle`, tt, slow, fast | met |
-| dark_offset | at least -2, at most 2 mV | -0.7327 (fast sample 5) to 0.9256 (fast sample 7) | `cal`, tt, slow, fast, 10 seeds | met |
+| dark_offset | at least -2, at most 2 mV | -0.7945 (fast sample 1) to 0.8433 (fast sample 2) | `cal`, tt, slow, fast, 10 seeds | met |
 | calibration_time | at most 100 cycles | 85 (tt) | `cal`, tt, slow, fast | met |
-| noise | at most 800 uV rms | 515.3 (slow) to 695.6 (fast) | `noise`, tt, slow, fast | met |
-| power | at most 470 uW | 170 (tt) | `frame`, tt | met |
+| noise | at most 800 uV rms | 492.7 (slow) to 652.6 (fast) | `noise`, tt, slow, fast | met |
+| power | at most 470 uW | 170.3 (tt) | `frame`, tt | met |
 | startup | at most 20 us | 0 (tt ramp=10u) to 4.839 (slow ramp=1u) | `startup`, tt, slow, fast | met |
-| stability_charge_amp | at least 60 degrees | 64.02 (fast) to 88.55 (tt) | `loop_ca`, tt, slow, fast | met |
-| stability_charge_amp, drawn OTA | at least 60 degrees | 64.02 (fast) to 88.55 (tt) | `loop_ca` on the OTA's own configuration, tt, slow, fast | met |
-| stability_sample_hold | at least 60 degrees | 68.7 (fast) to 98.86 (slow) | `loop_sh`, tt, slow, fast | met |
+| stability_charge_amp | at least 60 degrees | 64.02 (fast) to 88.57 (tt) | `loop_ca`, tt, slow, fast | met |
+| stability_charge_amp, drawn OTA | at least 60 degrees | 64.02 (fast) to 88.57 (tt) | `loop_ca` on the OTA's own configuration, tt, slow, fast | met |
+| stability_sample_hold | at least 60 degrees | 89.92 (slow) to 98.86 (slow) | `loop_sh`, tt, slow, fast | met |
 | model_agreement | at most 1 % of full scale | not built | `model`, tt, slow, fast | pending |
-| inl | at most 0.1 % of full scale | not built | `model`, tt, slow, fast | pending (stretch) |
+| inl | at most 0.1 % of full scale | not built | `model`, tt, slow, fast | not built (stretch) |
 | logic_bench | at most 0 failures | not built | `logic`, tt | pending |
 | logic_reset | at most 0 outputs | not built | `logic`, tt | pending |
 | flow_routing | at most 0 violations | not built | `flow`, tt | pending |
 | flow_setup | at least 0 ns | not built | `flow`, tt | pending |
 | flow_hold | at least 0 ns | not built | `flow`, tt | pending |
 | | | | | |
-| settled_read | at most 0.1 % of the read | 0.01911 (slow) to 0.07049 (fast) | `settle`, tt, slow, fast | met |
-| dark_offset_mean | at least -0.3, at most 0.3 mV | -0.1247 (tt, mean of 10 samples) to 0.1217 (fast, mean of 10 samples) | `cal`, tt, slow, fast, 10 seeds | met |
-| untrimmed_offset | at least -22, at most 22 mV | -5.881 (slow sample 3) to 7.349 (fast sample 1) | `cal`, tt, slow, fast, 10 seeds | met |
-| dark_offset_line_low | at least -2, at most 2 mV | -0.4434 (tt) to 0.504 (slow) | `frame`, tt, slow, fast | met |
-| dark_after_full | at least -0.5, at most 0.5 mV | -0.0768 (slow) to 0.0213 (tt) | `frame`, tt, slow, fast | met |
-| dark_after_overexposed | at least -0.5, at most 0.5 mV | 0.0345 (slow) to 0.0718 (tt) | `frame`, tt, slow, fast | met |
-| held_ripple_frame | at most 1 mV | 3.661e-05 (slow) to 0.0003498 (fast) | `frame`, tt, slow, fast | met |
-| held_ripple_swing | at most 1 mV | 0.005746 (slow) to 0.06137 (fast) | `swing`, tt, slow, fast | met |
-| stability_charge_amp_mismatch | at least 60 degrees | 61.94 (fast sample 5) to 90.02 (tt sample 6) | `loop_ca`, tt, slow, fast, 10 seeds | met |
-| stability_sample_hold_mismatch | at least 60 degrees | 57.3 (slow sample 10) to 103.5 (slow sample 9) | `loop_sh`, tt, slow, fast, 10 seeds | open, pending |
-| comparator_offset | at least -400, at most 400 uV | -18.86 (tt sample 1) to 13.37 (tt sample 6) | `comparator`, tt, 10 seeds | met |
-| dac_step | at least 0.7, at most 1.3 mV | 0.8257 (slow) to 1.218 (fast) | `dac`, tt, slow, fast | met |
-| dac_range | at least 22 mV | 20.32 (slow sample 1) to 42.87 (fast sample 5) | `dac`, tt, slow, fast, 10 seeds | open, pending |
+| settled_read | at most 0.1 % of the read | 0.03145 (slow) to 0.06997 (fast) | `settle`, tt, slow, fast | met |
+| dark_offset_mean | at least -0.3, at most 0.3 mV | -0.1033 (fast, mean of 10 samples) to 0.1344 (slow, mean of 10 samples) | `cal`, tt, slow, fast, 10 seeds | met |
+| untrimmed_offset | at least -22, at most 22 mV | -5.355 (slow sample 9) to 8.414 (fast sample 1) | `cal`, tt, slow, fast, 10 seeds | met |
+| dark_offset_line_low | at least -2, at most 2 mV | -0.2178 (tt) to 0.2258 (fast) | `frame`, tt, slow, fast | met |
+| dark_after_full | at least -0.5, at most 0.5 mV | -0.118 (slow) to 0.0202 (fast) | `frame`, tt, slow, fast | met |
+| dark_after_overexposed | at least -0.5, at most 0.5 mV | -0.0069 (slow) to 0.0663 (tt) | `frame`, tt, slow, fast | met |
+| held_ripple_frame | at most 1 mV | 3.804e-05 (slow) to 0.001573 (tt) | `frame`, tt, slow, fast | met |
+| held_ripple_swing | at most 1 mV | 0.001735 (slow) to 0.005751 (fast) | `swing`, tt, slow, fast | met |
+| stability_charge_amp_mismatch | at least 60 degrees | 61.94 (fast sample 5) to 90.03 (tt sample 6) | `loop_ca`, tt, slow, fast, 10 seeds | met |
+| stability_sample_hold_mismatch | at least 60 degrees | 68.56 (fast sample 5) to 103.6 (tt sample 5) | `loop_sh`, tt, slow, fast, 10 seeds | met |
+| comparator_offset | at least -400, at most 400 uV | -18.31 (tt sample 1) to 13.92 (tt sample 6) | `comparator`, tt, 10 seeds | met |
+| dac_step | at least 0.7, at most 1.3 mV | 0.8722 (slow) to 1.263 (fast) | `dac`, tt, slow, fast | met |
+| dac_range | at least 22 mV | 23.05 (slow sample 1) to 44.03 (fast sample 5) | `dac`, tt, slow, fast, 10 seeds | met |
 <!-- end of results table -->
 
 ## Running it
@@ -107,9 +108,14 @@ make test
 
 `make test` runs every bench of `signoff/lucidcolumn.toml` at the three corners, with
 ten mismatch samples a corner for the dark offset and both loop benches, then checks
-and extracts the drawn OTA and runs its loop bench and its planted fault: 30 min 8 s on 8 cores for commit ed79b6d.
-One `cal` run, the longest that is repeated (33 times), takes 2 min 33 s of one core at
-tt (measured by hand on the signoff run folder's deck on an idle core, with the OTA extracted before its last resize; 2 min 29 s to 4 min 12 s for the 33 runs under the load of CI), and one `frame` run about 15 to 18 minutes under the load of CI.
+and extracts the drawn OTA and runs its loop bench and its planted fault. For commit
+7d7cea5 the whole of CI took 12 min 28 s on 8 cores, timed with `time`. Under that load
+one `cal` run, the one repeated most (33 times), took 62 to 97 s, and one `frame` run
+425 to 458 s (from the run folders' file times).
+
+After a sign-off run, `make results` writes the table above into this README from
+`build/signoff`, and `make datasheet RUN="the sign-off run of commit ... in CI"` writes
+the datasheet's tables, naming the run.
 
 `make crossings` runs each block's shortest bench outside CI at the crossings of the
 specification's ranges and writes `doc/crossings_table.rst`.
