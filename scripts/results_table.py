@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Results table of the README from recorded signoff runs."""
 import argparse
-import csv
 import json
 import sys
 import tomllib
 from pathlib import Path
+
+from datasheet import DatasheetError, read_values
 
 BEGIN = "<!-- results table, written by scripts/results_table.py -->"
 END = "<!-- end of results table -->"
@@ -49,21 +50,12 @@ def read_run(folder):
     except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
         raise TableError(f"{folder}/report.json: no spec check ({error})") from None
     statuses = {item["name"]: item for item in items if "name" in item and "status" in item}
-    figures = {}
-    path = folder / "spec" / "values.csv"
     try:
-        with path.open(newline="") as handle:
-            reader = csv.DictReader(handle)
-            if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
-                raise TableError(f"{path}: unexpected columns {reader.fieldnames}")
-            for number, record in enumerate(reader, 2):
-                try:
-                    value = float(record["value"])
-                except (TypeError, ValueError):
-                    raise TableError(f"{path}:{number}: value '{record['value']}' is not a number") from None
-                figures.setdefault(record["row"], []).append((value, record["where"], record["unit"]))
-    except OSError as error:
-        raise TableError(f"{path}: {error}") from None
+        values = read_values(folder / "spec" / "values.csv")
+    except DatasheetError as error:
+        raise TableError(str(error)) from None
+    figures = {row: [(value, where, unit) for where, value, unit, _ in records]
+               for row, records in values.items()}
     return statuses, figures
 
 
