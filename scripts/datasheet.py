@@ -14,6 +14,16 @@ class DatasheetError(Exception):
     pass
 
 
+def bound_text(spec):
+    """A row's bounds in words, as 'at least 22' or 'at least -2, at most 2'."""
+    bound = []
+    if "min" in spec:
+        bound.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        bound.append(f"at most {spec['max']:g}")
+    return ", ".join(bound)
+
+
 def read_limits(path):
     try:
         limits = tomllib.loads(Path(path).read_text())
@@ -21,12 +31,7 @@ def read_limits(path):
         raise DatasheetError(f"{path}: {error}") from None
     rows = {}
     for spec in limits.get("spec", []):
-        bound = []
-        if "min" in spec:
-            bound.append(f"at least {spec['min']:g}")
-        if "max" in spec:
-            bound.append(f"at most {spec['max']:g}")
-        rows[spec["name"]] = dict(about=spec.get("about", ""), bound=", ".join(bound),
+        rows[spec["name"]] = dict(about=spec.get("about", ""), bound=bound_text(spec),
                                   low=spec.get("min"), high=spec.get("max"),
                                   stretch=spec.get("stretch", False))
     return rows

@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from datasheet import DatasheetError, read_values
+from datasheet import DatasheetError, bound_text, read_values
 
 BEGIN = "<!-- results table, written by scripts/results_table.py -->"
 END = "<!-- end of results table -->"
@@ -51,29 +51,23 @@ def read_run(folder):
         raise TableError(f"{folder}/report.json: no spec check ({error})") from None
     statuses = {item["name"]: item for item in items if "name" in item and "status" in item}
     try:
-        values = read_values(folder / "spec" / "values.csv")
+        figures = read_values(folder / "spec" / "values.csv")
     except DatasheetError as error:
         raise TableError(str(error)) from None
-    figures = {row: [(value, where, unit) for where, value, unit, _ in records]
-               for row, records in values.items()}
     return statuses, figures
 
 
 def limit_text(spec, unit):
-    bounds = []
-    if "min" in spec:
-        bounds.append(f"at least {spec['min']:g}")
-    if "max" in spec:
-        bounds.append(f"at most {spec['max']:g}")
-    return ", ".join(bounds) + (f" {unit}" if unit else "")
+    return bound_text(spec) + (f" {unit}" if unit else "")
 
 
 def result_text(figures):
-    low = min(figures, key=lambda figure: figure[0])
-    high = max(figures, key=lambda figure: figure[0])
-    if len(figures) == 1 or low[0] == high[0]:
-        return f"{low[0]:.4g} ({low[1]})"
-    return f"{low[0]:.4g} ({low[1]}) to {high[0]:.4g} ({high[1]})"
+    """Least and greatest of figures given as (where, value, unit, netlist)."""
+    low = min(figures, key=lambda figure: figure[1])
+    high = max(figures, key=lambda figure: figure[1])
+    if len(figures) == 1 or low[1] == high[1]:
+        return f"{low[1]:.4g} ({low[0]})"
+    return f"{low[1]:.4g} ({low[0]}) to {high[1]:.4g} ({high[0]})"
 
 
 def bench_text(spec, corners, context):
