@@ -1,0 +1,299 @@
+// Channel model
+`timescale 1ns/1ps
+module lc_channel (
+    input  logic       reset,
+    input  logic       reset_fine,
+    input  logic       row_enable,
+    input  logic       sample,
+    input  logic       flip,
+    input  logic       autozero,
+    input  logic       strobe,
+    input  logic       comparator_enable,
+    input  logic [5:0] trim,
+    input  logic       half,
+    input  real        photocurrent,
+    output real        ca_out,
+    output real        out,
+    output logic       decision
+);
+    localparam int Codes = 64;
+    localparam int MaxPoints = 32;
+
+    // parameters, each from the file named by +parameters=FILE
+    real vref;
+    real cf;
+    real ca_offset;
+    real ca_feedback;
+    real ca_low;
+    real ca_high;
+    real sh_offset;
+    real sh_feedback;
+    real trim_gain;
+    real settle_error;
+    real out_low;
+    real out_high;
+    real dac_half;
+    real comparator_offset;
+    real pixel_full;
+    real trim_settle_ns;
+    real hold_settle_ns;
+    int  gain_points;
+    real dac_shift [Codes];
+    real gain_level [MaxPoints];
+    real ca_gain_db [MaxPoints];
+    real sh_gain_db [MaxPoints];
+
+    localparam int Scalars = 18;
+    logic [Scalars-1:0] scalar_read = '0;
+    logic [Codes-1:0] dac_read = '0;
+    logic [MaxPoints-1:0] level_read = '0, ca_gain_read = '0, sh_gain_read = '0;
+
+    // state
+    real pixel_charge = 0.0;
+    real cf_charge = 0.0;
+    real sampled;
+    real pixel_time = 0.0;
+    real last_current = 0.0;
+    logic last_reset = 1'b0, last_fine = 1'b0, last_row = 1'b0;
+    real settled_from = 0.0;
+    real settle_ns = 0.0;
+    logic [6:0] held_code = '0;
+
+    initial begin
+        read_parameters();
+        sampled = vref;
+        ca_out = vref;
+        out = vref;
+        decision = 1'b0;
+    end
+
+    // Read "name value" and "name[index] value" lines, and refuse a file that leaves one out
+    task automatic read_parameters();
+        string path, line, key;
+        int fd, index;
+        real value;
+        if (!$value$plusargs("parameters=%s", path))
+            $fatal(1, "lc_channel: no parameter file, give +parameters=FILE");
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "lc_channel: cannot open parameters %s", path);
+        while ($fgets(line, fd)) begin
+            if (line.len() < 2 || line[0] == "#") continue;
+            if ($sscanf(line, "%s %f", key, value) != 2)
+                $fatal(1, "lc_channel: unparsed parameter line in %s: %s", path, line);
+            index = -1;
+            for (int i = 0; i < key.len(); i++)
+                if (key[i] == "[") begin
+                    if ($sscanf(key.substr(i + 1, key.len() - 2), "%d", index) != 1)
+                        $fatal(1, "lc_channel: bad index in %s", key);
+                    key = key.substr(0, i - 1);
+                    break;
+                end
+            set_parameter(key, index, value);
+        end
+        $fclose(fd);
+        if (!(&scalar_read) || !(&dac_read))
+            $fatal(1, "lc_channel: %s leaves parameters out (scalars %b, DAC codes %h)",
+                   path, scalar_read, dac_read);
+        if (gain_points < 2 || gain_points > MaxPoints)
+            $fatal(1, "lc_channel: gain_points must lie in 2 to %0d", MaxPoints);
+        for (int i = 0; i < gain_points; i++)
+            if (!level_read[i] || !ca_gain_read[i] || !sh_gain_read[i])
+                $fatal(1, "lc_channel: %s leaves gain point %0d out", path, i);
+        for (int i = 1; i < gain_points; i++)
+            if (gain_level[i] <= gain_level[i - 1])
+                $fatal(1, "lc_channel: gain levels must rise");
+    endtask
+
+    task automatic set_parameter(input string key, input int index, input real value);
+        if (index >= 0) begin
+            if (key == "dac_shift" && index < Codes) begin
+                dac_shift[index] = value;
+                dac_read[index] = 1'b1;
+            end
+            else if (key == "gain_level" && index < MaxPoints) begin
+                gain_level[index] = value;
+                level_read[index] = 1'b1;
+            end
+            else if (key == "ca_gain_db" && index < MaxPoints) begin
+                ca_gain_db[index] = value;
+                ca_gain_read[index] = 1'b1;
+            end
+            else if (key == "sh_gain_db" && index < MaxPoints) begin
+                sh_gain_db[index] = value;
+                sh_gain_read[index] = 1'b1;
+            end
+            else $fatal(1, "lc_channel: unknown table entry %s[%0d]", key, index);
+        end
+        else if (key == "vref") begin
+            vref = value;
+            scalar_read[0] = 1'b1;
+        end
+        else if (key == "cf") begin
+            cf = value;
+            scalar_read[1] = 1'b1;
+        end
+        else if (key == "ca_offset") begin
+            ca_offset = value;
+            scalar_read[2] = 1'b1;
+        end
+        else if (key == "ca_feedback") begin
+            ca_feedback = value;
+            scalar_read[3] = 1'b1;
+        end
+        else if (key == "ca_low") begin
+            ca_low = value;
+            scalar_read[4] = 1'b1;
+        end
+        else if (key == "ca_high") begin
+            ca_high = value;
+            scalar_read[5] = 1'b1;
+        end
+        else if (key == "sh_offset") begin
+            sh_offset = value;
+            scalar_read[6] = 1'b1;
+        end
+        else if (key == "sh_feedback") begin
+            sh_feedback = value;
+            scalar_read[7] = 1'b1;
+        end
+        else if (key == "trim_gain") begin
+            trim_gain = value;
+            scalar_read[8] = 1'b1;
+        end
+        else if (key == "settle_error") begin
+            settle_error = value;
+            scalar_read[9] = 1'b1;
+        end
+        else if (key == "out_low") begin
+            out_low = value;
+            scalar_read[10] = 1'b1;
+        end
+        else if (key == "out_high") begin
+            out_high = value;
+            scalar_read[11] = 1'b1;
+        end
+        else if (key == "dac_half") begin
+            dac_half = value;
+            scalar_read[12] = 1'b1;
+        end
+        else if (key == "comparator_offset") begin
+            comparator_offset = value;
+            scalar_read[13] = 1'b1;
+        end
+        else if (key == "pixel_full") begin
+            pixel_full = value;
+            scalar_read[14] = 1'b1;
+        end
+        else if (key == "trim_settle_ns") begin
+            trim_settle_ns = value;
+            scalar_read[15] = 1'b1;
+        end
+        else if (key == "hold_settle_ns") begin
+            hold_settle_ns = value;
+            scalar_read[16] = 1'b1;
+        end
+        else if (key == "gain_points") begin
+            gain_points = int'(value);
+            scalar_read[17] = 1'b1;
+        end
+        else $fatal(1, "lc_channel: unknown parameter %s", key);
+    endtask
+
+    // Open-loop gain at an output level, linear in dB between table points
+    function automatic real gain_at(input real level, input logic sample_hold);
+        real low_db, high_db, share;
+        int i;
+        if (level <= gain_level[0])
+            return 10.0 ** ((sample_hold ? sh_gain_db[0] : ca_gain_db[0]) / 20.0);
+        for (i = 1; i < gain_points - 1 && level > gain_level[i]; i++);
+        if (level >= gain_level[i])
+            return 10.0 ** ((sample_hold ? sh_gain_db[i] : ca_gain_db[i]) / 20.0);
+        low_db = sample_hold ? sh_gain_db[i - 1] : ca_gain_db[i - 1];
+        high_db = sample_hold ? sh_gain_db[i] : ca_gain_db[i];
+        share = (level - gain_level[i - 1]) / (gain_level[i] - gain_level[i - 1]);
+        return 10.0 ** ((low_db + share * (high_db - low_db)) / 20.0);
+    endfunction
+
+    function automatic real clip(input real level, input real low, input real high);
+        return level < low ? low : (level > high ? high : level);
+    endfunction
+
+    // vout = vref + Vos + (Q/Cf) / (1 + 1/(A(vout) beta))
+    function automatic real charge_amp_level(input real charge);
+        real ideal, level;
+        ideal = charge / cf;
+        level = vref + ca_offset + ideal;
+        repeat (4)
+            level = vref + ca_offset + ideal / (1.0 + 1.0 / (gain_at(level, 1'b0) * ca_feedback));
+        return clip(level, ca_low, ca_high);
+    endfunction
+
+    function automatic real trim_shift(input logic [5:0] code, input logic half_on);
+        return dac_shift[code] + (half_on ? dac_half : 0.0);
+    endfunction
+
+    // vout = vin + (vtrim - vref)(1 + Cp/Cs) + Vos, less the settled and finite-gain errors
+    function automatic real held_level(input real level_in, input logic [5:0] code, input logic half_on);
+        real ideal, level;
+        ideal = level_in + trim_gain * trim_shift(code, half_on) + sh_offset;
+        ideal = ideal - settle_error * (level_in - vref);
+        level = ideal;
+        repeat (4)
+            level = ideal - (level - vref) / (gain_at(level, 1'b1) * sh_feedback);
+        return clip(level, out_low, out_high);
+    endfunction
+
+    // Integrate the photocurrent since the last event, in the phases that held until now
+    task automatic collect();
+        real charge;
+        charge = last_current * ($realtime - pixel_time) * 1.0e-9;
+        pixel_time = $realtime;
+        last_current = photocurrent;
+        if (last_row && (last_reset || last_fine)) pixel_charge = 0.0;
+        else if (last_row) cf_charge += charge;
+        else pixel_charge = pixel_charge + charge > pixel_full ? pixel_full : pixel_charge + charge;
+    endtask
+
+    // Charge amplifier
+    always @(reset or reset_fine or row_enable or photocurrent) begin
+        collect();
+        if (reset) begin
+            cf_charge = 0.0;
+            if (row_enable) pixel_charge = 0.0;
+        end
+        else if (row_enable && !reset_fine) begin
+            cf_charge += pixel_charge;
+            pixel_charge = 0.0;
+        end
+        ca_out = reset ? vref + ca_offset : charge_amp_level(cf_charge);
+        {last_reset, last_fine, last_row} = {reset, reset_fine, row_enable};
+    end
+
+    // Sample-and-hold onto the output line
+    always @(sample or flip or ca_out or trim or half) begin
+        real level;
+        level = out;
+        if (sample) begin
+            sampled = ca_out;
+            level = ca_out;
+        end
+        else if (flip)
+            level = held_level(sampled, trim, half);
+        if (level != out) begin
+            settled_from = $realtime;
+            settle_ns = flip && {trim, half} != held_code ? trim_settle_ns : hold_settle_ns;
+        end
+        held_code = {trim, half};
+        out = level;
+    end
+
+    // Comparator, unsettled when strobed too soon after the output moved
+    always @(posedge strobe) begin
+        if (!comparator_enable || autozero)
+            decision <= 1'bx;
+        else if ($realtime - settled_from < settle_ns)
+            decision <= 1'bx;
+        else
+            decision <= out - vref + comparator_offset > 0.0;
+    end
+endmodule
