@@ -56,15 +56,20 @@ results:
 	$(PYTHON) scripts/results_table.py --run signoff/lucidcolumn.toml,build/signoff/lucidcolumn \
 	    --run "signoff/lucidcolumn_ota.toml,build/signoff/lucidcolumn_ota,drawn OTA,on the OTA's own configuration"
 
-# datasheet tables from the last signoff run in build/, named by RUN
+# datasheet tables and plots from the last signoff and crossings runs in build/, named by RUN and CROSSINGS_RUN
 datasheet:
 	@test -n "$(RUN)" || { echo "datasheet: name the run that made build/signoff, as RUN=\"...\""; exit 1; }
+	@test -n "$(CROSSINGS_RUN)" || { echo "datasheet: name the run that made build/signoff/crossings, as CROSSINGS_RUN=\"...\""; exit 1; }
 	$(PYTHON) scripts/datasheet.py build/signoff/lucidcolumn/spec/values.csv \
 	    --limits signoff/lucidcolumn.limits.toml --limits signoff/lucidcolumn.toml \
 	    --netlist "schematic, both OTAs extracted" --run "$(RUN)" --out doc/datasheet_table.rst
 	$(PYTHON) scripts/datasheet.py build/signoff/lucidcolumn_ota/spec/values.csv \
 	    --limits signoff/lucidcolumn_ota.limits.toml \
 	    --netlist "extracted layout" --run "$(RUN)" --out doc/datasheet_ota_table.rst
+	$(PYTHON) scripts/datasheet_plots.py --signoff build/signoff/lucidcolumn --run "$(RUN)" \
+	    --limits signoff/lucidcolumn.limits.toml --limits signoff/lucidcolumn.toml \
+	    --crossings build/signoff/crossings --crossings-config benches/crossings.toml \
+	    --crossings-run "$(CROSSINGS_RUN)" --out doc
 
 # the test command of the README
 test: rtl script-tests signoff

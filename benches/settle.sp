@@ -95,6 +95,7 @@ xbuf_flip flip_a 0 0 vdd vdd flip sky130_fd_sc_hd__buf_2
 set num_threads=1
 save v(ca_out) v(out)
 tran 1n $&stop_time 0 2n
+wrdata settle_waves.txt v(ca_out) v(out)
 
 * refuse a read that did not move by about 1 V
 let t_check = s2 + 37*period + 50n
