@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/lc_sequencer.sv rtl/lc_calibration.sv rtl/lc_control.sv rtl/lc_control_cosim.sv
 
-.PHONY: all setup rtl layout gmid cases frame plot test script-tests signoff crossings results datasheet clean
+.PHONY: all setup rtl layout gmid cases frame plot test script-tests signoff crossings results datasheet clean flow
 
 all: rtl layout
 
@@ -36,6 +36,10 @@ cases:
 frame: rtl
 	signoff sim signoff/lucidcolumn.toml frame --corner tt
 	$(PYTHON) scripts/plot_frame.py build/signoff/lucidcolumn.sim.frame/spec/frame/tt doc/frame_tt.png
+
+# control logic through the OpenROAD flow, timed at slow and fast
+flow:
+	signoff sim signoff/lucidcolumn.toml flow --corner tt
 
 script-tests:
 	$(PYTHON) -m pytest -q tests
