@@ -444,3 +444,12 @@ DAC code sweep as operating points
    about five filter time constants, with a 20 ns maximum step, and takes the half cell
    from two operating points: 6.4 s against 27.9 s at tt seed 3 on the same DAC, with
    the same figures to 0.01 mV.
+
+Control logic flow
+------------------
+
+Die too small for the control logic
+   On a die of 60 by 60 um the flow stopped in global placement at 103% utilization
+   (GPL-0301), in the first run of the flow by hand. The logic synthesizes to 225 cells
+   and 2140 um2 on sky130hd, about twice the size that the die was drawn for. The die is
+   now 80 by 80 um, and the routed block sits at 54% utilization.

@@ -226,3 +226,63 @@ Cs that exists only in the estimate, and capacitances are simulated from the
 netlist. Because the calibration uses one dark read, the temporal noise
 of that read (about the channel's output noise) adds to the trim in silicon. The
 transient benches are noise-free and do not show it.
+
+Physical flow of the control logic
+----------------------------------
+
+``lc_control``, with the sequencer and the calibration but without the ngspice wrapper,
+goes through the stock OpenROAD-flow-scripts flow on the sky130hd cells, from synthesis
+to detailed routing. Run it with ``make flow``, which runs the ``flow`` bench of
+``signoff/lucidcolumn.toml`` and takes about three minutes on two cores. The
+configuration and the constraints are in ``rtl/flow/``. The block synthesizes to 29
+registers and about 250 cells after repair, and is placed on a die of 80 by 80 um at 54%
+utilization.
+
+The flow repairs timing at a slow and a fast corner at once. The routed block is then
+timed at each corner in a session of its own, with parasitics extracted from the routed
+layout by the kit's rules for that corner and a 5% derate on cell and net delays (1.05
+late, 0.95 early). The kit has no fast view above 1.95 V, so the fast corner stands
+30 mV below the top of the supply range. Extrapolated from the ff views at 1.76 and
+1.95 V (one point of the delay tables of ``inv_2`` and ``dfrtp_1``), those 30 mV make the
+cells 2 to 3% faster, less than the early derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Liberty view
+     - extraction rules
+   * - slow
+     - ss, -40 C, 1.60 V
+     - maximum
+   * - fast
+     - ff, -40 C, 1.95 V
+     - minimum
+
+The clock is 100 ns from a kit buffer, and ``decision`` and every output are given half
+a period outside the block. ``reset_n`` is asynchronous, so its path to the registers is
+bounded to half a period and has no removal check. The logic has no reset synchronizer,
+so release ``reset_n`` away from a rising clock edge.
+
+The figures below are from ``signoff sim`` of the flow bench at commit 2701c1d, on the
+routed layout with extracted parasitics. The detailed router left no violations, where
+the specification allows none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+     - limit
+   * - worst setup slack
+     - 46.15 ns
+     - 48.70 ns
+     - at least 0
+   * - worst hold slack
+     - 0.833 ns
+     - 0.199 ns
+     - at least 0
+
+The worst setup path runs from ``decision`` to a trim register, and the worst hold path
+is a trim register's own feedback at fast.
