@@ -7,7 +7,8 @@
 
 .param period=100n
 .param release=250n
-.param first_edge={release + period/2}
+* the logic's first cycle follows the two edges of its reset synchronizer
+.param first_edge={release + period/2 + 2*period}
 .param done_time={first_edge + 85*period}
 .param dark_read={first_edge + 92*period}
 .param untrimmed_time={first_edge + 49*period + 50n}

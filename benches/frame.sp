@@ -9,7 +9,8 @@
 .param ramp=1u
 * reset_n is held low 20 us past 90% of the supply and let go on a falling clock edge
 .param release={floor((0.9*ramp + 20u)/period + 1)*period - period/2}
-.param first_edge={release + period/2}
+* the logic's first cycle follows the two edges of its reset synchronizer
+.param first_edge={release + period/2 + 2*period}
 .param first_read={first_edge + 92*period}
 .param read_length={38*period}
 .param reads=10

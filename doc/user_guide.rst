@@ -86,7 +86,11 @@ Hold ``reset_n`` low until 20 us after the supply has reached 90% of its final v
 The bias needs that long to start at the slowest ramp and corner, and a calibration
 that runs on an unsettled bias keeps a wrong code until the next reset.
 
-Calibration takes 85 clock cycles from the release of ``reset_n``:
+``reset_n`` is asserted asynchronously and released through a two-register
+synchronizer, so every register of the logic leaves reset on the same clock edge
+wherever the release falls. Calibration cycle 0 is registered on the third rising edge
+after the release, and ``calibration_done`` rises 87 cycles after the release. The
+cycles below count from calibration cycle 0:
 
 .. list-table::
    :header-rows: 1
@@ -260,9 +264,9 @@ cells 2 to 3% faster, less than the early derate.
      - minimum
 
 The clock is 100 ns from a kit buffer, and ``decision`` and every output are given half
-a period outside the block. ``reset_n`` is asynchronous, so its path to the registers is
-bounded to half a period and has no removal check. The logic has no reset synchronizer,
-so release ``reset_n`` away from a rising clock edge.
+a period outside the block. ``reset_n`` is asynchronous and reaches only the two
+registers of the reset synchronizer, so that path is bounded to half a period and has no
+removal check. The synchronized reset to every other register is timed as a clocked path.
 
 The figures below are from ``signoff sim`` of the flow bench at commit 2701c1d, on the
 routed layout with extracted parasitics. The detailed router left no violations, where

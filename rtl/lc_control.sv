@@ -16,14 +16,25 @@ module lc_control (
     output logic       half,
     output logic       calibration_done
 );
+    logic [1:0] release_stages;
+    logic logic_reset_n;
+
+    // Assert reset at once and release it two edges later, so every register leaves
+    // reset on the same edge however reset_n's release falls against the clock.
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) release_stages <= '0;
+        else release_stages <= {release_stages[0], 1'b1};
+    end
+    assign logic_reset_n = release_stages[1];
+
     lc_sequencer sequencer (
-        .clock, .reset_n, .reset, .reset_fine, .row_enable, .sample, .flip,
+        .clock, .reset_n(logic_reset_n), .reset, .reset_fine, .row_enable, .sample, .flip,
         .autozero, .strobe, .comparator_enable
     );
 
     // Take each decision at the edge that ends its strobe
     lc_calibration calibration (
-        .clock, .reset_n, .decide(strobe), .decision,
+        .clock, .reset_n(logic_reset_n), .decide(strobe), .decision,
         .trim, .half, .done(calibration_done)
     );
 endmodule

@@ -27,9 +27,10 @@ set_input_delay -clock clock -min 0.0 $inputs
 set_output_delay -clock clock -max [expr {0.5 * $period}] $outputs
 set_output_delay -clock clock -min 0.0 $outputs
 
-# reset_n is released asynchronously, so no clock edge bounds it. Bound its path to the
-# registers to half a period instead, and drop its removal check, which has no edge to
-# hold against. The logic has no reset synchronizer of its own.
+# reset_n is released asynchronously into the two registers of the reset synchronizer,
+# so no clock edge bounds it. Bound its path to them to half a period instead, and drop
+# their removal check, which has no edge to hold against. The synchronized reset to the
+# other registers is timed as a clocked path.
 set_input_delay -clock clock 0.0 [get_ports reset_n]
 set_max_delay -ignore_clock_latency -from [get_ports reset_n] [expr {0.5 * $period}]
 set_false_path -hold -from [get_ports reset_n]
