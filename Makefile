@@ -71,3 +71,8 @@ test: rtl script-tests signoff
 
 clean:
 	rm -rf build
+
+# control logic's bench around the channel model, and its reset test
+.PHONY: logic
+logic:
+	signoff sim signoff/lucidcolumn.toml logic --corner tt
