@@ -444,3 +444,14 @@ DAC code sweep as operating points
    about five filter time constants, with a 20 ns maximum step, and takes the half cell
    from two operating points: 6.4 s against 27.9 s at tt seed 3 on the same DAC, with
    the same figures to 0.01 mV.
+
+Control logic
+-------------
+
+Parameter names compared as vectors in Icarus
+   The logic bench first read its copy of the channel model's parameters with a ``case``
+   statement on the parameter's name. Icarus 13 compiled it with ``-Wall`` and no warning,
+   and at run time printed an operand width mismatch for every line and did not match the
+   names as strings, so the bench stopped on its own count of the values it needs. The reader now compares
+   names with ``if`` and ``==``, as the model does, and ``scripts/logic.py`` also refuses
+   any run that prints a simulator error.
