@@ -226,3 +226,120 @@ Cs that exists only in the estimate, and capacitances are simulated from the
 netlist. Because the calibration uses one dark read, the temporal noise
 of that read (about the channel's output noise) adds to the trim in silicon. The
 transient benches are noise-free and do not show it.
+
+Verification of the control logic
+---------------------------------
+
+The control logic has two Icarus benches, which you run with ``make logic``. It calls
+``signoff sim`` on the ``logic`` bench, and so ``scripts/logic.py``, which compiles both
+benches with ``iverilog -g2012 -Wall``, takes every compiler warning as an error, and
+prints ``failures`` and ``unknown_outputs`` for the rows ``logic_bench`` and
+``logic_reset``.
+
+The self-checking bench, ``rtl/lc_control_bench.sv``, runs ``lc_control`` around the
+real-number channel model ``model/lc_channel.sv``. The model's parameters for the bench
+are in ``rtl/lc_control_bench.parameters``: Cf of 300 fF, ``vref`` of 0.30 V, a 1 mV DAC
+step with code 32 at zero, a half cell of 0.5 mV and a trim gain (1 + Cp/Cs) of 1.06. The
+script writes one parameter file for each of 70 cases. In 64 of them the untrimmed
+offset, split unevenly between the two amplifiers, puts the comparator's threshold at a
+quarter, a half or three quarters of the step of one code, so that each code from 0 to
+63 is the answer once. The other six lie past the DAC's range at both ends (-150, -60,
+-36, 36, 60 and 150 mV), where the search must end at code 0 or 63. The comparator's
+offset takes 0.15, -0.15 and 0.05 mV in turn, and every fourth case adds a dark current
+of 0.4 nA. The bench reads the same parameter file and works out the trial codes, the
+decisions and the final code from its own copy of the channel's transfer.
+
+Each case runs four sessions. Each starts with ``reset_n`` held low for at least 1.5 us,
+while the pixel leaks the charge given below, and released between clock edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - session
+     - pixel before the release
+     - what follows
+   * - 1
+     - nothing
+     - calibration and six reads (dark, a quarter of full scale, full scale, 2.2 times
+       full scale, dark, dark), then ``reset_n`` falls in cycle 14 of the seventh read
+   * - 2
+     - full scale, 330 fC
+     - calibration and three reads (dark, full scale, dark), then ``reset_n`` falls in
+       cycle 5 of the fourth read
+   * - 3
+     - nothing
+     - ``reset_n`` falls in cycle 60 of the calibration, in the search
+   * - 4
+     - its full well, 360 fC
+     - calibration and four reads (dark, 2.2 times full scale, dark, half of full scale)
+
+The bench checks the following, and prints each failure with its time and what it
+expected.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - how
+   * - read and calibration phases
+     - Every phase output in the middle of every cycle against the tables in Normal read
+       and Power-up. The bench takes the sample-and-hold as parked (``sample`` and
+       ``flip`` low) in cycles 0 to 18 of the calibration, since it holds nothing before
+       the dark read, and cycle 43 as cycle 24 of a normal read.
+   * - comparator
+     - ``comparator_enable`` high in cycles 0 to 91 and low in every read, ``autozero``
+       in cycles 0 to 9, ``strobe`` in the last cycle of each search step
+   * - search
+     - Code 32 up to cycle 42, the trial code of each step through that step, and the
+       final code from cycle 85. The decision at each strobe must be known and equal to
+       the one the bench works out.
+   * - half cell
+     - ``half`` low through the search, and equal to ``calibration_done`` at every change
+       and in every cycle
+   * - row before sample
+     - ``row_enable`` low in the cycle before ``sample`` rises, in every read and in the
+       calibration's dark read
+   * - dark reference read
+     - Within half of the largest trim step (0.53 mV) of the comparator's threshold,
+       where the offset lies in the DAC's range
+   * - reads
+     - The output at cycle 37 of each read up to full scale within 10 uV of the bench's
+       transfer, an overexposed read above ``vref`` + 1.1 V, and the dark read after it
+       within 50 uV of the dark reference read
+   * - reset
+     - The reset state (``reset`` and ``reset_fine`` high, trim 32, every other output
+       low) 1 ns after ``reset_n`` falls, before any clock edge, and in every cycle in
+       reset, then a calibration from cycle 0
+   * - calibration length
+     - ``calibration_done`` at cycle 85, against the specification's 100 cycles
+
+The bench ends with ``failures = N``. The bench's own plusarg ``+selftest_wrong_code``
+makes it expect the code one above the right one, and the script fails unless that run
+gives failures.
+
+The reset test, ``rtl/lc_control_reset.sv``, starts ``lc_control`` with every register
+and input unknown, as Icarus starts them, and asserts ``reset_n`` with the clock
+stopped. It clocks five cycles in reset, releases ``reset_n`` between edges and runs
+130 more cycles, through the calibration and the first read, with ``decision`` unknown
+until the first strobe. It counts each output bit that is unknown or floating 1 ns after
+``reset_n`` falls or 1 ns after any clock edge from then on, and prints
+``unknown_outputs = N``.
+
+The results below are from ``signoff sim signoff/lucidcolumn.toml logic --corner tt``
+at commit e881e31, on the model and the RTL in Icarus 13.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - result
+   * - failures, 70 cases
+     - 0
+   * - failures of the self-test
+     - 550
+   * - unknown_outputs
+     - 0
+   * - calibration length
+     - 85 cycles in every session that completes
+   * - run time
+     - 16.6 s, one simulation at a time
