@@ -315,7 +315,8 @@ expected.
 
 The bench ends with ``failures = N``. The bench's own plusarg ``+selftest_wrong_code``
 makes it expect the code one above the right one, and the script fails unless that run
-gives failures.
+gives failures. The planted fault ``half_cell_on_last_trial`` in ``signoff/faults``
+turns the half cell on with the last trial code, one step before ``calibration_done``.
 
 The reset test, ``rtl/lc_control_reset.sv``, starts ``lc_control`` with every register
 and input unknown, as Icarus starts them, and asserts ``reset_n`` with the clock
@@ -343,3 +344,8 @@ at commit e881e31, on the model and the RTL in Icarus 13.
      - 85 cycles in every session that completes
    * - run time
      - 16.6 s, one simulation at a time
+
+In ``signoff run signoff/lucidcolumn.toml --only faults -j 2`` at the same commit, the
+run of ``logic_bench`` with ``half_cell_on_last_trial`` planted gave 8908 failures. The
+faults check's clean run of the whole specification did not finish within signoff's
+60-minute time-out on two cores, so that check ended in error and is not passed yet.
