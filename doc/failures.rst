@@ -445,11 +445,19 @@ DAC code sweep as operating points
    from two operating points: 6.4 s against 27.9 s at tt seed 3 on the same DAC, with
    the same figures to 0.01 mV.
 
-Control logic flow
-------------------
+Control logic
+-------------
 
 Die too small for the control logic
    On a die of 60 by 60 um the flow stopped in global placement at 103% utilization
    (GPL-0301), in the first run of the flow by hand. The logic synthesizes to 225 cells
    and 2140 um2 on sky130hd, about twice the size that the die was drawn for. The die is
    now 80 by 80 um, and the routed block sits at 54% utilization.
+
+Parameter names compared as vectors in Icarus
+   The logic bench first read its copy of the channel model's parameters with a ``case``
+   statement on the parameter's name. Icarus 13 compiled it with ``-Wall`` and no warning,
+   and at run time printed an operand width mismatch for every line and did not match the
+   names as strings, so the bench stopped on its own count of the values it needs. The
+   reader now compares names with ``if`` and ``==``, as the model does, and
+   ``scripts/logic.py`` also refuses any run that prints a simulator error.
