@@ -9,6 +9,7 @@ module lc_control_bench;
     localparam int StepCycles = 7;
     localparam int Steps = 6;
     localparam int CalibrationLimit = 100;
+    localparam int ReleaseEdges = 2;
     localparam int Codes = 64;
     localparam int MaxPoints = 32;
     localparam int Scalars = 15;
@@ -379,6 +380,8 @@ module lc_control_bench;
     always @(negedge clock) begin
         if (reset_n === 1'b0)
             check_reset_state($sformatf("session %0d in reset", session));
+        else if (reset_n === 1'b1 && cycle < 0)
+            check_reset_state($sformatf("session %0d, %0d edges before the logic leaves reset", session, -cycle));
         else if (reset_n === 1'b1 && cycle >= 0) begin
             check_cycle();
             if (cycle >= FirstRead && (cycle - FirstRead) % ReadCycles == ReadCycles - 1
@@ -387,8 +390,9 @@ module lc_control_bench;
         end
     end
 
+    // Count the reset synchronizer's edges before calibration cycle 0
     always @(negedge reset_n) begin
-        cycle = -1;
+        cycle = -1 - ReleaseEdges;
         #1 check_reset_state($sformatf("session %0d, 1 ns after reset_n fell", session));
     end
 
@@ -397,10 +401,11 @@ module lc_control_bench;
             fail($sformatf("half %b while calibration_done %b", half, calibration_done));
 
     always @(posedge calibration_done) begin
-        $display("bench: session %0d calibration done at cycle %0d on code %0d", session, cycle, trim);
-        if (cycle > CalibrationLimit)
-            fail($sformatf("session %0d: calibration took %0d cycles, the limit is %0d",
-                           session, cycle, CalibrationLimit));
+        $display("bench: session %0d calibration done at cycle %0d, %0d cycles after the release, on code %0d",
+                 session, cycle, cycle + ReleaseEdges, trim);
+        if (cycle + ReleaseEdges > CalibrationLimit)
+            fail($sformatf("session %0d: calibration took %0d cycles from the release, the limit is %0d",
+                           session, cycle + ReleaseEdges, CalibrationLimit));
     end
 
     // Light the pixel for each read, and keep the dark current on otherwise
