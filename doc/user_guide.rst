@@ -102,7 +102,8 @@ cycles below count from calibration cycle 0:
        ``vref`` through the amplifier in unity gain; the comparator is enabled and
        auto-zeroed in cycles 0 to 9
    * - 12 to 18
-     - end of the flush, as in cycles 31 to 37 of a normal read
+     - end of the flush, as in cycles 31 to 37 of a normal read, with ``flip`` low because
+       the sample-and-hold holds nothing yet
    * - 19 to 42
      - dark read of the pixel, exactly cycles 0 to 23 of a normal read
    * - 43 to 84
