@@ -5,7 +5,7 @@ The plan was reviewed before design by readers who had only the requirements and
 plan, each working concrete failing cases through it (R1 to R13, C1 to C4). The first
 transistor-level landing was then read netlist by netlist and simulated block by block,
 with more seeds and crossings than CI runs (D1 to D6), and the revised plan was given
-to one more reader (E1 to E5). Findings met while building the revision are F1 to F7.
+to one more reader (E1 to E5). Findings met while building the revision are F1 to F8.
 The table keeps each finding with its fix and the test or run that covers it.
 
 Results are from the sign-off run of commit 7d7cea5 in CI (``signoff run`` on
@@ -32,7 +32,7 @@ are over ten fixed seeds a corner, together with the nominal run.
      - high
      - A search that only compares truncates, so the residual spans a whole step times (1 + Cp/Cs), 1.3 to 1.44 mV on one side.
      - A half-step DAC cell turns the truncation into rounding. The half cell is off during the search and on from ``calibration_done`` (finding C1).
-     - ``cal``: dark_offset_mean at tt -0.0919 mV, slow 0.134 mV, fast -0.103 mV (means of 10 samples). The logic bench that checks the half cell's timing is not built yet (pending).
+     - ``cal``: dark_offset_mean at tt -0.0919 mV, slow 0.134 mV, fast -0.103 mV (means of 10 samples). ``logic``: the self-checking bench of ``lc_control`` around the channel model checks ``half`` against ``calibration_done`` in every cycle of 70 cases, 0 failures at commit 9ed28c6, and catches the planted fault that turns the half cell on with the last trial (8908 failures).
    * - R3
      - high
      - Trial codes applied in the hold see another gain than a normal read.
@@ -198,3 +198,8 @@ are over ten fixed seeds a corner, together with the nominal run.
      - Found in design: with ``clock`` and ``reset_n`` taken straight into the logic's input bridge to save simulation time, ``frame`` read the same 165 fC 2.3 mV apart in two reads (main 0.52% at tt) and dark_offset_mean at slow read 0.39 mV in the sign-off run of commit 0e6a829, on the same circuit. With a 2 ns maximum step instead of 10 ns the same deck gave main 0.028%, so the error came from the long steps without the buffers' edges.
      - The kit buffers on ``clock`` and ``reset_n`` stay in the fixture.
      - ``frame``: main 0.0201 (tt) to 0.0771 % of full scale (fast); with the buffers and a 2 ns maximum step, 0.046% at tt (scratch copy of the sign-off deck). ``cal``: dark_offset_mean at slow 0.134 mV (mean of 10 samples).
+   * - F8
+     - medium
+     - Found at the control logic's flow: ``reset_n`` went straight to the asynchronous clear of every register. A release close to a rising clock edge can let the sequencer's cycle counter and the search leave reset on different edges, and a calibration that starts misaligned keeps a wrong code until the next reset. The flow could only bound the path and drop the removal check.
+     - A two-register synchronizer in ``lc_control`` asserts the logic's reset at once and releases it two edges after ``reset_n``. Calibration cycle 0 moves two cycles later, to the third rising edge after the release, and ``calibration_done`` rises 87 cycles after it. ``cal`` and ``frame`` take their read times from that edge.
+     - ``logic``: the reset state through the synchronizer's two edges and the calibration from cycle 0 in every session, 0 failures, commit 9ed28c6. ``flow``: setup slack 46.6 ns and hold slack 0.204 ns at worst with the synchronizer, ``signoff sim`` at commit ae0fd06. ``cal`` at tt: calibration_time 87 cycles, dark_offset_mean -0.0919 mV (10 samples); ``frame`` at tt: main 0.0217%, ``signoff sim`` at commit ae0fd06.
