@@ -73,7 +73,8 @@ datasheet:
 	$(PYTHON) scripts/datasheet_plots.py --signoff build/signoff/lucidcolumn --run "$(RUN)" \
 	    --limits signoff/lucidcolumn.limits.toml --limits signoff/lucidcolumn.toml \
 	    --crossings build/signoff/crossings --crossings-config benches/crossings.toml \
-	    --crossings-run "$(CROSSINGS_RUN)" --out doc
+	    --crossings-run "$(CROSSINGS_RUN)" --linearity doc/records/linearity.csv \
+	    --calibration doc/records/calibration_statistics.csv --out doc
 
 # the test command of the README
 test: rtl script-tests signoff

@@ -127,6 +127,73 @@ def need(values, row):
 
 # plots
 
+def number(row, name, path):
+    try:
+        return float(row[name])
+    except (KeyError, TypeError, ValueError):
+        raise DatasheetError(f"{path}: '{row.get(name)}' in column {name} is not a number") from None
+
+
+def plot_transfer(plt, path, out):
+    """Model's transfer curve and INL at each corner, from the linearity record."""
+    header, rows = read_record(path)
+    curves = {}
+    for row in rows:
+        charge = number(row, "charge_fc", path)
+        deviation = None if row.get("inl_pct") in ("", None) else number(row, "inl_pct", path)
+        curves.setdefault(row.get("corner"), []).append((charge, number(row, "out_v", path), deviation))
+    figure, (curve_axis, inl_axis) = plt.subplots(1, 2, figsize=(7.5, 2.8), dpi=100)
+    for corner in CORNERS:
+        points = sorted(curves.get(corner, []))
+        if not points:
+            raise DatasheetError(f"{path}: no curve at {corner}")
+        curve_axis.plot([q for q, _, _ in points], [v for _, v, _ in points], color=COLOURS[corner],
+                        linewidth=1.0, label=corner)
+        inside = [(q, d) for q, _, d in points if d is not None]
+        if not inside:
+            raise DatasheetError(f"{path}: no INL at {corner}")
+        inl_axis.plot([q for q, _ in inside], [d for _, d in inside], color=COLOURS[corner],
+                      linewidth=1.0, label=corner)
+    curve_axis.axvline(330, color="black", linewidth=0.6, linestyle=":")
+    curve_axis.set_xlabel("pixel charge (fC)")
+    curve_axis.set_ylabel("held output (V)")
+    curve_axis.set_title("transfer curve, model")
+    curve_axis.legend(fontsize=7)
+    for bound in (-0.1, 0.1):
+        inl_axis.axhline(bound, color="black", linewidth=0.6, linestyle=":")
+    inl_axis.set_xlabel("pixel charge (fC)")
+    inl_axis.set_ylabel("INL (% of full scale)")
+    inl_axis.set_title("INL against the dark to full-scale line")
+    inl_axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+    return header[0]
+
+
+def plot_calibration(plt, path, out):
+    """Histogram of the model's residual dark offset after calibration at each corner."""
+    header, rows = read_record(path)
+    figure, axis = plt.subplots(figsize=(6, 2.8), dpi=100)
+    for corner in CORNERS:
+        if corner not in rows[0]:
+            raise DatasheetError(f"{path}: no counts at {corner}")
+        centres = [(number(row, "bin_low_mv", path) + number(row, "bin_high_mv", path)) / 2 for row in rows]
+        counts = [number(row, corner, path) for row in rows]
+        axis.step(centres, counts, where="mid", color=COLOURS[corner], linewidth=1.0,
+                  label=f"{corner}, {int(sum(counts))} draws")
+    for bound in (-2.0, 2.0):
+        axis.axvline(bound, color="black", linewidth=0.6, linestyle=":")
+    axis.set_xlabel("residual dark offset (mV)")
+    axis.set_ylabel("draws")
+    axis.set_title("calibration on the model over offset and mismatch draws")
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+    return header[0]
+
+
 def plot_settling(plt, spec_folder, out):
     figure, (level_axis, error_axis) = plt.subplots(1, 2, figsize=(7.5, 2.8), dpi=100)
     for corner in CORNERS:
@@ -287,6 +354,8 @@ def main(argv):
     parser.add_argument("--crossings", required=True, help="build/signoff/crossings of a crossings run")
     parser.add_argument("--crossings-config", required=True, help="the crossings configuration")
     parser.add_argument("--crossings-run", required=True, help="that run, as it is to be cited")
+    parser.add_argument("--linearity", required=True, help="the record of make linearity")
+    parser.add_argument("--calibration", required=True, help="the record of make calibration-statistics")
     parser.add_argument("--out", default="doc", help="folder for the PNGs and datasheet_figures.rst")
     args = parser.parse_args(argv)
     if not Path(args.out).is_dir():
@@ -305,6 +374,18 @@ def main(argv):
         crossing_values = read_values(Path(args.crossings) / "spec" / "values.csv")
         plt = pyplot()
         blocks = []
+
+        print("datasheet plots: transfer curve and INL")
+        made_by = plot_transfer(plt, args.linearity, out / "transfer_inl.png")
+        blocks.append(figure_block("transfer_inl.png",
+            f"Transfer curve and INL of the real-number model with the parameters of each corner's block "
+            f"simulations, {made_by}."))
+
+        print("datasheet plots: calibration over draws")
+        made_by = plot_calibration(plt, args.calibration, out / "calibration_statistics.png")
+        blocks.append(figure_block("calibration_statistics.png",
+            f"Residual dark offset after the calibration of lc_control around the model, over offset and "
+            f"mismatch draws at each corner, {made_by}."))
 
         print("datasheet plots: settling of a read")
         plot_settling(plt, spec_folder, out / "read_settling.png")

@@ -90,13 +90,15 @@ def make_run(folder, skip_noise=None):
         '[[spec]]\nname = "stability_charge_amp"\nfigure = "loop_ca.phase_margin_deg"\nmin = 60\n')
 
 
-def run_plots(folder, out):
+def run_plots(folder, out, linearity=PLOTS / "linearity.csv",
+              calibration=PLOTS / "calibration_statistics.csv"):
     limits = ROOT / "signoff" / "lucidcolumn.limits.toml"
     return subprocess.run([sys.executable, str(ROOT / "scripts" / "datasheet_plots.py"),
                            "--signoff", str(folder / "lucidcolumn"), "--run", "run X",
                            "--limits", str(limits), "--crossings", str(folder / "crossings"),
                            "--crossings-config", str(folder / "crossings.toml"),
-                           "--crossings-run", "crossings run Y", "--out", str(out)],
+                           "--crossings-run", "crossings run Y", "--out", str(out),
+                           "--linearity", str(linearity), "--calibration", str(calibration)],
                           capture_output=True, text=True, cwd=ROOT)
 
 
@@ -107,10 +109,27 @@ def test_figures_name_their_runs(tmp_path):
     result = run_plots(tmp_path, out)
     assert result.returncode == 0, result.stderr
     text = (out / "datasheet_figures.rst").read_text()
-    for image in ("read_settling.png", "noise_terms.png", "dark_offset.png", "startup.png", "crossings.png"):
+    for image in ("transfer_inl.png", "calibration_statistics.png", "read_settling.png", "noise_terms.png", "dark_offset.png", "startup.png", "crossings.png"):
         assert (out / image).stat().st_size > 1000
         assert f".. figure:: {image}" in text
     assert "run X" in text and "crossings run Y" in text and "1 tt, 2 slow_cold" in text
+    assert "make linearity, commit 0000000" in text and "make calibration-statistics, commit 0000000" in text
+
+
+@pytest.mark.parametrize("linearity, calibration", [
+    ("linearity_no_header.csv", "calibration_statistics.csv"),
+    ("linearity_garbled.csv", "calibration_statistics.csv"),
+    ("missing.csv", "calibration_statistics.csv"),
+    ("linearity.csv", "calibration_no_fast.csv"),
+])
+def test_bad_model_record_fails(tmp_path, linearity, calibration):
+    make_run(tmp_path)
+    out = tmp_path / "doc"
+    out.mkdir()
+    result = run_plots(tmp_path, out, PLOTS / linearity, PLOTS / calibration)
+    assert result.returncode == 1
+    assert result.stderr.startswith("error: ")
+    assert not (out / "datasheet_figures.rst").exists()
 
 
 def test_missing_record_fails_and_keeps_old_figures(tmp_path):
