@@ -66,6 +66,19 @@ datasheet:
 	    --limits signoff/lucidcolumn_ota.limits.toml \
 	    --netlist "extracted layout" --run "$(RUN)" --out doc/datasheet_ota_table.rst
 
+# channel model against the transistors at tt
+.PHONY: model linearity calibration-statistics
+model: rtl layout
+	signoff sim signoff/lucidcolumn.toml model --corner tt -j 1
+
+# model's transfer curve and INL at each corner, recorded in doc/records, failures too
+linearity: rtl layout
+	$(PYTHON) scripts/model_linearity.py
+
+# residual dark offset of the model's calibration over 1000 draws a corner, recorded in doc/records
+calibration-statistics: rtl layout
+	$(PYTHON) scripts/model_statistics.py --samples 10 --draws 1000 --seed 1
+
 # the test command of the README
 test: rtl script-tests signoff
 

@@ -18,6 +18,7 @@ module lc_channel (
 );
     localparam int Codes = 64;
     localparam int MaxPoints = 32;
+    localparam int Bisections = 60;
 
     // parameters, each from the file named by +parameters=FILE
     real vref;
@@ -35,6 +36,7 @@ module lc_channel (
     real dac_half;
     real comparator_offset;
     real pixel_full;
+    real pixel_leakage;
     real trim_settle_ns;
     real hold_settle_ns;
     int  gain_points;
@@ -43,10 +45,11 @@ module lc_channel (
     real ca_gain_db [MaxPoints];
     real sh_gain_db [MaxPoints];
 
-    localparam int Scalars = 18;
+    localparam int Scalars = 19;
     logic [Scalars-1:0] scalar_read = '0;
     logic [Codes-1:0] dac_read = '0;
     logic [MaxPoints-1:0] level_read = '0, ca_gain_read = '0, sh_gain_read = '0;
+    logic ready = 1'b0;
 
     // state
     real pixel_charge = 0.0;
@@ -59,31 +62,43 @@ module lc_channel (
     real settle_ns = 0.0;
     logic [6:0] held_code = '0;
 
+    // Read the parameters, then settle the state on the inputs present, since an input
+    // event before the file was read was ignored.
     initial begin
         read_parameters();
         sampled = vref;
         ca_out = vref;
         out = vref;
         decision = 1'b0;
+        pixel_time = $realtime;
+        ready = 1'b1;
+        update_charge_amp();
+        update_sample_hold();
     end
 
     // Read "name value" and "name[index] value" lines, and refuse a file that leaves one out
     task automatic read_parameters();
-        string path, line, key;
-        int fd, index;
+        string path, line, key, extra;
+        int fd, index, fields;
         real value;
+        string seen [$];
         if (!$value$plusargs("parameters=%s", path))
             $fatal(1, "lc_channel: no parameter file, give +parameters=FILE");
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "lc_channel: cannot open parameters %s", path);
         while ($fgets(line, fd)) begin
             if (line.len() < 2 || line[0] == "#") continue;
-            if ($sscanf(line, "%s %f", key, value) != 2)
+            fields = $sscanf(line, "%s %f %s", key, value, extra);
+            if (fields != 2)
                 $fatal(1, "lc_channel: unparsed parameter line in %s: %s", path, line);
+            foreach (seen[i])
+                if (seen[i] == key) $fatal(1, "lc_channel: %s given twice in %s", key, path);
+            seen.push_back(key);
             index = -1;
             for (int i = 0; i < key.len(); i++)
                 if (key[i] == "[") begin
-                    if ($sscanf(key.substr(i + 1, key.len() - 2), "%d", index) != 1)
+                    if (key[key.len() - 1] != "]"
+                            || $sscanf(key.substr(i + 1, key.len() - 2), "%d", index) != 1 || index < 0)
                         $fatal(1, "lc_channel: bad index in %s", key);
                     key = key.substr(0, i - 1);
                     break;
@@ -102,6 +117,8 @@ module lc_channel (
         for (int i = 1; i < gain_points; i++)
             if (gain_level[i] <= gain_level[i - 1])
                 $fatal(1, "lc_channel: gain levels must rise");
+        if (cf <= 0.0 || ca_feedback <= 0.0 || sh_feedback <= 0.0)
+            $fatal(1, "lc_channel: cf, ca_feedback and sh_feedback must be positive");
     endtask
 
     task automatic set_parameter(input string key, input int index, input real value);
@@ -196,57 +213,95 @@ module lc_channel (
             gain_points = int'(value);
             scalar_read[17] = 1'b1;
         end
+        else if (key == "pixel_leakage") begin
+            pixel_leakage = value;
+            scalar_read[18] = 1'b1;
+        end
         else $fatal(1, "lc_channel: unknown parameter %s", key);
     endtask
 
-    // Open-loop gain at an output level, linear in dB between table points
-    function automatic real gain_at(input real level, input logic sample_hold);
+    // Open-loop gain in dB at an output level, linear between table points and flat beyond them
+    function automatic real gain_db_at(input real level, input logic sample_hold);
         real low_db, high_db, share;
         int i;
         if (level <= gain_level[0])
-            return 10.0 ** ((sample_hold ? sh_gain_db[0] : ca_gain_db[0]) / 20.0);
+            return sample_hold ? sh_gain_db[0] : ca_gain_db[0];
         for (i = 1; i < gain_points - 1 && level > gain_level[i]; i++);
         if (level >= gain_level[i])
-            return 10.0 ** ((sample_hold ? sh_gain_db[i] : ca_gain_db[i]) / 20.0);
+            return sample_hold ? sh_gain_db[i] : ca_gain_db[i];
         low_db = sample_hold ? sh_gain_db[i - 1] : ca_gain_db[i - 1];
         high_db = sample_hold ? sh_gain_db[i] : ca_gain_db[i];
         share = (level - gain_level[i - 1]) / (gain_level[i] - gain_level[i - 1]);
-        return 10.0 ** ((low_db + share * (high_db - low_db)) / 20.0);
+        return low_db + share * (high_db - low_db);
+    endfunction
+
+    // Differential input that moves the output from start to finish, the integral of dv/A(v).
+    // Each table segment is integrated exactly, since its gain is exponential in the level.
+    function automatic real input_error(input real start, input real finish, input logic sample_hold);
+        real low, high, next, low_db, high_db, rate, total;
+        if (finish < start) return -input_error(finish, start, sample_hold);
+        total = 0.0;
+        low = start;
+        while (low < finish) begin
+            next = finish;
+            for (int i = 0; i < gain_points; i++)
+                if (gain_level[i] > low && gain_level[i] < next) next = gain_level[i];
+            low_db = gain_db_at(low, sample_hold);
+            high_db = gain_db_at(next, sample_hold);
+            rate = (high_db - low_db) / (next - low) * $ln(10.0) / 20.0;
+            if ((rate < 0.0 ? -rate : rate) * (next - low) < 1.0e-9)
+                total += (next - low) * 10.0 ** (-low_db / 20.0);
+            else
+                total += 10.0 ** (-low_db / 20.0) * (1.0 - $exp(-rate * (next - low))) / rate;
+            low = next;
+        end
+        return total;
     endfunction
 
     function automatic real clip(input real level, input real low, input real high);
         return level < low ? low : (level > high ? high : level);
     endfunction
 
-    // vout = vref + Vos + (Q/Cf) / (1 + 1/(A(vout) beta))
+    // vout = vref + Vos + Q/Cf - (1/beta) * integral of dv/A(v) from the reset level
     function automatic real charge_amp_level(input real charge);
-        real ideal, level;
-        ideal = charge / cf;
-        level = vref + ca_offset + ideal;
-        repeat (4)
-            level = vref + ca_offset + ideal / (1.0 + 1.0 / (gain_at(level, 1'b0) * ca_feedback));
-        return clip(level, ca_low, ca_high);
+        real start, ideal, low, high, middle;
+        start = vref + ca_offset;
+        ideal = start + charge / cf;
+        low = ideal < start ? ideal : start;
+        high = ideal < start ? start : ideal;
+        repeat (Bisections) begin
+            middle = (low + high) / 2.0;
+            if (middle + input_error(start, middle, 1'b0) / ca_feedback < ideal) low = middle;
+            else high = middle;
+        end
+        return clip((low + high) / 2.0, ca_low, ca_high);
     endfunction
 
     function automatic real trim_shift(input logic [5:0] code, input logic half_on);
         return dac_shift[code] + (half_on ? dac_half : 0.0);
     endfunction
 
-    // vout = vin + (vtrim - vref)(1 + Cp/Cs) + Vos, less the settled and finite-gain errors
+    // vout = vin + (vtrim - vref)(1 + Cp/Cs) + Vos, less the settled error of a normal read
+    // and (1/beta) * integral of dv/A(v) from vref
     function automatic real held_level(input real level_in, input logic [5:0] code, input logic half_on);
-        real ideal, level;
+        real ideal, low, high, middle;
         ideal = level_in + trim_gain * trim_shift(code, half_on) + sh_offset;
         ideal = ideal - settle_error * (level_in - vref);
-        level = ideal;
-        repeat (4)
-            level = ideal - (level - vref) / (gain_at(level, 1'b1) * sh_feedback);
-        return clip(level, out_low, out_high);
+        low = ideal < vref ? ideal : vref;
+        high = ideal < vref ? vref : ideal;
+        repeat (Bisections) begin
+            middle = (low + high) / 2.0;
+            if (middle + input_error(vref, middle, 1'b1) / sh_feedback < ideal) low = middle;
+            else high = middle;
+        end
+        return clip((low + high) / 2.0, out_low, out_high);
     endfunction
 
-    // Integrate the photocurrent since the last event, in the phases that held until now
+    // Integrate the photocurrent and the pixel's leakage since the last event, in the phases
+    // that held until now
     task automatic collect();
         real charge;
-        charge = last_current * ($realtime - pixel_time) * 1.0e-9;
+        charge = (last_current + pixel_leakage) * ($realtime - pixel_time) * 1.0e-9;
         pixel_time = $realtime;
         last_current = photocurrent;
         if (last_row && (last_reset || last_fine)) pixel_charge = 0.0;
@@ -255,7 +310,7 @@ module lc_channel (
     endtask
 
     // Charge amplifier
-    always @(reset or reset_fine or row_enable or photocurrent) begin
+    task automatic update_charge_amp();
         collect();
         if (reset) begin
             cf_charge = 0.0;
@@ -267,29 +322,37 @@ module lc_channel (
         end
         ca_out = reset ? vref + ca_offset : charge_amp_level(cf_charge);
         {last_reset, last_fine, last_row} = {reset, reset_fine, row_enable};
-    end
+    endtask
 
-    // Sample-and-hold onto the output line
-    always @(sample or flip or ca_out or trim or half) begin
+    always @(reset or reset_fine or row_enable or photocurrent)
+        if (ready) update_charge_amp();
+
+    // Sample-and-hold onto the output line, which is cleared to vref while it neither samples nor holds
+    task automatic update_sample_hold();
         real level;
-        level = out;
         if (sample) begin
             sampled = ca_out;
             level = ca_out;
         end
         else if (flip)
             level = held_level(sampled, trim, half);
+        else
+            level = vref;
         if (level != out) begin
             settled_from = $realtime;
             settle_ns = flip && {trim, half} != held_code ? trim_settle_ns : hold_settle_ns;
         end
         held_code = {trim, half};
         out = level;
-    end
+    endtask
 
-    // Comparator, unsettled when strobed too soon after the output moved
+    always @(sample or flip or ca_out or trim or half)
+        if (ready) update_sample_hold();
+
+    // Comparator, unsettled when strobed too soon after the output moved. Its offset adds
+    // to the input, so it trips where out - vref = -comparator_offset.
     always @(posedge strobe) begin
-        if (!comparator_enable || autozero)
+        if (!ready || !comparator_enable || autozero)
             decision <= 1'bx;
         else if ($realtime - settled_from < settle_ns)
             decision <= 1'bx;

@@ -1,0 +1,197 @@
+"""Measures of the model bench"""
+import math
+import re
+from pathlib import Path
+
+FULL_SCALE_V = 1.1
+FULL_SCALE_FC = 330.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+# printed values
+
+def value(output, name):
+    """Last 'name = number' printed; an absent, unparsed or infinite value is an error."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", output, re.MULTILINE)
+    if not found:
+        raise MeasureError(f"{name} was not printed")
+    try:
+        number = float(found[-1])
+    except ValueError:
+        raise MeasureError(f"{name} is not a number: {found[-1]}") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} is {number}")
+    return number
+
+
+def read_waves(path, names):
+    """Columns of a wrdata file with one time scale and vector names, each row checked."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no waveforms written")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path.name} is empty")
+    header = lines[0].split()
+    wanted = ["time", *(f"v({name})" for name in names)]
+    if [word.lower() for word in header] != wanted:
+        raise MeasureError(f"{path.name} holds {' '.join(header)}, not {' '.join(wanted)}")
+    columns = {name: [] for name in ["time", *names]}
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number} is not numbers: {line.strip()}") from None
+        if len(row) != len(columns) or not all(map(math.isfinite, row)):
+            raise MeasureError(f"{path.name} line {number} is not {len(columns)} finite numbers")
+        if columns["time"] and row[0] < columns["time"][-1]:
+            raise MeasureError(f"{path.name} line {number} goes back in time")
+        for name, number_read in zip(columns, row):
+            columns[name].append(number_read)
+    if len(columns["time"]) < 2:
+        raise MeasureError(f"{path.name} holds fewer than two points")
+    return columns
+
+
+def at(waves, name, time):
+    """Value of a waveform at a time, by linear interpolation."""
+    times, values = waves["time"], waves[name]
+    if not times[0] <= time <= times[-1]:
+        raise MeasureError(f"{name} has no point at {time:.4g} s")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= time:
+            low = middle
+        else:
+            high = middle
+    if times[high] == times[low]:
+        return values[high]
+    share = (time - times[low]) / (times[high] - times[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def settle_time(waves, name, start, end, tolerance):
+    """Time from start until the waveform stays within tolerance of its level at end.
+
+    The crossing after the last point outside the band is interpolated.
+    """
+    final = at(waves, name, end)
+    times, values = waves["time"], waves[name]
+    last = None
+    for index, time in enumerate(times):
+        if start <= time <= end and abs(values[index] - final) > tolerance:
+            last = index
+    if last is None:
+        return 0.0
+    after = last + 1
+    if after == len(times):
+        return times[last] - start
+    outside, inside = abs(values[last] - final), abs(values[after] - final)
+    if inside > tolerance:
+        return times[last] - start
+    return times[last] + (times[after] - times[last]) * (outside - tolerance) / (outside - inside) - start
+
+
+# model's gain equation
+
+def gain_at(level, levels, gains_db):
+    """Open-loop gain at a level, linear in dB between table points and flat beyond them."""
+    if level <= levels[0]:
+        return 10 ** (gains_db[0] / 20)
+    for index in range(1, len(levels)):
+        if level <= levels[index]:
+            share = (level - levels[index - 1]) / (levels[index] - levels[index - 1])
+            return 10 ** ((gains_db[index - 1] + share * (gains_db[index] - gains_db[index - 1])) / 20)
+    return 10 ** (gains_db[-1] / 20)
+
+
+def input_error(start, end, levels, gains_db):
+    """Differential input that moves the output from start to end, the integral of dv/A(v).
+
+    Each table segment is integrated exactly, since its gain is exponential in the level.
+    """
+    if end < start:
+        return -input_error(end, start, levels, gains_db)
+    points = sorted({start, end, *(level for level in levels if start < level < end)})
+    total = 0.0
+    for low, high in zip(points, points[1:]):
+        low_db = 20 * math.log10(gain_at(low, levels, gains_db))
+        high_db = 20 * math.log10(gain_at(high, levels, gains_db))
+        rate = (high_db - low_db) / (high - low) * math.log(10) / 20
+        inverse = 10 ** (-low_db / 20)
+        if abs(rate * (high - low)) < 1e-9:
+            total += inverse * (high - low)
+        else:
+            total += inverse * (1 - math.exp(-rate * (high - low))) / rate
+    return total
+
+
+def check_table(levels, gains_db, name):
+    if len(levels) != len(gains_db) or len(levels) < 2:
+        raise MeasureError(f"{name} gain table needs two or more levels, each with a gain")
+    if any(high <= low for low, high in zip(levels, levels[1:])):
+        raise MeasureError(f"{name} gain levels do not rise: {levels}")
+    if min(gains_db) <= 0:
+        raise MeasureError(f"{name} gain falls to {min(gains_db):.3g} dB inside its table")
+
+
+def feedback_capacitance(charge, start, end, feedback, levels, gains_db):
+    """Cf from a charge that moved the charge amplifier's output from start to end.
+
+    The output moves by Q/Cf less the input error over the feedback factor, which is the
+    model's own equation solved for Cf.
+    """
+    swing = (end - start) + input_error(start, end, levels, gains_db) / feedback
+    if charge <= 0 or swing <= 0:
+        raise MeasureError(f"charge {charge:.4g} C moved the output by {end - start:.4g} V")
+    return charge / swing
+
+
+# figures
+
+def check_reads(reads, name):
+    charges = [read["charge_fc"] for read in reads]
+    if len(set(charges)) != len(charges):
+        raise MeasureError(f"two {name} reads have one charge")
+    if not any(charge == 0 for charge in charges):
+        raise MeasureError(f"the {name} reads need a dark read")
+    return {read["charge_fc"]: read["out_v"] for read in reads}
+
+
+def agreement(model_reads, transistor_reads, full_scale_v=FULL_SCALE_V):
+    """Worst difference of settled output, model less transistors, in % of full scale.
+
+    Every transistor read must have a model read of the same charge.
+    """
+    model = check_reads(model_reads, "model")
+    transistors = check_reads(transistor_reads, "transistor")
+    missing = sorted(set(transistors) - set(model))
+    if missing:
+        raise MeasureError(f"the model has no read at {', '.join(f'{q:g}' for q in missing)} fC")
+    differences = {charge: 100.0 * (model[charge] - out) / full_scale_v for charge, out in transistors.items()}
+    worst = max(differences.values(), key=abs)
+    return abs(worst), differences
+
+
+def inl(reads, full_scale_fc=FULL_SCALE_FC, full_scale_v=FULL_SCALE_V):
+    """Worst distance from the line through the dark and full-scale reads, in % of full scale.
+
+    Reads above full scale are left out.
+    """
+    points = check_reads(reads, "ramp")
+    if full_scale_fc not in points:
+        raise MeasureError(f"the ramp has no read at full scale, {full_scale_fc:g} fC")
+    dark, full = points[0.0], points[full_scale_fc]
+    if full <= dark:
+        raise MeasureError(f"full-scale read {full:.4f} V is not above the dark read {dark:.4f} V")
+    deviations = {}
+    for charge, out in sorted(points.items()):
+        if charge <= full_scale_fc:
+            line = dark + (full - dark) * charge / full_scale_fc
+            deviations[charge] = 100.0 * (out - line) / full_scale_v
+    worst = max(deviations.values(), key=abs)
+    return abs(worst), deviations

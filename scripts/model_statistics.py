@@ -1,0 +1,287 @@
+#!/usr/bin/env python3
+"""Residual dark offset of the start-up calibration over offset and mismatch draws"""
+import argparse
+import math
+import random
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from model import PARAMETERS, ModelError, compile_model  # noqa: E402
+from model_records import commit, write_record  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "slow", "fast")
+RUN = ROOT / "build" / "signoff" / "lucidcolumn.sim.model" / "spec" / "model"
+WORK = ROOT / "build" / "model_statistics"
+# Draw each of these alone, with the spread of its values over the mismatch samples.
+SCALARS = ("ca_offset", "sh_offset", "comparator_offset", "trim_gain", "pixel_leakage",
+           "settle_error", "hold_settle_ns", "trim_settle_ns")
+# Draw the DAC's codes and half cell together, with the covariance of the samples.
+DAC = ("dac_shift", "dac_half")
+BIN_MV, BINS_EACH_WAY = 0.1, 25
+LIMIT_MV = 2.0
+RESULT = re.compile(r"^calibration code (\d+) half ([01]) cycles (\d+) unknown (\d+) residual_mv (\S+)$", re.M)
+
+
+class StatisticsError(Exception):
+    pass
+
+
+# parameter files
+
+def read_parameters(path):
+    """Parameters of a model file, scalars as numbers and tables as lists in index order."""
+    path = Path(path)
+    if not path.is_file():
+        raise StatisticsError(f"{path}: no parameter file")
+    scalars, tables = {}, {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        match = re.fullmatch(r"(\w+)(?:\[(\d+)\])?", words[0])
+        try:
+            if len(words) != 2 or not match:
+                raise ValueError
+            number_read = float(words[1])
+        except ValueError:
+            raise StatisticsError(f"{path.name} line {number} is not 'name value': {line}") from None
+        if not math.isfinite(number_read):
+            raise StatisticsError(f"{path.name} line {number} holds {number_read}")
+        name, index = match.group(1), match.group(2)
+        if index is None:
+            scalars[name] = number_read
+        else:
+            tables.setdefault(name, {})[int(index)] = number_read
+    for name, entries in tables.items():
+        if sorted(entries) != list(range(len(entries))):
+            raise StatisticsError(f"{path.name} leaves entries of {name} out")
+        scalars[name] = [entries[index] for index in range(len(entries))]
+    return scalars
+
+
+def format_parameters(parameters, comment):
+    lines = [f"# {comment}"]
+    for name, number in parameters.items():
+        if isinstance(number, list):
+            lines += [f"{name}[{index}] {item:.9g}" for index, item in enumerate(number)]
+        else:
+            lines.append(f"{name} {number:.9g}")
+    return "\n".join(lines) + "\n"
+
+
+# spreads and draws
+
+def spread(values):
+    """Sample standard deviation."""
+    if len(values) < 2:
+        raise StatisticsError("a spread needs two samples or more")
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def deviations(samples, names):
+    """Each sample's values of a group of parameters, flattened, less their mean over the samples."""
+    vectors = []
+    for sample in samples:
+        vector = []
+        for name in names:
+            vector += sample[name] if isinstance(sample[name], list) else [sample[name]]
+        vectors.append(vector)
+    mean = [sum(column) / len(vectors) for column in zip(*vectors)]
+    return [[value - centre for value, centre in zip(vector, mean)] for vector in vectors]
+
+
+def draw(nominal, spreads, dac_deviations, generator):
+    """One draw: each scalar normal about its nominal value, the DAC with the samples' covariance."""
+    parameters = {name: (list(value) if isinstance(value, list) else value) for name, value in nominal.items()}
+    for name, sigma in spreads.items():
+        parameters[name] = nominal[name] + sigma * generator.gauss(0.0, 1.0)
+    for name in ("hold_settle_ns", "trim_settle_ns", "pixel_leakage"):
+        parameters[name] = max(parameters[name], 0.0)
+    parameters["sh_feedback"] = 1.0 / parameters["trim_gain"]
+    weights = [generator.gauss(0.0, 1.0) / math.sqrt(len(dac_deviations) - 1) for _ in dac_deviations]
+    offset = [sum(weight * vector[index] for weight, vector in zip(weights, dac_deviations))
+              for index in range(len(dac_deviations[0]))]
+    codes = len(nominal["dac_shift"])
+    parameters["dac_shift"] = [value + delta for value, delta in zip(nominal["dac_shift"], offset[:codes])]
+    parameters["dac_half"] = nominal["dac_half"] + offset[codes]
+    return parameters
+
+
+def histogram(residuals_mv, bin_mv=BIN_MV, bins_each_way=BINS_EACH_WAY):
+    """Counts in bins of bin_mv from -bins_each_way to bins_each_way bins, with one bin below and one above."""
+    counts = [0] * (2 * bins_each_way + 2)
+    for residual in residuals_mv:
+        index = math.floor(residual / bin_mv) + bins_each_way + 1
+        counts[min(max(index, 0), len(counts) - 1)] += 1
+    return counts
+
+
+def worst(residuals_mv):
+    return max(residuals_mv, key=abs)
+
+
+def parse_result(output):
+    found = RESULT.findall(output)
+    if len(found) != 1:
+        raise StatisticsError(f"the calibration bench printed {len(found)} results")
+    code, half, cycles, unknown, residual = found[0]
+    try:
+        residual_mv = float(residual)
+    except ValueError:
+        raise StatisticsError(f"residual {residual} is not a number") from None
+    if not math.isfinite(residual_mv):
+        raise StatisticsError(f"residual is {residual_mv}")
+    return dict(code=int(code), half=int(half), cycles=int(cycles), unknown=int(unknown), residual_mv=residual_mv)
+
+
+# runs
+
+def run_samples(samples, seed):
+    command = ["signoff", "sim", "signoff/lucidcolumn.toml", "model", "--corner", ",".join(CORNERS),
+               "--at", "parameter_stage=1", "--samples", str(samples), "--seed", str(seed), "-j", "2"]
+    print("statistics: " + " ".join(command), flush=True)
+    started = time.time()
+    status = subprocess.run(command, cwd=ROOT).returncode
+    print(f"statistics: signoff sim exited {status} after {(time.time() - started) / 60:.1f} min", flush=True)
+    return command, status, (time.time() - started) / 60
+
+
+def corner_folders(corner, samples):
+    base = f"{corner}_parameter_stage_1"
+    return RUN / base, [RUN / f"{base}_sample_{index}" for index in range(1, samples + 1)]
+
+
+def calibrate(program, folder, index, parameters, comment):
+    path = folder / f"draw_{index}.parameters"
+    path.write_text(format_parameters(parameters, comment))
+    result = subprocess.run(["vvp", "-n", str(program), f"+parameters={path}"], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise StatisticsError(f"the calibration bench failed on {path.name}: {result.stdout.strip()[-300:]}")
+    return parse_result(result.stdout)
+
+
+def corner_statistics(corner, samples, draws, seed, program):
+    nominal_folder, sample_folders = corner_folders(corner, samples)
+    nominal = read_parameters(nominal_folder / PARAMETERS)
+    found = [read_parameters(folder / PARAMETERS) for folder in sample_folders]
+    spreads = {name: spread([sample[name] for sample in found]) for name in SCALARS}
+    dac_deviations = deviations(found, DAC)
+    folder = WORK / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    generator = random.Random(f"{seed}-{corner}")
+    results = []
+    for index in range(draws):
+        parameters = draw(nominal, spreads, dac_deviations, generator)
+        results.append(calibrate(program, folder, index, parameters, f"draw {index} at {corner}, seed {seed}"))
+        if (index + 1) % 200 == 0:
+            print(f"statistics: {corner}, {index + 1} of {draws} draws", flush=True)
+    step_spread = spread([(s["dac_shift"][63] - s["dac_shift"][0]) / 63 for s in found])
+    return dict(nominal=nominal, spreads=spreads, step_spread=step_spread,
+                code32_spread=spread([s["dac_shift"][32] for s in found]), results=results)
+
+
+def summary_lines(corner, statistics, samples):
+    nominal, spreads, results = statistics["nominal"], statistics["spreads"], statistics["results"]
+    residuals = [result["residual_mv"] for result in results]
+    mean = sum(residuals) / len(residuals)
+    outside = sum(abs(residual) > LIMIT_MV for residual in residuals)
+    unknown = sum(result["unknown"] > 0 for result in results)
+    codes = [result["code"] for result in results]
+    lines = [f"{corner}: worst residual {worst(residuals):+.3f} mV, mean {mean:+.3f} mV, sigma "
+             f"{spread(residuals):.3f} mV, from {min(residuals):+.3f} to {max(residuals):+.3f} mV; "
+             f"{outside} of {len(results)} draws beyond {LIMIT_MV:g} mV; codes {min(codes)} to {max(codes)}; "
+             f"{unknown} draws strobed an unsettled comparator",
+             f"  nominal and spread over {samples} mismatch samples:"]
+    units = dict(ca_offset=("mV", 1e3), sh_offset=("mV", 1e3), comparator_offset=("uV", 1e6), trim_gain=("", 1),
+                 pixel_leakage=("pA", 1e12), settle_error=("%", 100), hold_settle_ns=("ns", 1),
+                 trim_settle_ns=("ns", 1))
+    for name in SCALARS:
+        unit, scale = units[name]
+        lines.append(f"    {name}: {nominal[name] * scale:.4g} {unit}, sigma {spreads[name] * scale:.3g} {unit}".rstrip())
+    lines.append(f"    dac_shift[32]: {nominal['dac_shift'][32] * 1e3:.4g} mV, sigma {statistics['code32_spread'] * 1e3:.3g} mV;"
+                 f" mean step sigma {statistics['step_spread'] * 1e3:.3g} mV")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--samples", type=int, default=10, help="mismatch samples of the parameter stage")
+    parser.add_argument("--draws", type=int, default=1000, help="model draws at each corner")
+    parser.add_argument("--seed", type=int, default=1, help="seed of the draws and of the samples")
+    parser.add_argument("--reuse", action="store_true", help="read the samples of the last run in build/")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "records")
+    arguments = parser.parse_args()
+    if arguments.samples < 3 or arguments.draws < 1:
+        print("error: --samples must be 3 or more and --draws 1 or more", file=sys.stderr)
+        sys.exit(1)
+
+    if arguments.reuse:
+        command, status, minutes = ["(samples of an earlier run)"], 0, 0.0
+    else:
+        command, status, minutes = run_samples(arguments.samples, arguments.seed)
+    try:
+        program = compile_model(WORK, "lc_channel_calibration",
+                                [ROOT / "rtl" / name for name in ("lc_sequencer.sv", "lc_calibration.sv",
+                                                                  "lc_control.sv")]
+                                + [ROOT / "model" / "lc_channel.sv", ROOT / "model" / "lc_channel_calibration.sv"])
+    except (ModelError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+    lines, counts, failed = [], {}, status != 0
+    for corner in CORNERS:
+        try:
+            statistics = corner_statistics(corner, arguments.samples, arguments.draws, arguments.seed, program)
+        except (StatisticsError, OSError) as error:
+            failed = True
+            lines.append(f"{corner}: failed, {error}")
+            print(f"statistics: {corner} failed: {error}", file=sys.stderr)
+            continue
+        counts[corner] = histogram([result["residual_mv"] for result in statistics["results"]])
+        lines += summary_lines(corner, statistics, arguments.samples)
+        print("statistics: " + lines[-len(SCALARS) - 3], flush=True)
+        if any(abs(result["residual_mv"]) > LIMIT_MV for result in statistics["results"]):
+            failed = True
+
+    text = [f"Command: make calibration-statistics, which ran {' '.join(command)} and then "
+            f"{arguments.draws} calibrations of the model at each corner, draw seed {arguments.seed}",
+            f"Commit: {commit()}",
+            "",
+            "Residual dark offset after the start-up calibration: the held output of the dark reference read, the",
+            "first normal read after calibration_done, less vref. The control logic is rtl/lc_control.sv with",
+            "its sequencer and search, in Icarus around the real-number model lc_channel. Each draw takes the",
+            "nominal parameters of its corner from the model bench's parameter stage without mismatch. The",
+            "charge amplifier's and the sample-and-hold's offsets, the comparator's offset, the trim gain, the",
+            "pixel's leakage, the settled error and the settling times are each drawn alone from a normal",
+            "distribution with the standard deviation of that parameter over the mismatch samples of the same",
+            "stage. The 64 DAC codes and the half cell are drawn together, with the covariance of those samples.",
+            "The block simulations are schematics with both OTAs extracted. The parameters of one mismatch",
+            "sample come from separate decks, each with its own draw of the kit's mismatch, so the spreads hold",
+            "and the correlations between blocks do not. The model has no temporal noise.",
+            f"signoff sim took {minutes:.1f} min and exited {status}.",
+            "", *lines]
+    if failed:
+        text.append("The run failed, or a draw lay beyond the specification's 2 mV, as listed above.")
+    write_record(arguments.out / "calibration_statistics.txt", text)
+    header = "bin_low_mv,bin_high_mv," + ",".join(counts)
+    rows = []
+    for index in range(2 * BINS_EACH_WAY + 2):
+        low = "" if index == 0 else f"{(index - BINS_EACH_WAY - 1) * BIN_MV:.1f}"
+        high = "" if index == 2 * BINS_EACH_WAY + 1 else f"{(index - BINS_EACH_WAY) * BIN_MV:.1f}"
+        rows.append(f"{low},{high}," + ",".join(str(counts[corner][index]) for corner in counts))
+    write_record(arguments.out / "calibration_statistics.csv", [header] + rows,
+                 comment=f"# make calibration-statistics, commit {commit()}")
+    print(f"statistics: wrote {arguments.out / 'calibration_statistics.txt'} and calibration_statistics.csv",
+          flush=True)
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()
