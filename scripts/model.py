@@ -55,9 +55,12 @@ def environment():
     except ValueError:
         raise ModelError("SIGNOFF_TEMP and SIGNOFF_VDD must be numbers") from None
     stage = os.environ.get("SIGNOFF_PARAMETER_STAGE", "")
-    if stage not in ("", "1"):
+    try:
+        settings["parameters_only"] = bool(stage) and float(stage) == 1
+    except ValueError:
+        settings["parameters_only"] = False
+    if stage and not settings["parameters_only"]:
         raise ModelError(f"parameter_stage must be 1 or unset, not {stage}")
-    settings["parameters_only"] = stage == "1"
     settings["seed"] = os.environ.get("SIGNOFF_SEED", "") or "none"
     return settings
 

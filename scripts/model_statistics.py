@@ -143,9 +143,9 @@ def parse_result(output):
 
 # runs
 
-def run_samples(samples, seed):
+def run_samples(samples):
     command = ["signoff", "sim", "signoff/lucidcolumn.toml", "model", "--corner", ",".join(CORNERS),
-               "--at", "parameter_stage=1", "--samples", str(samples), "--seed", str(seed), "-j", "2"]
+               "--at", "parameter_stage=1", "--samples", str(samples), "-j", "2"]
     print("statistics: " + " ".join(command), flush=True)
     started = time.time()
     status = subprocess.run(command, cwd=ROOT).returncode
@@ -154,8 +154,15 @@ def run_samples(samples, seed):
 
 
 def corner_folders(corner, samples):
-    base = f"{corner}_parameter_stage_1"
-    return RUN / base, [RUN / f"{base}_sample_{index}" for index in range(1, samples + 1)]
+    """Run folders of the parameter stage at a corner, without mismatch and for each sample."""
+    nominal = [folder for folder in RUN.glob(f"{corner}_parameter_stage_*") if "_sample_" not in folder.name]
+    if len(nominal) != 1:
+        raise StatisticsError(f"{RUN} holds {len(nominal)} parameter-stage runs at {corner}, not one")
+    found = [RUN / f"{nominal[0].name}_sample_{index}" for index in range(1, samples + 1)]
+    missing = [folder.name for folder in found if not folder.is_dir()]
+    if missing:
+        raise StatisticsError(f"no run folder {', '.join(missing)}")
+    return nominal[0], found
 
 
 def calibrate(program, folder, index, parameters, comment):
@@ -204,9 +211,10 @@ def summary_lines(corner, statistics, samples):
                  trim_settle_ns=("ns", 1))
     for name in SCALARS:
         unit, scale = units[name]
-        lines.append(f"    {name}: {nominal[name] * scale:.4g} {unit}, sigma {spreads[name] * scale:.3g} {unit}".rstrip())
-    lines.append(f"    dac_shift[32]: {nominal['dac_shift'][32] * 1e3:.4g} mV, sigma {statistics['code32_spread'] * 1e3:.3g} mV;"
-                 f" mean step sigma {statistics['step_spread'] * 1e3:.3g} mV")
+        line = f"    {name}: {nominal[name] * scale:.4g} {unit}, sigma {spreads[name] * scale:.3g} {unit}"
+        lines.append(line.replace(" ,", ",").rstrip())
+    lines.append(f"    dac_shift[32]: {nominal['dac_shift'][32] * 1e3:.4g} mV, sigma "
+                 f"{statistics['code32_spread'] * 1e3:.3g} mV; mean step sigma {statistics['step_spread'] * 1e3:.3g} mV")
     return lines
 
 
@@ -214,7 +222,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--samples", type=int, default=10, help="mismatch samples of the parameter stage")
     parser.add_argument("--draws", type=int, default=1000, help="model draws at each corner")
-    parser.add_argument("--seed", type=int, default=1, help="seed of the draws and of the samples")
+    parser.add_argument("--seed", type=int, default=1, help="seed of the draws")
     parser.add_argument("--reuse", action="store_true", help="read the samples of the last run in build/")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "records")
     arguments = parser.parse_args()
@@ -225,7 +233,7 @@ def main():
     if arguments.reuse:
         command, status, minutes = ["(samples of an earlier run)"], 0, 0.0
     else:
-        command, status, minutes = run_samples(arguments.samples, arguments.seed)
+        command, status, minutes = run_samples(arguments.samples)
     try:
         program = compile_model(WORK, "lc_channel_calibration",
                                 [ROOT / "rtl" / name for name in ("lc_sequencer.sv", "lc_calibration.sv",

@@ -1,5 +1,6 @@
 """Tests of the model bench's measures and of the channel model"""
 import math
+import random
 import shutil
 import subprocess
 import sys
@@ -11,8 +12,12 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model"
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import model_decks  # noqa: E402
+from model import ModelError, resample  # noqa: E402
 from model_measure import (MeasureError, agreement, at, feedback_capacitance, input_error, inl,  # noqa: E402
                            read_waves, settle_time, value)
+from model_statistics import (StatisticsError, draw, histogram, parse_result, read_parameters,  # noqa: E402
+                              spread, worst)
 from readlog import RecordError, read_records  # noqa: E402
 
 MODEL_FIELDS = ["charge_fc", "out_v"]
@@ -254,9 +259,6 @@ def test_model_refuses_a_missing_parameter_file(reads_program, tmp_path):
 
 # calibration statistics
 
-from model_statistics import (StatisticsError, draw, histogram, parse_result, read_parameters,  # noqa: E402
-                              spread, worst)
-
 
 def test_parameter_file_reads_scalars_and_tables():
     parameters = read_parameters(CASES / "round.parameters")
@@ -295,7 +297,6 @@ def test_worst_in_either_order():
 
 
 def test_draw_with_no_spread_keeps_the_nominal():
-    import random
     nominal = read_parameters(CASES / "round.parameters")
     deviations = [[0.0] * 65, [0.0] * 65]
     drawn = draw(nominal, {"ca_offset": 0.0}, deviations, random.Random(1))
@@ -305,7 +306,6 @@ def test_draw_with_no_spread_keeps_the_nominal():
 
 
 def test_draw_takes_the_dac_covariance():
-    import random
     nominal = read_parameters(CASES / "round.parameters")
     # two samples 1 mV either side on code 5 only: its variance is 2 mV^2 over one degree of freedom
     deviations = [[0.0] * 65 for _ in range(2)]
@@ -351,3 +351,60 @@ def test_calibration_of_the_model_trims_to_half_a_step(calibration_program, tmp_
     untrimmed = -1.0005 + offset_mv + 1.25 * (code - 32)
     assert found["residual_mv"] == pytest.approx(untrimmed + 0.625, abs=0.01)
     assert abs(found["residual_mv"]) <= 0.625 + 0.01
+
+
+# bench pieces
+
+
+def test_normal_read_phases_follow_the_user_guide():
+    cycles = model_decks.read_cycles()
+    assert len(cycles) == 38
+    on = {name: [c for c, phases in enumerate(cycles) if phases[name]] for name in model_decks.PHASES}
+    assert on["reset"] == [0, 1, *range(25, 31)]
+    assert on["reset_fine"] == [*range(0, 8), *range(25, 38)]
+    assert on["row_enable"] == [*range(9, 19), *range(25, 37)]
+    assert on["sample"] == [20, 21, 22, 23]
+    assert on["flip"] == list(range(24, 38))
+
+
+def test_stretched_read_phases_follow_the_settle_bench():
+    cycles = model_decks.read_cycles(transfer=40, sampling=16)
+    on = {name: [c for c, phases in enumerate(cycles) if phases[name]] for name in model_decks.PHASES}
+    assert len(cycles) == 80
+    assert on["row_enable"] == [*range(9, 49), *range(67, 79)]
+    assert on["sample"] == list(range(50, 66))
+    assert on["flip"] == list(range(66, 80))
+
+
+def test_light_carries_its_charge():
+    text = model_decks.light_pwl([(100.0, 330e-15)])
+    points = [(float(t.rstrip("n")), float(v)) for t, v in zip(text.split()[::2], text.split()[1::2])]
+    charge = sum((t1 - t0) * 1e-9 * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    assert charge == pytest.approx(330e-15, rel=1e-5)
+
+
+def test_code_bits_msb_first():
+    sequence = model_decks.Sequence(code=32)
+    sequence.add(model_decks.read_cycles())
+    sequence.set_code(10, 5)
+    levels = sequence.levels()
+    assert levels["trim5"][0] and not any(levels[name][0] for name in ("trim4", "trim3", "trim2", "trim1", "trim0"))
+    assert [levels[name][10] for name in model_decks.CODE_BITS] == [False, False, False, True, False, True]
+
+
+def test_resample_known_answer_and_ends():
+    assert resample([0.3, 0.8, 1.5], [0.35, 0.85, 1.35], [80.0, 90.0, 70.0]) == pytest.approx([80.0, 89.0, 70.0])
+    with pytest.raises(ModelError):
+        resample([0.3], [0.5, 0.5], [80.0, 81.0])
+
+
+@pytest.mark.parametrize("environment", [{}, {"SIGNOFF_PARAMETER_STAGE": "2"}])
+def test_bench_refuses_a_bad_environment(tmp_path, environment):
+    settings = {"SIGNOFF_HEADER": str(CASES / "round.parameters"), "SIGNOFF_NETLIST": str(CASES / "round.parameters"),
+                "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8"}
+    if not environment:
+        del settings["SIGNOFF_NETLIST"]
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "model.py")], capture_output=True, text=True,
+                            env={"PATH": "/usr/bin:/bin", **settings, **environment})
+    assert result.returncode != 0
+    assert "error:" in result.stderr and "agreement_pct" not in result.stdout
