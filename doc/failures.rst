@@ -444,3 +444,39 @@ DAC code sweep as operating points
    about five filter time constants, with a 20 ns maximum step, and takes the half cell
    from two operating points: 6.4 s against 27.9 s at tt seed 3 on the same DAC, with
    the same figures to 0.01 mV.
+
+Channel model
+-------------
+
+Pixel leakage counted twice
+   The model bench first took the charge amplifier's offset from a dark read, whose
+   sample already held the pixel's leakage since the end of the last flush, and the
+   model then added the leakage again. At fast, where the pixel leaks 0.49 nA at ``vref``,
+   the model read 3.4 mV above the transistors in the dark and ``agreement_pct`` came to
+   0.34. The offset is now the dark sample less the leakage over the 20 cycles in which
+   the model collects it.
+
+Sample read after sampling ended
+   The first cut took ``ca_out`` 1 ns after ``sample`` fell, where the opening input and
+   top-plate switches already kick it by about 10 mV at 1 V. The sample is now taken at
+   the edge of ``sample``, before the kick.
+
+Model bench over its time budget
+   One run at tt took 3 min 5 s on a lightly loaded machine. The gain table took 60 s of
+   it, because every level ran an operating point and then an ``ac`` analysis that solved
+   its own operating point again, each through gmin stepping. The ``ac`` analysis now
+   keeps its operating point (``option keepopinfo``) for the level, the table holds six
+   levels up to 1.6 V instead of fifteen up to the supply, the whole-channel sweep starts
+   from a flush of 11 cycles instead of a whole read, the DAC's codes are one DC sweep,
+   and the comparator's bisection takes seven steps, 6.25 uV apart. A run at tt now takes
+   2.5 to 3 min.
+
+Integration error in the whole-channel sweep
+   The transistor sweep runs at ngspice's default tolerances with a 5 ns maximum step,
+   as the swing bench does, and its full-scale read comes out 0.07 to 0.11% of full
+   scale above the model. A scratch copy of the read chain at tt with a 1 ns step and
+   ``reltol=1e-5`` gave 999.56 mV for 300 fC, against 1000.35 mV from the same copy at
+   the sweep's settings and 999.51 mV from the model with its Cf of 300.12 fF. A 2 ns step took the sweep's
+   full-scale read at tt from 0.11% above the model to 0.04% below it, for about 25% more
+   time. Most of ``agreement_pct`` is therefore the sweep's own integration error, and the
+   sweep keeps its 5 ns step.

@@ -226,3 +226,123 @@ Cs that exists only in the estimate, and capacitances are simulated from the
 netlist. Because the calibration uses one dark read, the temporal noise
 of that read (about the channel's output noise) adds to the trim in silicon. The
 transient benches are noise-free and do not show it.
+
+Channel model
+-------------
+
+``model/lc_channel.sv`` is a real-number model of the analog channel in SystemVerilog for
+Icarus (``iverilog -g2012``). Its logic ports are the phases of ``lc_control``, the trim code
+and the comparator's decision, and it takes the pixel's photocurrent as a real input and
+gives ``ca_out`` and ``out`` as real outputs. It reads every parameter from the file named
+by ``+parameters=FILE``, one ``name value`` or ``name[index] value`` a line with ``#`` for
+comments, and stops on a file that leaves a parameter out, gives one twice or holds a line
+that it cannot read. The model bench, ``scripts/model.py``, writes that file as
+``lc_channel.parameters`` in its run folder at each corner.
+
+While its row is open, the pixel collects its photocurrent and its leakage, up to
+``pixel_full``. A read moves that charge Q onto Cf, and the charge amplifier settles at ::
+
+    ca_out = vref + ca_offset + Q/cf - (1/ca_feedback) * [integral of dv/A_ca(v)]
+
+where the integral runs from the reset level, ``vref + ca_offset``, to ``ca_out``. A_ca is
+the amplifier's open-loop gain at its output level, linear in dB between the levels of the
+table and flat beyond them, and ``ca_out`` is clipped to ``ca_low`` and ``ca_high``. When
+sampling ends, the sample-and-hold keeps vin = ``ca_out`` and holds ::
+
+    out = vin + trim_gain * (dac_shift[trim] + half * dac_half) + sh_offset
+              - settle_error * (vin - vref) - (1/sh_feedback) * [integral of dv/A_sh(v)]
+
+with the integral from ``vref`` to ``out``, clipped to ``out_low`` and ``out_high``. The
+factor ``trim_gain`` is the (1 + Cp/Cs) of the flip-around stage. While the sample-and-hold
+neither samples nor holds, ``out`` is ``vref``. At a rising ``strobe`` the comparator decides
+``out - vref + comparator_offset > 0``. Its decision is x while it is disabled or
+auto-zeroing, and within ``trim_settle_ns`` of a code change or ``hold_settle_ns`` of any
+other move of ``out``.
+
+The model bench measures each parameter at the corner of its run in a block simulation
+of its own, with the block's loads from the channel and its bias from ``lc_bias``, the
+phases and code bits through kit buffers, and the bench's pixel, column and output line
+from the fixture. No parameter is typed in or fitted to the whole-channel sweep.
+
+.. list-table:: Parameters of the channel model
+   :header-rows: 1
+
+   * - parameter
+     - unit
+     - block simulation
+   * - ``vref``
+     - V
+     - the bench's reference, 0.3 V
+   * - ``cf``
+     - F
+     - charge amplifier with both resets and the row open: four steps of 82.5 fC into the
+       summing node, 1 us apart; Cf is the charge over the swing plus the input error
+   * - ``ca_feedback``
+     - 
+     - the same deck: the noise gain from a 10 mV step of ``vref`` with the row open, and
+       the pixel's capacitance at ``vref`` over Cf, give Cf/(Cf + Ccol + Cin + Cpd)
+   * - ``ca_offset``
+     - V
+     - read chain (charge amplifier, sample-and-hold and trim DAC), a normal dark read:
+       ``ca_out - vref`` where sampling ends, less the pixel's leakage over the read
+   * - ``gain_points``, ``gain_level[i]``, ``ca_gain_db[i]``
+     - V, dB
+     - gain deck: the charge amplifier reading with the pixel and its sample-and-hold load
+       sampling, its level set through 100 Mohm across Cf; the gain at 1 Hz is the output
+       over the differential input, at 0.3, 0.8 and 1.3 V and in 0.1 V steps to 1.6 V or
+       0.15 V below the supply
+   * - ``sh_gain_db[i]``
+     - dB
+     - gain deck: the sample-and-hold holding into its line, its level set through 1 Gohm
+       to the top plate
+   * - ``ca_low``, ``ca_high``, ``out_low``, ``out_high``
+     - V
+     - gain deck: each output's rails with 50 nA forced through its DC path
+   * - ``dac_shift[code]``
+     - V
+     - trim DAC with the bias block: ``vtrim - vref`` at every code in a DC sweep, half cell off
+   * - ``dac_half``
+     - V
+     - trim DAC: the half cell's shift at code 32
+   * - ``trim_gain``
+     - 
+     - read chain, in the hold of a stretched dark read: the move of ``out`` over that of
+       ``vtrim - vref`` from code 31 to 47
+   * - ``sh_feedback``
+     - 
+     - 1/``trim_gain``, Cs/(Cs + Cp)
+   * - ``sh_offset``
+     - V
+     - read chain, the normal dark read: held ``out`` less the sample and less
+       ``trim_gain`` times ``vtrim - vref``
+   * - ``settle_error``
+     - 
+     - read chain: 1 less the ratio of a normal read of 300 fC to the same read with
+       ``row_enable`` and ``sample`` stretched four times, each less its own dark read
+   * - ``hold_settle_ns``
+     - ns
+     - read chain: the line's settling to 0.1 mV after ``flip``, the longer of a dark and a
+       300 fC read
+   * - ``trim_settle_ns``
+     - ns
+     - read chain: the longest settling of the line or of ``vtrim`` to 0.1 mV after the
+       codes 31, 47 and 48 in the stretched hold
+   * - ``comparator_offset``
+     - V
+     - comparator with the bias block, its input driven through 10 kohm and the output line:
+       minus the trip point after auto-zero, bisected in seven steps over 0.4 mV each way
+   * - ``pixel_full``
+     - C
+     - the bench's pixel: the charge that it takes back when its row closes after five times
+       the full-scale light
+   * - ``pixel_leakage``
+     - A
+     - the bench's pixel: its current at ``vref`` from an operating point
+
+The bench then runs the whole channel, ``lc_channel`` with every block as transistors, in
+five normal reads from dark to full scale (0, 82.5, 165, 247.5 and 330 fC) after a flush,
+with the trim code held at 32 and the half cell on. It runs the model over the same reads
+and over a ramp from dark to full scale in 10 fC steps, and prints ``agreement_pct``, the
+worst difference of the held output at the end of the hold in % of the 1.1 V full scale,
+and ``inl_pct``, the model's largest distance from the line through its dark and full-scale
+reads.
