@@ -346,3 +346,90 @@ and over a ramp from dark to full scale in 10 fC steps, and prints ``agreement_p
 worst difference of the held output at the end of the hold in % of the 1.1 V full scale,
 and ``inl_pct``, the model's largest distance from the line through its dark and full-scale
 reads.
+
+The figures below come from ``signoff sim`` of the model bench at commit c87d1a0, one run
+at each corner, on the schematic with both OTAs extracted. Each run took 98 to 110 s on
+an idle core, and a run at tt took 168 s while other benches loaded the machine.
+
+.. list-table:: Model parameters and figures from the block simulations and the sweep
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - ``cf``
+     - 300.12 fF
+     - 339.85 fF
+     - 262.95 fF
+   * - ``ca_feedback``
+     - 0.1114
+     - 0.1177
+     - 0.1060
+   * - ``ca_offset``
+     - 0.993 mV
+     - 0.653 mV
+     - 1.344 mV
+   * - ``sh_offset``
+     - -0.490 mV
+     - -0.313 mV
+     - -0.730 mV
+   * - lowest ``ca_gain_db``, ``sh_gain_db`` up to 1.6 V
+     - 89.6, 89.7 dB
+     - 103.3, 103.3 dB (to 1.4 V)
+     - 82.1, 82.1 dB
+   * - ``trim_gain``
+     - 1.338
+     - 1.319
+     - 1.364
+   * - mean DAC step, ``dac_shift[32]``, ``dac_half``
+     - 1.045, -0.024, 0.506 mV
+     - 0.873, -0.066, 0.426 mV
+     - 1.263, 0.016, 0.606 mV
+   * - ``comparator_offset``
+     - 3.1 uV
+     - 3.1 uV
+     - 3.1 uV
+   * - ``settle_error``
+     - -0.006%
+     - 0.011%
+     - -0.033%
+   * - ``hold_settle_ns``, ``trim_settle_ns``
+     - 422, 456 ns
+     - 478, 521 ns
+     - 346, 392 ns
+   * - ``pixel_leakage``, ``pixel_full``
+     - 2.7 pA, 974 fC
+     - 0.60 pA, 1319 fC
+     - 494 pA, 631 fC
+   * - ``agreement_pct``
+     - 0.110
+     - 0.070
+     - 0.079
+   * - ``inl_pct``
+     - 0.0006
+     - 0.0006
+     - 0.0057
+
+The comparator's offset is the middle of the last bisection interval, 6.25 uV wide, and
+sits within it at every corner. The model meets the transistors' dark read within 0.03 mV
+at every corner, and lies 0.07 to 0.11% of full scale below their full-scale read. Most of
+that is the integration error of the whole-channel sweep at its 5 ns step, as the design
+failures note on the channel model shows. Both settling times stay below the 600 ns that
+the search allows between a code change and its strobe.
+
+The planted fault ``trim_bits_reversed`` wires the trim DAC of ``lc_channel`` with its code
+bits in reverse order. The DAC decks drive ``lc_trim_dac`` directly and give the same
+parameters, while the sweep's dark read falls by 43 mV at tt, and ``agreement_pct`` reads
+3.94, 3.24 and 4.85 at tt, slow and fast (the faulted copy of ``signoff run --only faults``
+at commit ea65f07).
+
+Two records too long for CI are made on the model. ``make linearity`` runs the model bench
+at each corner, then the model over a ramp from dark to 130% of full scale in 1 fC steps,
+and writes the transfer curve and its INL to ``doc/records/linearity.csv`` and
+``linearity.txt``. ``make calibration-statistics`` runs the bench's parameter stage
+(``--at parameter_stage=1``) over ten mismatch samples at each corner, then 1000
+calibrations of ``lc_control`` around the model a corner, each with its parameters drawn
+from the spread of those samples, and writes the residual dark offset of the dark
+reference read as a histogram to ``doc/records/calibration_statistics.csv`` and its
+summary to ``calibration_statistics.txt``.

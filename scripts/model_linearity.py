@@ -74,13 +74,17 @@ def main():
         gain = (full - dark) / FULL_SCALE_FC * 1e3
         top = max(outputs.values())
         clip = min(q for q, out in outputs.items() if out >= top - 1e-6)
+        if clip < max(outputs):
+            end = f"clips at {top:.4f} V from {clip:g} fC"
+        else:
+            end = f"reaches {top:.4f} V at {clip:g} fC without clipping"
         worst_charge = max(deviations, key=lambda q: abs(deviations[q]))
         summary.append(f"{corner}: INL {worst:.4f} % of full scale at {worst_charge:g} fC, dark {dark:.5f} V, "
-                       f"{gain:.4f} mV/fC, full scale {full:.5f} V, clipped at {top:.4f} V from {clip:g} fC; "
-                       f"the bench's agreement_pct {agreement_pct:.4f}")
+                       f"{gain:.4f} mV/fC, full scale {full:.5f} V, {end}; the bench's agreement_pct "
+                       f"{agreement_pct:.4f}")
         for charge, out in sorted(outputs.items()):
-            deviation = deviations.get(charge)
-            rows.append(f"{corner},{charge:g},{out:.6f},{'' if deviation is None else f'{deviation:.5f}'}")
+            deviation = "" if charge not in deviations else f"{deviations[charge]:.5f}".replace("-0.00000", "0.00000")
+            rows.append(f"{corner},{charge:g},{out:.6f},{deviation}")
         print(f"linearity: {summary[-1]}", flush=True)
 
     text = [f"Command: make linearity, which ran {' '.join(command)} and then the model over a ramp "
