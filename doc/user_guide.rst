@@ -311,8 +311,9 @@ quarter, a half or three quarters of the step of one code, so that each code fro
 63 is the answer once. The other six lie past the DAC's range at both ends (-150, -60,
 -36, 36, 60 and 150 mV), where the search must end at code 0 or 63. The comparator's
 offset takes 0.15, -0.15 and 0.05 mV in turn, and every fourth case adds a dark current
-of 0.4 nA. The bench reads the same parameter file and works out the trial codes, the
-decisions and the final code from its own copy of the channel's transfer.
+of 0.4 nA. The bench works out the trial codes, the decisions and the final code from the
+model's own transfer functions, called inside the model, so it judges the logic and not
+the model's equations.
 
 Each case runs four sessions. Each starts with ``reset_n`` held low for at least 1.5 us,
 while the pixel leaks the charge given below, and released between clock edges.

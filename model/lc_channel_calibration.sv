@@ -3,7 +3,7 @@
 module lc_channel_calibration;
     localparam real Period = 100.0;
     localparam int ResetCycles = 3;
-    // Give up well after the 85 cycles of the calibration and the dark reference read.
+    // Give up well after the 87 cycles of the calibration and the dark reference read.
     localparam int TimeoutCycles = 400;
 
     logic clock = 1'b0, reset_n = 1'b0;

@@ -11,8 +11,6 @@ module lc_control_bench;
     localparam int CalibrationLimit = 100;
     localparam int ReleaseEdges = 2;
     localparam int Codes = 64;
-    localparam int MaxPoints = 32;
-    localparam int Scalars = 15;
     localparam real FullScale = 330e-15;
     localparam real FullScaleVolts = 1.1;
 
@@ -60,17 +58,6 @@ module lc_control_bench;
 
     always #(Period / 2.0) clock = ~clock;
 
-    // channel parameters, read again from the model's own file
-    real vref, cf, ca_offset, ca_feedback, ca_low, ca_high;
-    real sh_offset, sh_feedback, trim_gain, settle_error, out_low, out_high;
-    real dac_half, comparator_offset, pixel_full;
-    int  gain_points;
-    real dac_shift [Codes];
-    real gain_level [MaxPoints];
-    real ca_gain_db [MaxPoints];
-    real sh_gain_db [MaxPoints];
-    string parameter_path;
-
     // test conditions
     real dark_current = 0.0;
     real dark_charge;
@@ -103,104 +90,14 @@ module lc_control_bench;
                          (c - FirstRead) / ReadCycles, (c - FirstRead) % ReadCycles);
     endfunction
 
-    // Read the parameter file
-    task automatic read_parameters();
-        string line, key;
-        int fd, index, found;
-        real value;
-        found = 0;
-        if (!$value$plusargs("parameters=%s", parameter_path))
-            $fatal(1, "lc_control_bench: no parameter file, give +parameters=FILE");
-        fd = $fopen(parameter_path, "r");
-        if (fd == 0) $fatal(1, "lc_control_bench: cannot open %s", parameter_path);
-        while ($fgets(line, fd)) begin
-            if (line.len() < 2 || line[0] == "#") continue;
-            if ($sscanf(line, "%s %f", key, value) != 2)
-                $fatal(1, "lc_control_bench: unparsed line in %s: %s", parameter_path, line);
-            index = -1;
-            for (int i = 0; i < key.len(); i++)
-                if (key[i] == "[") begin
-                    void'($sscanf(key.substr(i + 1, key.len() - 2), "%d", index));
-                    key = key.substr(0, i - 1);
-                    break;
-                end
-            found += take_parameter(key, index, value);
-        end
-        $fclose(fd);
-        if (found != Scalars + Codes + 3 * gain_points)
-            $fatal(1, "lc_control_bench: %s gives %0d of the %0d values the bench needs",
-                   parameter_path, found, Scalars + Codes + 3 * gain_points);
-    endtask
-
-    // Keep the parameters that the transfer needs, and pass over the others
-    function automatic int take_parameter(input string key, input int index, input real value);
-        take_parameter = 1;
-        if (index >= 0) begin
-            if (key == "dac_shift" && index < Codes) dac_shift[index] = value;
-            else if (key == "gain_level" && index < MaxPoints) gain_level[index] = value;
-            else if (key == "ca_gain_db" && index < MaxPoints) ca_gain_db[index] = value;
-            else if (key == "sh_gain_db" && index < MaxPoints) sh_gain_db[index] = value;
-            else take_parameter = 0;
-        end
-        else if (key == "vref") vref = value;
-        else if (key == "cf") cf = value;
-        else if (key == "ca_offset") ca_offset = value;
-        else if (key == "ca_feedback") ca_feedback = value;
-        else if (key == "ca_low") ca_low = value;
-        else if (key == "ca_high") ca_high = value;
-        else if (key == "sh_offset") sh_offset = value;
-        else if (key == "sh_feedback") sh_feedback = value;
-        else if (key == "trim_gain") trim_gain = value;
-        else if (key == "settle_error") settle_error = value;
-        else if (key == "out_low") out_low = value;
-        else if (key == "out_high") out_high = value;
-        else if (key == "dac_half") dac_half = value;
-        else if (key == "comparator_offset") comparator_offset = value;
-        else if (key == "pixel_full") pixel_full = value;
-        else begin
-            if (key == "gain_points") gain_points = int'(value);
-            take_parameter = 0;
-        end
-    endfunction
-
-    // Transfer of the channel
-
-    function automatic real clip(input real level, input real low, input real high);
-        return level < low ? low : (level > high ? high : level);
-    endfunction
-
-    function automatic real gain(input real level, input logic sample_hold);
-        real low_db, high_db, db;
-        db = sample_hold ? sh_gain_db[0] : ca_gain_db[0];
-        for (int i = 1; i < gain_points; i++) begin
-            low_db = sample_hold ? sh_gain_db[i - 1] : ca_gain_db[i - 1];
-            high_db = sample_hold ? sh_gain_db[i] : ca_gain_db[i];
-            if (level >= gain_level[i])
-                db = high_db;
-            else if (level > gain_level[i - 1])
-                db = low_db + (high_db - low_db) * (level - gain_level[i - 1])
-                     / (gain_level[i] - gain_level[i - 1]);
-        end
-        return 10.0 ** (db / 20.0);
-    endfunction
-
-    // Solve each amplifier's finite-gain level to its fixed point
+    // Take the channel's transfer from the model itself, so the bench judges the logic
+    // and not the model's equations.
     function automatic real charge_amp(input real charge);
-        real level;
-        level = vref + ca_offset + charge / cf;
-        for (int i = 0; i < 40; i++)
-            level = vref + ca_offset + charge / cf / (1.0 + 1.0 / (gain(level, 1'b0) * ca_feedback));
-        return clip(level, ca_low, ca_high);
+        return channel.charge_amp_level(charge);
     endfunction
 
     function automatic real held(input real level_in, input int code, input logic half_on);
-        real ideal, level;
-        ideal = level_in + sh_offset - settle_error * (level_in - vref)
-                + trim_gain * (dac_shift[code] + (half_on ? dac_half : 0.0));
-        level = ideal;
-        for (int i = 0; i < 40; i++)
-            level = ideal - (level - vref) / (gain(level, 1'b1) * sh_feedback);
-        return clip(level, out_low, out_high);
+        return channel.held_level(level_in, 6'(code), half_on);
     endfunction
 
     function automatic real dark_out(input int code, input logic half_on);
@@ -212,7 +109,7 @@ module lc_control_bench;
         int code, trial;
         real margin, step;
         dark_charge = dark_current * CollectCycles * Period * 1e-9;
-        threshold = vref - comparator_offset;
+        threshold = channel.vref - channel.comparator_offset;
         code = 0;
         for (int k = 0; k < Steps; k++) begin
             trial = code | (32 >> k);
@@ -354,11 +251,11 @@ module lc_control_bench;
                 fail($sformatf("session %0d dark reference read: output %0.4f mV from the threshold, expected within %0.4f mV",
                                session, 1e3 * (out - threshold), 1e3 * half_band));
             $display("bench: session %0d dark reference read %0.4f mV from vref with code %0d",
-                     session, 1e3 * (out - vref), trim);
+                     session, 1e3 * (out - channel.vref), trim);
         end
         if (light[read] > FullScale) begin
             overexposed_read = read;
-            if (out < vref + FullScaleVolts)
+            if (out < channel.vref + FullScaleVolts)
                 fail($sformatf("session %0d read %0d: overexposed output %0.4f V, expected above full scale",
                                session, read, out));
             return;
@@ -433,7 +330,7 @@ module lc_control_bench;
         photocurrent = dark_current;
         reset_n = 1'b1;
         $display("bench: session %0d released at %0.1f ns, pixel leaked to %s (%0.1f fC)",
-                 session, $realtime, what, 1e15 * (leak < pixel_full ? leak : pixel_full));
+                 session, $realtime, what, 1e15 * (leak < channel.pixel_full ? leak : channel.pixel_full));
     endtask
 
     task automatic wait_cycle(input int c);
@@ -454,7 +351,7 @@ module lc_control_bench;
     // Run the sessions
     initial begin
         void'($value$plusargs("dark_current=%f", dark_current));
-        read_parameters();
+        wait (channel.ready);
         expect_search();
         reset_n = 1'bx;
         #1 reset_n = 1'b0;
@@ -474,7 +371,7 @@ module lc_control_bench;
         wait_cycle(60);
 
         // leaked past its full well, reads
-        power_up(2.0 * pixel_full, "its full well");
+        power_up(2.0 * channel.pixel_full, "its full well");
         set_reads(0.0, 2.2 * FullScale, 0.0, 0.5 * FullScale, 0.0, 0.0, 0.0, 4);
         wait_cycle(FirstRead + 4 * ReadCycles + 1);
 

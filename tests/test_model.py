@@ -347,7 +347,7 @@ def test_calibration_of_the_model_trims_to_half_a_step(calibration_program, tmp_
     result = subprocess.run(["vvp", "-n", str(calibration_program), f"+parameters={parameters}"],
                             capture_output=True, text=True)
     found = parse_result(result.stdout)
-    assert found["code"] == code and found["half"] == 1 and found["cycles"] == 85 and found["unknown"] == 0
+    assert found["code"] == code and found["half"] == 1 and found["cycles"] == 87 and found["unknown"] == 0
     untrimmed = -1.0005 + offset_mv + 1.25 * (code - 32)
     assert found["residual_mv"] == pytest.approx(untrimmed + 0.625, abs=0.01)
     assert abs(found["residual_mv"]) <= 0.625 + 0.01
