@@ -262,19 +262,25 @@ module lc_channel (
         return level < low ? low : (level > high ? high : level);
     endfunction
 
-    // vout = vref + Vos + Q/Cf - (1/beta) * integral of dv/A(v) from the reset level
-    function automatic real charge_amp_level(input real charge);
-        real start, ideal, low, high, middle;
-        start = vref + ca_offset;
-        ideal = start + charge / cf;
+    // Output level v with v + (1/beta) * integral of dv/A(v) from start = ideal, by bisection
+    function automatic real closed_loop(input real start, input real ideal, input real feedback,
+                                        input logic sample_hold);
+        real low, high, middle;
         low = ideal < start ? ideal : start;
         high = ideal < start ? start : ideal;
         repeat (Bisections) begin
             middle = (low + high) / 2.0;
-            if (middle + input_error(start, middle, 1'b0) / ca_feedback < ideal) low = middle;
+            if (middle + input_error(start, middle, sample_hold) / feedback < ideal) low = middle;
             else high = middle;
         end
-        return clip((low + high) / 2.0, ca_low, ca_high);
+        return (low + high) / 2.0;
+    endfunction
+
+    // vout = vref + Vos + Q/Cf - (1/beta) * integral of dv/A(v) from the reset level
+    function automatic real charge_amp_level(input real charge);
+        real start;
+        start = vref + ca_offset;
+        return clip(closed_loop(start, start + charge / cf, ca_feedback, 1'b0), ca_low, ca_high);
     endfunction
 
     function automatic real trim_shift(input logic [5:0] code, input logic half_on);
@@ -284,17 +290,10 @@ module lc_channel (
     // vout = vin + (vtrim - vref)(1 + Cp/Cs) + Vos, less the settled error of a normal read
     // and (1/beta) * integral of dv/A(v) from vref
     function automatic real held_level(input real level_in, input logic [5:0] code, input logic half_on);
-        real ideal, low, high, middle;
+        real ideal;
         ideal = level_in + trim_gain * trim_shift(code, half_on) + sh_offset;
         ideal = ideal - settle_error * (level_in - vref);
-        low = ideal < vref ? ideal : vref;
-        high = ideal < vref ? vref : ideal;
-        repeat (Bisections) begin
-            middle = (low + high) / 2.0;
-            if (middle + input_error(vref, middle, 1'b1) / sh_feedback < ideal) low = middle;
-            else high = middle;
-        end
-        return clip((low + high) / 2.0, out_low, out_high);
+        return clip(closed_loop(vref, ideal, sh_feedback, 1'b1), out_low, out_high);
     endfunction
 
     // Integrate the photocurrent and the pixel's leakage since the last event, in the phases

@@ -1,7 +1,10 @@
 """Measures of the model bench"""
 import math
-import re
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from readlog import printed_value  # noqa: E402
 
 FULL_SCALE_V = 1.1
 FULL_SCALE_FC = 330.0
@@ -14,17 +17,7 @@ class MeasureError(Exception):
 # printed values
 
 def value(output, name):
-    """Last 'name = number' printed; an absent, unparsed or infinite value is an error."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", output, re.MULTILINE)
-    if not found:
-        raise MeasureError(f"{name} was not printed")
-    try:
-        number = float(found[-1])
-    except ValueError:
-        raise MeasureError(f"{name} is not a number: {found[-1]}") from None
-    if not math.isfinite(number):
-        raise MeasureError(f"{name} is {number}")
-    return number
+    return printed_value(output, name, MeasureError)
 
 
 def read_waves(path, names):

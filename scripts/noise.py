@@ -7,6 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from readlog import printed_value  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
 # Integrate up to 1 THz. The output line's own RC sections carry their kT/C above 1 GHz.
@@ -177,17 +180,7 @@ def run_deck(settings, name, text):
 
 
 def value(output, name):
-    """Last 'name = number' that ngspice printed; an absent or unparsed value is an error."""
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.MULTILINE)
-    if not found:
-        raise NoiseError(f"{name} was not printed")
-    try:
-        number = float(found[-1])
-    except ValueError:
-        raise NoiseError(f"{name} is not a number: {found[-1]}") from None
-    if not math.isfinite(number):
-        raise NoiseError(f"{name} is {number}")
-    return number
+    return printed_value(output, name, NoiseError)
 
 
 def read_spectrum(path):

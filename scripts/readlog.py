@@ -1,5 +1,7 @@
 """Records that the benches write into their ngspice logs."""
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -56,3 +58,17 @@ def read_records(path, tag, fields):
 def fail(message):
     print(f"error: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def printed_value(output, name, error=RecordError):
+    """Last 'name = number' printed; an absent, unparsed or infinite value raises error."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", output, re.MULTILINE)
+    if not found:
+        raise error(f"{name} was not printed")
+    try:
+        number = float(found[-1])
+    except ValueError:
+        raise error(f"{name} is not a number: {found[-1]}") from None
+    if not math.isfinite(number):
+        raise error(f"{name} is {number}")
+    return number
