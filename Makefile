@@ -66,7 +66,12 @@ datasheet:
 	@test -n "$(CROSSINGS_RUN)" || { echo "datasheet: name the run that made build/signoff/crossings, as CROSSINGS_RUN=\"...\""; exit 1; }
 	$(PYTHON) scripts/datasheet.py build/signoff/lucidcolumn/spec/values.csv \
 	    --limits signoff/lucidcolumn.limits.toml --limits signoff/lucidcolumn.toml \
-	    --netlist "schematic, both OTAs extracted" --run "$(RUN)" --out doc/datasheet_table.rst
+	    --netlist "schematic, both OTAs extracted" --run "$(RUN)" --out doc/datasheet_table.rst \
+	    --source "model_agreement=model against the schematic with both OTAs extracted" \
+	    --source "inl=model" --source "logic_bench=RTL around the model in Icarus" \
+	    --source "logic_reset=RTL in Icarus" --source "flow_routing=routed logic on sky130hd" \
+	    --source "flow_setup=routed logic on sky130hd, extracted" \
+	    --source "flow_hold=routed logic on sky130hd, extracted"
 	$(PYTHON) scripts/datasheet.py build/signoff/lucidcolumn_ota/spec/values.csv \
 	    --limits signoff/lucidcolumn_ota.limits.toml \
 	    --netlist "extracted layout" --run "$(RUN)" --out doc/datasheet_ota_table.rst

@@ -52,3 +52,15 @@ def test_own_rows_and_netlist_label(tmp_path):
     assert result.returncode == 0, result.stderr
     text = out.read_text()
     assert "schematic, OTAs extracted, run X" in text and "settled_read" in text
+
+
+def test_source_names_a_row_that_is_not_the_netlist(tmp_path):
+    out = tmp_path / "table.rst"
+    command = [sys.executable, str(ROOT / "scripts" / "datasheet.py"), str(CASES / "values_good.csv"),
+               "--run", "run X", "--out", str(out), "--limits", str(LIMITS)]
+    result = subprocess.run(command + ["--source", "swing=model"], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert "model, run X" in text and "schematic, run X" in text
+    result = subprocess.run(command + ["--source", "nosuchrow=model"], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 1 and "nosuchrow" in result.stderr
