@@ -20,6 +20,37 @@ benches are noise-free, so the residual dark offset does not include the tempora
 noise of the one dark read that the calibration uses, which is about the channel's
 output noise.
 
+Curves
+------
+
+The figures below are drawn by ``scripts/datasheet_plots.py`` from the same sign-off run,
+from the crossings run named under Crossings, and from the two records of the model that
+``make linearity`` and ``make calibration-statistics`` write to ``doc/records``. Each
+caption names its run and whether it comes from the model, the schematic or the
+extracted OTA.
+
+.. include:: datasheet_figures.rst
+
+Channel model
+-------------
+
+The real-number model ``model/lc_channel.sv`` takes every parameter from block
+simulations at the same corner, made in the same run as the whole-channel read sweep
+that it is compared with (``model_agreement`` in the table). Its transfer curve and INL
+are above, and its equations and parameters are in the user guide. The calibration
+statistics run the real control logic around the model with offsets and mismatch drawn
+from the spread of ten mismatch samples of the block simulations at each corner, so
+they show the residual over far more draws than the ten seeds that CI runs on the
+transistors.
+
+Control logic
+-------------
+
+The control logic is checked by its own bench around the model, by a reset test in
+Icarus, and by the kit's stock OpenROAD flow on sky130hd, timed at the slow corner (ss,
+1.60 V, -40 C) and the fast corner (ff, 1.95 V, -40 C) with a 5% derate. Their rows are in
+the table above, and the user guide lists what each bench checks.
+
 Drawn OTA
 ---------
 
@@ -33,8 +64,11 @@ extracted is judged in its own configuration, ``signoff/lucidcolumn_ota.toml``:
 
 .. include:: datasheet_ota_table.rst
 
-.. image:: lc_ota_layout.png
+.. figure:: lc_ota_layout.png
    :width: 60%
+
+   The drawn OTA as ``make layout`` writes it from ``layout/lc_ota.py``, the layout that the
+   sign-off run named above checks and extracts.
 
 Crossings
 ---------
