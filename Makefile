@@ -70,8 +70,8 @@ datasheet:
 	    --source "model_agreement=model against the schematic with both OTAs extracted" \
 	    --source "inl=model" --source "logic_bench=RTL around the model in Icarus" \
 	    --source "logic_reset=RTL in Icarus" --source "flow_routing=routed logic on sky130hd" \
-	    --source "flow_setup=routed logic on sky130hd, extracted" \
-	    --source "flow_hold=routed logic on sky130hd, extracted"
+	    --source "flow_setup=routed logic on sky130hd, extracted, worse of its slow and fast corners" \
+	    --source "flow_hold=routed logic on sky130hd, extracted, worse of its slow and fast corners"
 	$(PYTHON) scripts/datasheet.py build/signoff/lucidcolumn_ota/spec/values.csv \
 	    --limits signoff/lucidcolumn_ota.limits.toml \
 	    --netlist "extracted layout" --run "$(RUN)" --out doc/datasheet_ota_table.rst

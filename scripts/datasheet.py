@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 NETLISTS = {"schematic": "schematic", "extracted": "extracted layout", "layout": "extracted layout",
-            "model": "model"}
+            "model": "model", "configured": "command bench"}
 
 
 class DatasheetError(Exception):
