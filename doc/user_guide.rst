@@ -269,9 +269,9 @@ a period outside the block. ``reset_n`` is asynchronous and reaches only the two
 registers of the reset synchronizer, so that path is bounded to half a period and has no
 removal check. The synchronized reset to every other register is timed as a clocked path.
 
-The figures below are from ``signoff sim`` of the flow bench at commit 2701c1d, on the
-routed layout with extracted parasitics. The detailed router left no violations, where
-the specification allows none.
+The figures below are from the sign-off run of commit 5e55f3d in CI, on the routed
+layout with extracted parasitics. The detailed router left no violations, where the
+specification allows none.
 
 .. list-table::
    :header-rows: 1
@@ -281,16 +281,17 @@ the specification allows none.
      - fast
      - limit
    * - worst setup slack
-     - 46.15 ns
-     - 48.70 ns
+     - 46.57 ns
+     - 48.76 ns
      - at least 0
    * - worst hold slack
-     - 0.833 ns
-     - 0.199 ns
+     - 0.937 ns
+     - 0.204 ns
      - at least 0
 
 The worst setup path runs from ``decision`` to a trim register, and the worst hold path
-is a trim register's own feedback at fast.
+is a trim register's own feedback at fast. The synchronized reset's recovery to the
+sequencer has 97.3 ns of slack at slow, and its removal 0.410 ns at fast.
 
 Verification of the control logic
 ---------------------------------
