@@ -202,4 +202,4 @@ are over ten fixed seeds a corner, together with the nominal run.
      - medium
      - Found at the control logic's flow: ``reset_n`` went straight to the asynchronous clear of every register. A release close to a rising clock edge can let the sequencer's cycle counter and the search leave reset on different edges, and a calibration that starts misaligned keeps a wrong code until the next reset. The flow could only bound the path and drop the removal check.
      - A two-register synchronizer in ``lc_control`` asserts the logic's reset at once and releases it two edges after ``reset_n``. Calibration cycle 0 moves two cycles later, to the third rising edge after the release, and ``calibration_done`` rises 87 cycles after it. ``cal`` and ``frame`` take their read times from that edge.
-     - ``logic``: the reset state through the synchronizer's two edges and the calibration from cycle 0 in every session, 0 failures, commit 9ed28c6. ``flow``: setup slack 46.6 ns and hold slack 0.204 ns at worst with the synchronizer, ``signoff sim`` at commit ae0fd06. ``cal`` at tt: calibration_time 87 cycles, dark_offset_mean -0.0919 mV (10 samples); ``frame`` at tt: main 0.0217%, ``signoff sim`` at commit ae0fd06.
+     - ``logic``: the reset state through the synchronizer's two edges and the calibration from cycle 0 in every session, 0 failures, commit 9ed28c6. ``flow``: setup slack 46.6 ns and hold slack 0.204 ns at worst with the synchronizer, ``signoff sim`` at commit ae0fd06. ``cal`` at tt: calibration_time 87 cycles, dark_offset_mean -0.0919 mV (10 samples); ``frame`` at tt: main 0.0217%, ``signoff sim`` at commit ae0fd06. In the sign-off run of commit 5e55f3d in CI, fast sample 8 ended one code lower than before the change (dark_offset 0.790 to -0.857 mV, its decision at a step's edge), which moved dark_offset_mean at fast from -0.103 to -0.268 mV against the bound of -0.3 mV. Every other sample kept its code.
