@@ -433,3 +433,12 @@ calibrations of ``lc_control`` around the model a corner, each with its paramete
 from the spread of those samples, and writes the residual dark offset of the dark
 reference read as a histogram to ``doc/records/calibration_statistics.csv`` and its
 summary to ``calibration_statistics.txt``.
+
+In the linearity record made at commit a88e165, the model's INL up to full scale is
+0.0006, 0.0006 and 0.0057% of full scale at tt, slow and fast, and only the fast corner's
+curve clips below 130% of full scale, at 1.864 V from 410 fC. In the calibration record
+made at commit e6e2802, the worst residual dark offset is -1.13, -0.95 and -1.09 mV at tt,
+slow and fast, with none of the 3000 draws beyond the specification's 2 mV and no strobe
+of an unsettled comparator. Both records are of the model, and the model has no temporal
+noise, so the calibration record leaves out the noise of the one dark read that the
+search uses.
