@@ -171,6 +171,18 @@ def plot_transfer(plt, path, out):
     return header[0]
 
 
+def bin_centre(row, path):
+    """Middle of a histogram bin; the open bins at either end sit at their one edge."""
+    low, high = row.get("bin_low_mv"), row.get("bin_high_mv")
+    if low in ("", None) and high in ("", None):
+        raise DatasheetError(f"{path}: a bin with neither edge")
+    if low in ("", None):
+        return number(row, "bin_high_mv", path)
+    if high in ("", None):
+        return number(row, "bin_low_mv", path)
+    return (number(row, "bin_low_mv", path) + number(row, "bin_high_mv", path)) / 2
+
+
 def plot_calibration(plt, path, out):
     """Histogram of the model's residual dark offset after calibration at each corner."""
     header, rows = read_record(path)
@@ -178,7 +190,7 @@ def plot_calibration(plt, path, out):
     for corner in CORNERS:
         if corner not in rows[0]:
             raise DatasheetError(f"{path}: no counts at {corner}")
-        centres = [(number(row, "bin_low_mv", path) + number(row, "bin_high_mv", path)) / 2 for row in rows]
+        centres = [bin_centre(row, path) for row in rows]
         counts = [number(row, corner, path) for row in rows]
         axis.step(centres, counts, where="mid", color=COLOURS[corner], linewidth=1.0,
                   label=f"{corner}, {int(sum(counts))} draws")
