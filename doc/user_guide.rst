@@ -276,7 +276,8 @@ from the fixture. No parameter is typed in or fitted to the whole-channel sweep.
    * - ``cf``
      - F
      - charge amplifier with both resets and the row open: four steps of 82.5 fC into the
-       summing node, 1 us apart; Cf is the charge over the swing plus the input error
+       summing node, 1 us apart; Cf is the charge over the swing plus the input error over
+       the feedback factor, the model's own equation solved for Cf
    * - ``ca_feedback``
      - 
      - the same deck: the noise gain from a 10 mV step of ``vref`` with the row open, and
@@ -289,8 +290,8 @@ from the fixture. No parameter is typed in or fitted to the whole-channel sweep.
      - V, dB
      - gain deck: the charge amplifier reading with the pixel and its sample-and-hold load
        sampling, its level set through 100 Mohm across Cf; the gain at 1 Hz is the output
-       over the differential input, at 0.3, 0.8 and 1.3 V and in 0.1 V steps to 1.6 V or
-       0.15 V below the supply
+       over the differential input, at 0.3, 0.8 and 1.3 V and in 0.1 V steps to 1.6 V, or
+       to 0.15 V below the supply where that is lower
    * - ``sh_gain_db[i]``
      - dB
      - gain deck: the sample-and-hold holding into its line, its level set through 1 Gohm
@@ -349,7 +350,8 @@ reads.
 
 The figures below come from ``signoff sim`` of the model bench at commit c87d1a0, one run
 at each corner, on the schematic with both OTAs extracted. Each run took 98 to 110 s on
-an idle core, and a run at tt took 168 s while other benches loaded the machine.
+an idle core. An earlier run at tt with the same decks took 168 s while other benches
+loaded the machine.
 
 .. list-table:: Model parameters and figures from the block simulations and the sweep
    :header-rows: 1
