@@ -210,4 +210,28 @@ XC0 vtrim vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XC1 vtrim vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XC2 vtrim vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XC3 vtrim vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* wire estimates, an array of about 60 x 80 um
+CWIUNIT iunit vss 15f
+CWNSINK nsink vss 8f
+CWNCASCODE ncascode vss 3f
+CWCASCODEMID cascodemid vss 0.5f
+CWNSINKBOTTOM nsinkbottom vss 2f
+CWSINKBOTTOM sinkbottom vss 5f
+CWCELL5 cell5 vss 5f
+CWCELL4 cell4 vss 3f
+CWCELL3 cell3 vss 2f
+CWCELL2 cell2 vss 1f
+CWCELL1 cell1 vss 1f
+CWCELL0 cell0 vss 1f
+CWCELLH cellh vss 1f
+CWHMID hmid vss 0.5f
+CWVTRIM vtrim vss 10f
+CWTRIMB5 trimb5 vss 1f
+CWTRIMB4 trimb4 vss 1f
+CWTRIMB3 trimb3 vss 1f
+CWTRIMB2 trimb2 vss 1f
+CWTRIMB1 trimb1 vss 1f
+CWTRIMB0 trimb0 vss 1f
+CWHALFB halfb vss 1f
 .ends
