@@ -39,7 +39,7 @@ XNC2 nstack ncas vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.12
 
 * outputs, units of 0.5 uA as in the reference diode
 
-* ca, 8 units and a cascode at the same density as the core's
+* ca, 14 units for settling in 1 us at ss, -20 C, and a cascode at 1 uA/um as on every output
 XMCA00 dca nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCA01 dca nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCA02 dca nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -48,9 +48,15 @@ XMCA04 dca nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8
 XMCA05 dca nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCA06 dca nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCA07 dca nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCCA ca ncas dca vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCA08 dca nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCA09 dca nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCA10 dca nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCA11 dca nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCA12 dca nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCA13 dca nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCCA ca ncas dca vss sky130_fd_pr__nfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
-* sh, 8 units as for the charge amplifier, so the flip recovers within the read at ss, -20 C
+* sh, 11 units, so the flip recovers within the read at ss, -20 C with the 0.8 pF Miller capacitors
 XMSH00 dsh nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSH01 dsh nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSH02 dsh nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -59,17 +65,35 @@ XMSH04 dsh nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8
 XMSH05 dsh nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSH06 dsh nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSH07 dsh nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCSH sh ncas dsh vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSH08 dsh nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSH09 dsh nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSH10 dsh nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCSH sh ncas dsh vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
 
-* comparator, 4 units and a cascode at the same density as the core's
+* comparator, 4 units
 XMCO00 dcomparator nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCO01 dcomparator nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCO02 dcomparator nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCO03 dcomparator nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCCO comparator ncas dcomparator vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* dac, 2 units and a cascode at the same density as the core's
+* dac, 2 units
 XMDA00 ddac nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDA01 ddac nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCDA dac ncas ddac vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire estimates, a block of about 60 x 60 um
+CWNREF nref vss 10f
+CWPCORE pcore vss 3f
+CWNCAS ncas vss 4f
+CWNDEG ndeg vss 2f
+CWSRC src vss 2f
+CWNSTACK nstack vss 0.5f
+CWKICK kick vss 1f
+CWKMID kmid vss 0.5f
+CWKMID2 kmid2 vss 0.5f
+CWDCA dca vss 3f
+CWDSH dsh vss 3f
+CWDCOMPARATOR dcomparator vss 2f
+CWDDAC ddac vss 1f
 .ends

@@ -53,8 +53,8 @@ DEVICES = {
     "XMNR2": (0.42, 6, 1),
     "XMPR3": (11, 2, 2),
     "XMNAD": (4, 0.5, 1),
-    "XMNOD": (2.5, 0.5, 1),
-    "XMPOD": (4, 1, 1),
+    "XMNOD": (1.75, 0.5, 1),
+    "XMPOD": (3.2, 1, 1),
     "XMPAD": (12, 0.5, 4),
     "XMNR3": (2.2, 6, 1),
 }
@@ -66,8 +66,8 @@ CAPACITORS = {
     "XCDVABN": (22.4, 22.4, 1, 0),
     "XCDNBIAS": (22.4, 22.4, 0, 1),
     "XCDVCN": (22.4, 22.4, 1, 1),
-    "XCCP": (18, 18, 0, 2),
-    "XCCN": (18, 18, 1, 2),
+    "XCCP": (20, 20, 0, 2),
+    "XCCN": (20, 20, 1, 2),
     "XCDVCP": (22.4, 22.4, 0, 3),
     "XCDVABP": (22.4, 22.4, 1, 3),
 }
@@ -75,8 +75,8 @@ CAPACITORS = {
 # poly resistors, W and L of the marked body in um, column left of the spines
 # Each stands straight up with one head at each end, so its drawn length is the netlist's.
 RESISTORS = {
-    "XRZN": (0.35, 31, 0),
-    "XRZP": (0.35, 31, 1),
+    "XRZN": (0.35, 19, 0),
+    "XRZP": (0.35, 19, 1),
 }
 
 # Rows stack bottom to top. A row's drains, sources and taps reach met2 tracks in the channel
