@@ -78,3 +78,27 @@ xbuf_row_enable row_a vss vss vdd vdd row_enable sky130_fd_sc_hd__buf_2
 xbuf_sample sample_a vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
 xbuf_flip flip_a vss vss vdd vdd flip sky130_fd_sc_hd__buf_2
 .ends tb_read_phases
+
+* Bias input of an OTA: its diode, every gate on ibias with the drains on vss, and its decoupling
+* capacitor. The whole OTA as a follower slows a 1 ms supply ramp about 250 times.
+.subckt tb_ota_bias ibias vdd vss
+xdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail1 vss ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail2 vss ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail3 vss ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail4 vss ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink vss ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.5 l=2 ad=3.335 as=3.335 pd=23.58 ps=23.58
+xcascode vss ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclass_ab vss ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xdecouple ibias vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+.ends tb_ota_bias
+
+* Blocks that the bias feeds, one on each output: both OTAs' bias inputs and the hold switch's
+* timing ramp, the trim DAC's unit gates at code 32, the comparator enabled
+.subckt tb_bias_loads vref ca sh comparator dac vdd vss
+xota_ca ca vdd vss tb_ota_bias
+xota_sh sh vdd vss tb_ota_bias
+xramp vss sh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrim_dac vref vtrim vdd vss vss vss vss vss vss dac vdd vss lc_trim_dac
+xcomparator vref vref vss vss vdd decision comparator vdd vss lc_comparator
+.ends tb_bias_loads
