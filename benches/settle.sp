@@ -28,8 +28,9 @@ xload_comparator ibias_comparator ibias_comparator vdd vdd sky130_fd_pr__pfet_01
 xload_dac ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58
 + pd=4.58 ps=4.58
 
-* pixel, column and output line
+* pixel, column and output line, the pixel dark at vref from the start
 xpixel pixel column_far row_enable 0 tb_pixel
+.ic v(pixel)=0.3
 xcolumn column_near column_far 0 tb_column
 xline out out_far 0 tb_output_line
 
@@ -118,10 +119,10 @@ meas tran ca_final find v(ca_out) at=$&t_end
 meas tran ca_dark_early find v(ca_out) at=$&t_dark_early
 meas tran ca_dark_late find v(ca_out) at=$&t_dark_late
 let drift = (ca_dark_late - ca_dark_early)/(t_dark_late - t_dark_early)
-let ca_error = v(ca_out) - ca_final - drift*(time - t_end)
-let ca_outside = (time gt t_row)*(time lt t_end)*(abs(ca_error) gt 1m)
-let ca_last = vecmax(time*ca_outside)
-let ca_settle = (ca_last - t_row + abs(ca_last - t_row))/2
+let ca_error = abs(v(ca_out) - ca_final - drift*(time - t_end))
+* Interpolate the last crossing of 1 mV between the stored points around it.
+meas tran ca_last when ca_error=1m cross=last from=$&t_row to=$&t_end
+let ca_settle = ca_last - t_row
 let settle_ns = ca_settle*1e9
 let drift_mv_us = drift*1e-3
 echo "settle: charge amplifier settles to 1 mV of $&ca_final V, dark drift $&drift_mv_us mV/us"
