@@ -93,10 +93,10 @@ foreach index 1 2 3 4 5 6 7
   let level = v(ca_out)
   let node = v(column)
   echo "config $names[$index] output $&level V column $&node V"
-  * Print every device's drain-source and saturation voltage at mid-scale.
+  * Write every device's drain-source and saturation voltage at mid-scale to a file of its own, clear of the warnings in the log.
   * Use show rather than named devices, because the drawn OTA's devices are renumbered.
   if $index = 6
-    show m : vds vdsat
+    show m : vds vdsat > operating_point.txt
   end
   destroy all
   save column ca_out
