@@ -72,7 +72,7 @@ ilight pixel 0 pwl(0 0
 
 .control
 set num_threads=1
-save v(out) v(vref) v(calibration_done) i(vsupply) v(supply) v(xchannel.ca_out)
+save v(out) v(vref) v(calibration_done) i(vsupply) v(supply) v(xchannel.ca_out) v(xchannel.xsample_hold.top)
 tran 2n $&stop_time 0 10n
 compose charges values $&q0 $&q1 $&q2 $&q3 $&q4 $&q5 $&q6 $&q7 $&q8 $&q9
 
@@ -123,6 +123,10 @@ let dark_after_over_mv = (after_over_out - dark_out)*1000
 echo "dark_residual_mv = $&dark_residual_mv"
 echo "dark_after_full_mv = $&dark_after_full_mv"
 echo "dark_after_over_mv = $&dark_after_over_mv"
+
+* lowest level of Cs's top plate from reset release on, which must never forward-bias its junctions
+meas tran top_min min v(xchannel.xsample_hold.top) from=$&release to=$&stop_time
+echo "top_min_v = $&top_min"
 
 * waveforms for the plot
 wrdata frame_waves.txt v(out) v(xchannel.ca_out) v(calibration_done)
