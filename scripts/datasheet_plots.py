@@ -18,7 +18,7 @@ PERIOD = 100e-9
 # the settle bench's 1 V read starts at cycle 76 and samples from its cycle 20
 SETTLE_READ_START = 76 * PERIOD
 SETTLE_SAMPLE_START = SETTLE_READ_START + 20 * PERIOD
-NOISE_TERM = re.compile(r"^noise: ([a-e]), (.+?): ([-+0-9.eE]+) uV rms$")
+NOISE_TERM = re.compile(r"^noise: ([a-f]), (.+?): ([-+0-9.eE]+) uV rms$")
 NOISE_TOTAL = re.compile(r"^output_uv = ([-+0-9.eE]+)$")
 SAMPLE = re.compile(r"^(\w+)(?: sample (\d+))?$")
 RAMP = re.compile(r"^(\w+) ramp=([0-9.]+)([munp]?)$")
@@ -75,7 +75,7 @@ def read_noise_terms(path):
         match = NOISE_TOTAL.match(line)
         if match:
             total = float(match.group(1))
-    missing = sorted(set("abcde") - set(terms))
+    missing = sorted(set("abcdef") - set(terms))
     if missing or total is None:
         raise DatasheetError(f"{path}: missing noise terms {missing or ''}{'' if total is not None else ' and the total'}")
     return terms, total

@@ -109,6 +109,19 @@ def is_switch(line):
     return line[0].lower() == "x" and terminals(line) == (1, 3)
 
 
+def with_probe(name, ports, body, node, extra=()):
+    """Subcircuit text from a body whose probed side reads probed, with the probe itself added."""
+    lines = [*body, "vprobe probed " + node + " 0", "hprobe probe 0 vprobe 1", *extra]
+    return "\n".join([f".subckt {name}_probed {' '.join(ports)} probe", *lines, ".ends", ""])
+
+
+def probe_free_nets(name, ports, body):
+    nets = set(ports).union(*(line.split() for line in body))
+    if {"probe", "probed"} & nets:
+        raise NoiseError(f"{name} already has a net named probe or probed")
+    return nets
+
+
 def probed_subcircuit(text, name, node, joins, extra=()):
     """Copy of a subcircuit with a zero-volt probe between node and the switches that join it to another net.
 
@@ -117,11 +130,8 @@ def probed_subcircuit(text, name, node, joins, extra=()):
     outside the switch's own junction on that side, a few fF against the island's capacitance.
     """
     ports, body = subcircuit(text, name)
-    nets = set(ports).union(*(line.split() for line in body))
-    if node not in nets:
+    if node not in probe_free_nets(name, ports, body):
         raise NoiseError(f"{name} has no net {node}")
-    if {"probe", "probed"} & nets:
-        raise NoiseError(f"{name} already has a net named probe or probed")
     copied, switches = [], 0
     for line in body:
         words = line.split()
@@ -133,35 +143,57 @@ def probed_subcircuit(text, name, node, joins, extra=()):
         copied.append(" ".join(words))
     if not switches:
         raise NoiseError(f"{name} has no switch on {node} to probe")
-    copied += ["vprobe probed " + node + " 0", "hprobe probe 0 vprobe 1", *extra]
-    return "\n".join([f".subckt {name}_probed {' '.join(ports)} probe", *copied, ".ends", ""])
+    return with_probe(name, ports, copied, node, extra)
 
 
-def terminal_net(text, name, model_part, node):
-    """The other plate of the one capacitor of a subcircuit that has a plate on node."""
-    _, body = subcircuit(text, name)
-    found = []
-    for line in body:
-        words = line.split()
-        if model_part in line and terminals(line) == (1, 2) and node in words[1:3]:
-            found.append(words[2] if words[1] == node else words[1])
+def probed_port(text, name, leaf, ports_of_leaf, port, extra=()):
+    """Copy of a parent with a zero-volt probe in series with one port of its one instance of leaf.
+
+    A drawn leaf is simulated extracted, so its probes sit in the parent, on ports that the leaf
+    brings out for them.
+    """
+    ports, body = subcircuit(text, name)
+    probe_free_nets(name, ports, body)
+    if port not in ports_of_leaf:
+        raise NoiseError(f"{leaf} has no port {port}")
+    found = [index for index, line in enumerate(body)
+             if line[0].lower() == "x" and line.split()[-1].lower() == leaf.lower()]
     if len(found) != 1:
-        raise NoiseError(f"{name} has {len(found)} capacitors of {model_part} on {node}, not one")
-    return found[0]
+        raise NoiseError(f"{name} has {len(found)} instances of {leaf}, not one")
+    words = body[found[0]].split()
+    if len(words) != len(ports_of_leaf) + 2:
+        raise NoiseError(f"{name} connects {len(words) - 2} ports of {leaf}, which has {len(ports_of_leaf)}")
+    position = ports_of_leaf.index(port) + 1
+    node, words[position] = words[position], "probed"
+    copied = [*body[:found[0]], " ".join(words), *body[found[0] + 1:]]
+    return with_probe(name, ports, copied, node, extra)
+
+
+def leaf_ports(leaf):
+    return subcircuit(read_circuit(ROOT / "circuits" / f"{leaf}.spice"), leaf)[0]
 
 
 def charge_amplifier_copy():
-    """The charge amplifier with its fine reset switch probed, the device joining the column to the weak path."""
+    """The charge amplifier with its fine reset switch probed, on the feedback leaf's port weak."""
     text = read_circuit(ROOT / "circuits" / "lc_charge_amp.spice")
-    return probed_subcircuit(text, "lc_charge_amp", "column", lambda other: other not in ("column", "out"))
+    return probed_port(text, "lc_charge_amp", "lc_feedback", leaf_ports("lc_feedback"), "weak")
 
 
-def sample_hold_copy(dc_path):
-    """The sample-and-hold with its top-plate switch probed, and a DC path across Cs if asked."""
+def sample_hold_copy(dc_path, probe="top"):
+    """The sample-and-hold with a probe on its top-plate switch or on the amplifier's inverting input.
+
+    The top-plate switch takes vref through the leaf's port topref. The park switch is probed on the
+    amplifier's side of its island, whose gate holds all but a few fF of the island's capacitance.
+    The DC path across Cs runs from the top plate to the line, through the isolation resistor.
+    """
     text = read_circuit(ROOT / "circuits" / "lc_sample_hold.spice")
-    top = terminal_net(text, "lc_sample_hold", "cap_mim", "out")
-    extra = [f"gestimate {top} out {top} out {DC_PATH_SIEMENS:.6g}"] if dc_path else []
-    return probed_subcircuit(text, "lc_sample_hold", top, lambda other: other == "vref", extra)
+    extra = [f"gestimate top line top line {DC_PATH_SIEMENS:.6g}"] if dc_path else []
+    if probe == "top":
+        return probed_port(text, "lc_sample_hold", "lc_sample_switches", leaf_ports("lc_sample_switches"),
+                           "topref", extra)
+    if probe == "park":
+        return probed_port(text, "lc_sample_hold", "lc_ota", leaf_ports("lc_ota"), "inn", extra)
+    raise NoiseError(f"no probe named {probe}")
 
 
 # simulation
@@ -285,7 +317,7 @@ def check_levels(levels, vdd, state_name):
 
 # read chain
 
-def channel(settings, state, vref_source="vreference vref 0 dc 0.3 ac 1", extra=""):
+def channel(settings, state, vref_source="vreference vref 0 dc 0.3 ac 1", extra="", probe="top"):
     """The read chain with its bench loads, held in one state of the read.
 
     In a read with both resets open and in hold, the summing nodes have no DC path, so a
@@ -307,7 +339,7 @@ def channel(settings, state, vref_source="vreference vref 0 dc 0.3 ac 1", extra=
 .include {settings['SIGNOFF_NETLIST']}
 .include {ROOT}/benches/fixture.spice
 {charge_amplifier_copy()}
-{sample_hold_copy(hold_path)}
+{sample_hold_copy(hold_path, probe)}
 .options sparse
 vsupply vdd 0 {vdd}
 {vref_source}
@@ -335,9 +367,10 @@ xline out out_far 0 tb_output_line
 {extra}"""
 
 
-def state_noise(settings, state_name, output, levels):
+def state_noise(settings, state_name, output, levels, probe="top"):
+    run_name = f"noise_{state_name}" if probe == "top" else f"noise_{state_name}_{probe}"
     levels_found, frequencies, densities = noise_run(
-        settings, f"noise_{state_name}", channel(settings, STATES[state_name]),
+        settings, run_name, channel(settings, STATES[state_name], probe=probe),
         output, "vreference", levels)
     check_levels(levels_found, settings["vdd"], state_name)
     return frequencies, densities
@@ -428,7 +461,7 @@ def check_capacitances(feedback_cap, pixel_cap, sampling_cap, reset_gain):
 # terms
 
 def output_terms(feedback_cap, pixel_cap, sampling_cap, pixel_flush_v, column_charge,
-                 pixel_transfer_v, sampling_charge, hold_v):
+                 pixel_transfer_v, sampling_charge, hold_v, park_charge):
     """Output noise terms in V rms and their root-sum-square."""
     terms = {
         "a, pixel level frozen at the end of the flush, times Cpd/Cf": pixel_flush_v * pixel_cap / feedback_cap,
@@ -436,6 +469,7 @@ def output_terms(feedback_cap, pixel_cap, sampling_cap, pixel_flush_v, column_ch
         "c, pixel share frozen when the row opens, times Cpd/Cf": pixel_transfer_v * pixel_cap / feedback_cap,
         "d, charge amplifier noise across Cs while sampling, charge over Cs": sampling_charge / sampling_cap,
         "e, sample-and-hold in hold at the far end of the line": hold_v,
+        "f, amplifier's inverting input frozen when the park switch opens, charge over Cs": park_charge / sampling_cap,
     }
     return terms, math.sqrt(sum(volts ** 2 for volts in terms.values()))
 
@@ -466,12 +500,15 @@ def main():
                                      "charge through the top-plate switch")
         hold_v = voltage_rms(*state_noise(settings, "hold", "out_far", chain),
                              "far end of the output line in hold")
+        park_charge = charge_rms(*state_noise(settings, "sampling", "top_probe", chain, probe="park"),
+                                 "charge into the amplifier's inverting input through the park switch")
         terms, total = output_terms(feedback_cap, pixel_cap, sampling_cap, pixel_flush_v,
-                                    column_charge, pixel_transfer_v, sampling_charge, hold_v)
+                                    column_charge, pixel_transfer_v, sampling_charge, hold_v, park_charge)
     except NoiseError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
-    print(f"noise: frozen charge, column {column_charge * 1e18:.1f} aC, top plate {sampling_charge * 1e18:.1f} aC; "
+    print(f"noise: frozen charge, column {column_charge * 1e18:.1f} aC, top plate {sampling_charge * 1e18:.1f} aC, "
+          f"inverting input {park_charge * 1e18:.1f} aC; "
           f"pixel voltage, flush {pixel_flush_v * 1e6:.1f} uV, transfer {pixel_transfer_v * 1e6:.1f} uV")
     for name, volts in terms.items():
         print(f"noise: {name}: {volts * 1e6:.1f} uV rms")

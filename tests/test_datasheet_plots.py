@@ -17,10 +17,10 @@ from datasheet_plots import by_corner, read_noise_terms, read_waves, startup_by_
 
 def test_noise_terms_known_answer():
     terms, total = read_noise_terms(PLOTS / "noise_good.log")
-    assert sorted(terms) == list("abcde")
+    assert sorted(terms) == list("abcdef")
     assert terms["a"][1] == 295.4 and terms["e"][1] == 163.6
     assert terms["d"][0].startswith("charge amplifier noise across Cs")
-    assert total == 567.0
+    assert total == 570.3
 
 
 @pytest.mark.parametrize("case", ["noise_no_term.log", "noise_no_total.log", "missing.log"])

@@ -12,7 +12,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from noise import (BOLTZMANN, NoiseError, charge_amplifier_copy, charge_rms,  # noqa: E402
-                   check_capacitances, noise_run, output_terms, probed_subcircuit,
+                   check_capacitances, noise_run, output_terms, probed_port, probed_subcircuit,
                    read_spectrum, sample_hold_copy, value, voltage_rms)
 
 KT = BOLTZMANN * 300.15
@@ -103,21 +103,44 @@ def test_charge_that_grows_toward_dc_is_refused(tmp_path):
 
 # probes in the project's circuits
 
-def test_charge_amplifier_probe_sits_on_the_fine_switch_only():
+def test_charge_amplifier_probe_sits_on_the_feedback_leaf_weak_port_only():
     copy = charge_amplifier_copy()
-    probed = [line for line in copy.splitlines() if " probed " in f" {line} "]
+    probed = [line for line in copy.splitlines() if "probed" in line.split()]
     assert len(probed) == 2
-    assert any(line.split()[1] == "probed" and "nfet" in line for line in probed)
+    feedback = next(line.split() for line in probed if line.split()[-1] == "lc_feedback")
+    assert feedback[3] == "probed" and feedback[1] == "column"
     assert "vprobe probed column 0" in copy
     assert copy.startswith(".subckt lc_charge_amp_probed column out vref reset reset_fine ibias vdd vss probe")
 
 
-def test_sample_hold_probe_sits_on_the_top_plate_switch():
+def test_sample_hold_probe_sits_on_the_top_plate_reference_port():
     copy = sample_hold_copy(dc_path=True)
-    switches = [line for line in copy.splitlines() if "probed" in line.split() and "fet" in line]
-    assert switches and all("vref" in line.split() for line in switches)
-    assert any(line.startswith("gestimate ") for line in copy.splitlines())
+    switches = next(line.split() for line in copy.splitlines() if line.split()[-1] == "lc_sample_switches")
+    assert switches[6] == "probed" and switches[5] == "vref"
+    assert "vprobe probed vref 0" in copy
+    assert "gestimate top line top line" in copy
     assert not any(line.startswith("gestimate ") for line in sample_hold_copy(False).splitlines())
+
+
+def test_park_probe_sits_on_the_amplifier_inverting_input():
+    copy = sample_hold_copy(dc_path=False, probe="park")
+    amplifier = next(line.split() for line in copy.splitlines() if line.split()[-1] == "lc_ota")
+    assert amplifier[2] == "probed"
+    assert "vprobe probed inn 0" in copy
+    with pytest.raises(NoiseError, match="no probe named"):
+        sample_hold_copy(dc_path=False, probe="nokit")
+
+
+@pytest.mark.parametrize("text, leaf, port", [
+    (".subckt parent a b\nx1 a b leaf\n.ends\n", "leaf", "c"),
+    (".subckt parent a b\nr1 a b 1k\n.ends\n", "leaf", "a"),
+    (".subckt parent a b\nx1 a b leaf\nx2 b a leaf\n.ends\n", "leaf", "a"),
+    (".subckt parent a b\nx1 a leaf\n.ends\n", "leaf", "a"),
+    (".subckt parent a probe\nx1 a probe leaf\n.ends\n", "leaf", "a"),
+])
+def test_port_probe_refuses_missing_port_instance_or_name(text, leaf, port):
+    with pytest.raises(NoiseError):
+        probed_port(text, "parent", leaf, ["a", "b"], port)
 
 
 @pytest.mark.parametrize("text", [
@@ -135,13 +158,15 @@ def test_probe_refuses_missing_subcircuit_or_switch(text):
 
 def test_terms_refer_to_the_output_and_total_is_root_sum_square():
     terms, total = output_terms(300e-15, 1.2e-12, 0.5e-12, pixel_flush_v=60e-6, column_charge=50e-18,
-                                pixel_transfer_v=55e-6, sampling_charge=150e-18, hold_v=250e-6)
+                                pixel_transfer_v=55e-6, sampling_charge=150e-18, hold_v=250e-6,
+                                park_charge=40e-18)
     values = list(terms.values())
     assert values[0] == pytest.approx(240e-6)
     assert values[1] == pytest.approx(50e-18 / 300e-15)
     assert values[2] == pytest.approx(220e-6)
     assert values[3] == pytest.approx(300e-6)
     assert values[4] == pytest.approx(250e-6)
+    assert values[5] == pytest.approx(80e-6)
     assert total == pytest.approx(math.sqrt(sum(v ** 2 for v in values)))
 
 
