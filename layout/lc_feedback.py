@@ -516,7 +516,8 @@ def main():
     top_net, bottom_net = instances[cap_name]["nodes"]
     if (top_net, bottom_net) != ("column", "out"):
         sys.exit(f"lc_feedback.py: {cap_name} must have its top plate on column and its bottom plate on out")
-    cap_x1 = max(column_xs) + 0.4 - 0.25 - PLATE_SPACE - 0.14
+    landing = max(column_xs) + 0.4
+    cap_x1 = landing - 0.25 - PLATE_SPACE - 0.14
     cap_y0 = switch["y0"] + switch["top"] + CAP_LIFT
     landings = mim(cap_x1 - cap_w, cap_y0, cap_w, cap_l, top_tracks["column"], top_tracks["out"])
 
