@@ -17,11 +17,11 @@ PORTS = ["inp", "inn", "out", "ibias", "vdd", "vss"]
 # devices, W and L in um as in the netlist, fingers drawn
 # The connections come from the netlist, and the script stops where this table differs from it.
 DEVICES = {
-    "XMPB": (8, 1, 1),
-    "XMPT1": (8, 1, 1),
-    "XMPT2": (8, 1, 1),
-    "XMPT3": (8, 1, 1),
-    "XMPT4": (8, 1, 1),
+    "XMPB": (8, 1, 2),
+    "XMPT1": (8, 1, 2),
+    "XMPT2": (8, 1, 2),
+    "XMPT3": (8, 1, 2),
+    "XMPT4": (8, 1, 2),
     "XMP1A": (25, 1, 2),
     "XMP1B": (25, 1, 2),
     "XMP1C": (25, 1, 2),
@@ -32,14 +32,14 @@ DEVICES = {
     "XMP2D": (25, 1, 2),
     "XMN1": (24, 6, 4),
     "XMN2": (24, 6, 4),
-    "XMNC1": (4, 0.5, 1),
-    "XMNC2": (4, 0.5, 1),
+    "XMNC1": (4, 0.5, 2),
+    "XMNC2": (4, 0.5, 2),
     "XMP3": (16, 2, 4),
     "XMP4": (16, 2, 4),
     "XMPC3": (20, 0.5, 4),
     "XMPC4": (20, 0.5, 4),
     "XMPAB": (12, 0.5, 4),
-    "XMNAB": (4, 0.5, 1),
+    "XMNAB": (4, 0.5, 2),
     "XMPOA": (8, 1, 2),
     "XMPOB": (8, 1, 2),
     "XMNO": (10, 0.5, 2),
@@ -52,7 +52,7 @@ DEVICES = {
     "XMPCL": (0.64, 1, 1),
     "XMNR2": (0.42, 6, 1),
     "XMPR3": (11, 2, 2),
-    "XMNAD": (4, 0.5, 1),
+    "XMNAD": (4, 0.5, 2),
     "XMNOD": (2.5, 0.5, 1),
     "XMPOD": (4, 1, 1),
     "XMPAD": (12, 0.5, 4),
@@ -60,7 +60,7 @@ DEVICES = {
 }
 
 # capacitors, capm W and L in um, column and row in the bank
-# The output plates sit over the n-channel cascodes and the upper sinks, and rail plates over the input pair.
+# The bank stands left of the rows, over the resistors and spines, so no plate reaches a transistor.
 CAPACITORS = {
     "XCDIBIAS": (22.4, 22.4, 0, 0),
     "XCDVABN": (22.4, 22.4, 1, 0),
@@ -81,28 +81,59 @@ RESISTORS = {
 
 # Rows stack bottom to top. A row's drains, sources and taps reach met2 tracks in the channel
 # above it, and its gates reach tracks in the channel below. Nets used in more than one channel,
-# the ports and the capacitor nets meet on met1 spines at the left. The capacitors sit over the
-# spines and rows on met3 and met4, which the rows leave free, and reach the spines on met2 at
-# heights inside the rows, where no channel track runs. The resistors stand left of the spines
-# and reach them the same way.
+# the ports and the capacitor nets meet on met1 spines, which run close to the rows' left end.
+# The capacitor bank covers the spines and the resistors on met3 and met4 and stops short of the
+# rows. Its plates and the resistors reach the spines on met2 at heights inside the rows, where no
+# channel track runs.
 
 # rows bottom to top, islands of shared diffusion, one name per finger
 # The input pair sits right under the folding sinks and the n-channel cascodes, which keeps the
-# folding nodes short, and the two rows of class-AB devices meet in the middle.
+# folding nodes short, and the two rows of class-AB devices meet in the middle. Every matched
+# group is placed about one axis, and a device whose twin cannot share its diffusion is split
+# into islands on either side of it.
 # A dummy D takes its neighbour's diffusion net on all three terminals, so that LVS drops it.
 ROWS = [
-    [["D", "XMPB", "XMPT1", "XMPT2", "XMPT3", "XMPT4", "D"], ["XMPR1", "XMPR1"], ["XMPR2"], ["XMPR3", "XMPR3"]],
+    [["D", "XMPT1", "XMPT1", "XMPT2", "XMPT2", "XMPB", "XMPB", "XMPT3", "XMPT3", "XMPT4", "XMPT4", "D"],
+     ["XMPR1", "XMPR1"], ["XMPR2"], ["XMPR3", "XMPR3"]],
     [["D", "XMP1A", "XMP1A", "XMP2A", "XMP2A", "XMP2B", "XMP2B", "XMP1B", "XMP1B",
       "XMP2C", "XMP2C", "XMP1C", "XMP1C", "XMP1D", "XMP1D", "XMP2D", "XMP2D", "D"]],
     [["D", "XMN2", "XMN2", "XMN1", "XMN1", "D"]],
     [["D", "XMN1", "XMN1", "XMN2", "XMN2", "D"]],
     [["XMNO", "XMNO"], ["XMNOD"], ["XMNCL"], ["XMNR"], ["XMNR2"], ["XMNR3"],
-     ["XMNC1"], ["XMNC2"], ["XMNAB"], ["XMNAD"], ["XMNCB", "XMNCB"]],
+     ["XMNC1"], ["XMNC2", "XMNC2"], ["XMNC1"], ["XMNAB"], ["XMNAD", "XMNAD"], ["XMNAB"],
+     ["XMNCB", "XMNCB"]],
     [["XMPOA", "XMPOA", "XMPOB", "XMPOB"], ["XMPOD"], ["XMPCL"], ["XMPCB"],
-     ["XMPC3", "XMPC3", "XMPC3", "XMPC3"], ["XMPC4", "XMPC4", "XMPC4", "XMPC4"],
-     ["XMPAB", "XMPAB", "XMPAB", "XMPAB"], ["XMPAD", "XMPAD", "XMPAD", "XMPAD"]],
+     ["XMPC3", "XMPC3"], ["XMPC4", "XMPC4", "XMPC4", "XMPC4"], ["XMPC3", "XMPC3"],
+     ["XMPAB", "XMPAB"], ["XMPAD", "XMPAD", "XMPAD", "XMPAD"], ["XMPAB", "XMPAB"]],
     [["D", "XMP4", "XMP4", "XMP3", "XMP3", "XMP3", "XMP3", "XMP4", "XMP4", "D"]],
 ]
+
+# matched groups, two sides each
+MATCHED = {
+    "input pair": {"inn": ["XMP1A", "XMP1B", "XMP1C", "XMP1D"], "inp": ["XMP2A", "XMP2B", "XMP2C", "XMP2D"]},
+    "folding sinks": {"XMN1": ["XMN1"], "XMN2": ["XMN2"]},
+    "top mirror": {"XMP3": ["XMP3"], "XMP4": ["XMP4"]},
+    "p-cascodes": {"XMPC3": ["XMPC3"], "XMPC4": ["XMPC4"]},
+    "n-cascodes": {"XMNC1": ["XMNC1"], "XMNC2": ["XMNC2"]},
+    "p class-AB": {"XMPAB": ["XMPAB"], "XMPAD": ["XMPAD"]},
+    "n class-AB": {"XMNAB": ["XMNAB"], "XMNAD": ["XMNAD"]},
+    "tail": {"tail": ["XMPT1", "XMPT2", "XMPT3", "XMPT4"], "diode": ["XMPB"]},
+}
+
+# Symmetric placement lands on the 5 nm grid, so two grid steps of centroid only allow rounding,
+# while moving one finger pair of the smallest group shifts it by a quarter of a finger pitch.
+# A hundredth of the gate area is what one grid step of a plate edge across a 0.5 um gate gives.
+CENTROID_TOLERANCE = 0.01
+COVERAGE_TOLERANCE = 0.01
+
+# The input tracks lie between two tracks of this rail, and every input strap has the same length.
+INPUTS = ("inn", "inp")
+INPUT_SHIELD = "vdd"
+
+# The output gates and the folding nodes never share a channel without a rail or a decoupled bias
+# between them, because a few fF there form a path around the cascodes.
+OUTPUT_GATES = ("gaten", "gatep")
+FOLDING_NODES = ("foldn", "foldp")
 
 # layers
 NWELL = (64, 20)
@@ -128,6 +159,7 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
 LVTN = (125, 44)
+COVER_LAYERS = {"met3": MET3, "met4": MET4, "capm": CAPM}
 
 # pitches and clearances in um
 SD = 0.5             # contacted diffusion between gates and at island ends
@@ -149,11 +181,13 @@ HEAD = 2.08          # poly past the resistor marker, the 2 um contact slot and 
 RES_PITCH = 2.5      # rpm 1.27 wide and 0.84 apart, with room to spare
 RES_CLEAR = 2.0      # resistor to the first spine
 
+BANK_CLEAR = 1.0     # last capacitor landing to the rows
+
 # Order spines and tracks so that a rail or a decoupled bias lies between two moving nets.
 # The folding nodes come last, next to the rows, because their capacitance sets the second pole.
-NET_ORDER = ["vss", "inn", "vdd", "tail", "ibias", "out", "vcn", "topp", "vcp", "topn", "vabn", "mirror",
-             "vabp", "inp", "abn", "gaten", "ccn", "abp", "gatep", "ccp", "vcphigh", "foldn", "nbias", "foldp",
-             "vcnlow"]
+NET_ORDER = ["vss", "inn", "inp", "vdd", "tail", "ibias", "out", "topp", "vcp", "topn", "vabn", "mirror",
+             "vabp", "abn", "gaten", "ccn", "abp", "gatep", "ccp", "vcphigh", "vcn", "foldn", "vcnlow", "foldp",
+             "nbias"]
 
 cell = gdstk.Cell(CELL)
 
@@ -162,13 +196,20 @@ def order(net):
     return (NET_ORDER.index(net) if net in NET_ORDER else len(NET_ORDER), net)
 
 
+def fail(message):
+    """Stop with a message, and remove an older GDS so that nothing judges a stale drawing."""
+    GDS.unlink(missing_ok=True)
+    sys.exit(f"lc_ota.py: {message}")
+
+
 def snap(value):
     return round(value / 0.005) * 0.005
 
 
 def rect(layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                             layer=layer[0], datatype=layer[1]))
+    shape = gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1])
+    cell.add(shape)
+    return shape
 
 
 def square(layer, x, y, size):
@@ -177,19 +218,45 @@ def square(layer, x, y, size):
 
 # netlist
 def read_netlist():
+    try:
+        text = NETLIST.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        fail(f"cannot read the netlist {NETLIST}: {error}")
+    lines = text.replace("\n+", " ").splitlines()
+    starts = [k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", CELL]]
+    if len(starts) != 1:
+        fail(f"{NETLIST} holds {len(starts)} definitions of .subckt {CELL}, not one")
+    header = lines[starts[0]].split()
+    if header[2:] != PORTS:
+        fail(f"{NETLIST}: the ports of {CELL} are {' '.join(header[2:])}, the layout draws {' '.join(PORTS)}")
+
+    # instances up to .ends
     instances = {}
-    text = NETLIST.read_text().replace("\n+", " ")
-    for line in text.splitlines():
-        if not line[:1].upper() == "X":
-            continue
+    for number, line in enumerate(lines[starts[0] + 1:], starts[0] + 2):
         words = line.split("$")[0].split()
-        params = dict(w.split("=") for w in words if "=" in w)
-        nodes = [w for w in words[1:] if "=" not in w]
-        model = nodes.pop()
-        instances[words[0]] = {"nodes": nodes, "model": model,
-                               "w": float(params.get("w", 0)), "l": float(params.get("l", 0)),
+        if words[:1] == [".ends"]:
+            return instances
+        if not words or words[0][0] in "*.":
+            continue
+        if words[0][0].upper() != "X":
+            fail(f"{NETLIST} line {number}: only kit subcircuits are drawn, found {words[0]}")
+        params, nodes = {}, []
+        for word in words[1:]:
+            if "=" in word:
+                key, _, value = word.partition("=")
+                try:
+                    params[key.lower()] = float(value)
+                except ValueError:
+                    fail(f"{NETLIST} line {number}: {words[0]} has {word}, which is not a number")
+            else:
+                nodes.append(word)
+        kind = "resistor" if "res_" in nodes[-1] else "capacitor" if "cap_" in nodes[-1] else "mos"
+        needed = {"mos": 5, "capacitor": 3, "resistor": 4}[kind]
+        if len(nodes) != needed or "w" not in params or "l" not in params:
+            fail(f"{NETLIST} line {number}: {words[0]} needs {needed - 1} nodes, a model, w and l")
+        instances[words[0]] = {"nodes": nodes[:-1], "model": nodes[-1], "w": params["w"], "l": params["l"],
                                "m": int(params.get("m", 1))}
-    return instances
+    fail(f"{NETLIST}: .subckt {CELL} has no .ends")
 
 
 def check_sizes(instances):
@@ -209,8 +276,11 @@ def check_sizes(instances):
         count = sum(island.count(name) for row in ROWS for island in row)
         if count != DEVICES[name][2]:
             problems.append(f"{name}: {count} fingers placed, the table says {DEVICES[name][2]}")
+    for group, sides in MATCHED.items():
+        problems += [f"matched group {group} names {name}, which is not in DEVICES"
+                     for names in sides.values() for name in names if name not in DEVICES]
     if problems:
-        sys.exit("lc_ota.py: the tables do not match the netlist\n  " + "\n  ".join(problems))
+        fail("the tables do not match the netlist\n  " + "\n  ".join(problems))
 
 
 # MOS finger row
@@ -259,7 +329,7 @@ def island_nets(island, instances):
             left = right
         if ok:
             return diffusion, gates
-    sys.exit(f"lc_ota.py: fingers {island} cannot share one diffusion")
+    fail(f"fingers {island} cannot share one diffusion")
 
 
 def plan_row(row, instances):
@@ -267,7 +337,7 @@ def plan_row(row, instances):
     models = [instances[f]["model"] for island in row for f in island if f != "D"]
     pmos = "pfet" in models[0]
     body = "vdd" if pmos else "vss"
-    plan = {"pmos": pmos, "body": body, "islands": [], "sd": [], "gates": []}
+    plan = {"pmos": pmos, "body": body, "islands": [], "sd": [], "gates": [], "fingers": []}
     x = TAP_W + TAP_GAP
     previous_lvt = None
     for island in row:
@@ -276,7 +346,7 @@ def plan_row(row, instances):
         widths = {instances[f]["w"] * instances[f]["m"] / DEVICES[f][2] for f in real}
         lengths = {DEVICES[f][1] for f in real}
         if len(widths) != 1 or len(lengths) != 1:
-            sys.exit(f"lc_ota.py: island {island} mixes finger sizes")
+            fail(f"island {island} mixes finger sizes")
         if previous_lvt is not None:
             x += ISLAND_GAP if lvt == previous_lvt else VT_GAP
         previous_lvt = lvt
@@ -289,6 +359,7 @@ def plan_row(row, instances):
             plan["sd"].append((x + SD / 2 + k * (SD + length), width, net))
         for k, (finger, net) in enumerate(gates):
             plan["gates"].append((x + SD + k * (SD + length) + length / 2, net))
+            plan["fingers"].append((finger, width, length))
         x = x1
     plan["width"] = x + TAP_GAP + TAP_W
     plan["height"] = max(i["w"] for i in plan["islands"])
@@ -357,11 +428,11 @@ def via2(x, y):
     square(VIA2, x, y, 0.2)
 
 
-def strap(x, y_from, y_to):
-    """Draw a met1 strap from a contact to a track, with the via1 on the track."""
-    low, high = min(y_from, y_to - 0.16), max(y_from, y_to + 0.16)
-    rect(MET1, x - 0.13, low, x + 0.13, high)
+def strap(x, y_from, y_to, reach=None):
+    """Draw a met1 strap from a contact to a track, with the via1 on the track, reaching down to reach."""
+    ends = [y_from, y_to - 0.16, y_to + 0.16] + ([reach - 0.16, reach + 0.16] if reach is not None else [])
     via1(x, y_to)
+    rect(MET1, x - 0.13, min(ends), x + 0.13, max(ends))
 
 
 # MIM capacitor
@@ -412,6 +483,96 @@ def resistor(x, y0, width, length):
     return spans
 
 
+# channels and checks
+def plan_channels(plans, sd_nets, gate_nets):
+    """Stack rows and channels from y = 0; return each channel's tracks and the top of the core.
+
+    Channel i lies below row i and holds the drains and sources of row i - 1 bottom up, then the
+    gates of row i, the nearest gate net next to the row.
+    """
+    channels = []
+    y = 0.0
+    for i, plan in enumerate(plans):
+        below = [(net, "sd") for net in sd_nets[i - 1]] if i else []
+        above = [(net, "gate") for net in gate_nets[i]]
+        if all(net in gate_nets[i] for net in INPUTS):
+            shield = (INPUT_SHIELD, "shield")
+            above = [shield] + [(net, "gate") for net in INPUTS] + [shield] + \
+                [(net, kind) for net, kind in above if net not in INPUTS]
+        tracks = [(net, kind, y + 0.8 + k * TRACK_PITCH) for k, (net, kind) in enumerate(below)]
+        if below:
+            y = y + 0.8 + (len(below) - 1) * TRACK_PITCH + 0.16 + 0.3
+        if i and plans[i - 1]["pmos"] != plan["pmos"]:
+            y += 1.0
+        y += 0.16 + (len(above) - 1) * TRACK_PITCH + 1.0
+        tracks += [(net, kind, y - 1.0 - k * TRACK_PITCH) for k, (net, kind) in enumerate(above)]
+        channels.append(sorted(tracks, key=lambda track: track[2]))
+        plan["y0"] = y
+        y += plan["top"]
+    channels.append([(net, "sd", y + 0.8 + k * TRACK_PITCH) for k, net in enumerate(sd_nets[-1])])
+    return channels, y + 0.8 + len(sd_nets[-1]) * TRACK_PITCH
+
+
+def check_shields(channels, quiet):
+    """Stop where an output gate and a folding node share a channel with no quiet track between."""
+    problems = []
+    for number, tracks in enumerate(channels):
+        nets = [net for net, _, _ in tracks]
+        for a, first in enumerate(nets):
+            for b in range(a + 1, len(nets)):
+                if {first, nets[b]} & set(OUTPUT_GATES) and {first, nets[b]} & set(FOLDING_NODES) \
+                        and not set(nets[a + 1:b]) & quiet:
+                    problems.append(f"channel {number}: {first} and {nets[b]} with only "
+                                    f"{', '.join(nets[a + 1:b]) or 'nothing'} between")
+    if problems:
+        fail("no shield between output gates and folding nodes\n  " + "\n  ".join(problems))
+
+
+def measure(shapes, covers):
+    """Return the area-weighted centroid of shapes and their covered fraction on each cover layer."""
+    area = sum(shape.area() for shape in shapes)
+    centres = [sum(bound) / 2 for shape in shapes for bound in zip(*shape.bounding_box())]
+    x = sum(shape.area() * centres[2 * k] for k, shape in enumerate(shapes)) / area
+    y = sum(shape.area() * centres[2 * k + 1] for k, shape in enumerate(shapes)) / area
+    fractions = [sum(p.area() for p in gdstk.boolean(shapes, cover, "and")) / area for cover in covers.values()]
+    return x, y, fractions
+
+
+def check_matching(plans, input_tracks):
+    """Print every matched group's centroid and coverage per side; stop when the sides differ."""
+    covers = {}
+    for name, layer in COVER_LAYERS.items():
+        covers[name] = gdstk.boolean(cell.get_polygons(layer=layer[0], datatype=layer[1]), [], "or")
+    gates = {}
+    for plan in plans:
+        for (x, _), (finger, width, length) in zip(plan["gates"], plan["fingers"]):
+            if finger != "D":
+                gates.setdefault(finger, []).append(gdstk.rectangle(
+                    (plan["x0"] + x - length / 2, plan["y0"]), (plan["x0"] + x + length / 2, plan["y0"] + width)))
+    groups = {group: {side: [g for name in names for g in gates[name]] for side, names in sides.items()}
+              for group, sides in MATCHED.items()}
+
+    # table, centroids in um
+    print("lc_ota.py: matched groups, gate centroid in um and covered fraction of gate area")
+    print(f"  {'group':<14} {'side':<6} {'x':>8} {'y':>8}" + "".join(f" {name:>6}" for name in covers))
+    problems = []
+    for group, sides in list(groups.items()) + [("input tracks", input_tracks)]:
+        figures = {side: measure(shapes, covers) for side, shapes in sides.items()}
+        for side, (x, y, fractions) in figures.items():
+            place = f" {x:8.3f} {y:8.3f}" if group != "input tracks" else f" {'-':>8} {'-':>8}"
+            print(f"  {group:<14} {side:<6}{place}" + "".join(f" {f:6.3f}" for f in fractions))
+        (left, (x0, y0, f0)), (right, (x1, y1, f1)) = figures.items()
+        if group != "input tracks" and max(abs(x1 - x0), abs(y1 - y0)) > CENTROID_TOLERANCE:
+            problems.append(f"{group}: the centroids of {left} and {right} are {x1 - x0:+.3f} um apart in x and "
+                            f"{y1 - y0:+.3f} um in y, more than {CENTROID_TOLERANCE} um")
+        for name, a, b in zip(covers, f0, f1):
+            if abs(a - b) > COVERAGE_TOLERANCE:
+                problems.append(f"{group}: {name} covers {a:.3f} of {left} and {b:.3f} of {right}, "
+                                f"more than {COVERAGE_TOLERANCE} apart")
+    if problems:
+        fail("matched groups differ between their sides, no GDS written\n  " + "\n  ".join(problems))
+
+
 def main():
     instances = read_netlist()
     check_sizes(instances)
@@ -422,50 +583,48 @@ def main():
     plans = [plan_row(row, instances) for row in ROWS]
     sd_nets = [sorted({net for _, _, net in p["sd"]}, key=order) for p in plans]
     gate_nets = [sorted({net for _, net in p["gates"]}, key=order) for p in plans]
+    channels, core_top = plan_channels(plans, sd_nets, gate_nets)
 
-    # stack rows, channel i below row i
-    channel_y = []
-    y = 0.0
-    for i, plan in enumerate(plans):
-        below = sd_nets[i - 1] if i else []
-        above = gate_nets[i]
-        sd_tracks = {net: y + 0.8 + k * TRACK_PITCH for k, net in enumerate(below)}
-        if below:
-            y = y + 0.8 + (len(below) - 1) * TRACK_PITCH + 0.16 + 0.3
-        if i and plans[i - 1]["pmos"] != plan["pmos"]:
-            y += 1.0
-        y += 0.16 + (len(above) - 1) * TRACK_PITCH + 1.0
-        gate_tracks = {net: y - 1.0 - k * TRACK_PITCH for k, net in enumerate(above)}
-        channel_y.append((sd_tracks, gate_tracks))
-        plan["y0"] = y
-        y += plan["top"]
-    channel_y.append(({net: y + 0.8 + k * TRACK_PITCH for k, net in enumerate(sd_nets[-1])}, {}))
-    core_top = y + 0.8 + len(sd_nets[-1]) * TRACK_PITCH
+    # keep the output gates away from the folding nodes
+    rails = {"vdd", "vss"}
+    quiet = rails | {net for name in CAPACITORS for net in instances[name]["nodes"]
+                     if set(instances[name]["nodes"]) & rails}
+    check_shields(channels, quiet)
 
     # nets that need a spine
     uses = {}
-    for sd_tracks, gate_tracks in channel_y:
-        for net in list(sd_tracks) + list(gate_tracks):
+    for tracks in channels:
+        for net in {net for net, kind, _ in tracks if kind != "shield"}:
             uses[net] = uses.get(net, 0) + 1
     passive_nets = {n for c in CAPACITORS for n in instances[c]["nodes"]}
     passive_nets |= {n for r in RESISTORS for n in instances[r]["nodes"][:2]}
     spined = sorted({n for n, count in uses.items() if count > 1} | passive_nets | set(PORTS), key=order)
 
-    # spine positions, then the rows
-    # Stand the resistors left of the spines, so that no channel track has to cross them.
-    res_x = {name: 1.0 + column * RES_PITCH for name, (_, _, column) in RESISTORS.items()}
-    spine_x = {}
-    x = max(res_x.values()) + RES_CLEAR
-    for net in spined:
-        width = POWER_W if net in ("vdd", "vss") else TRACK_W
-        spine_x[net] = x + width / 2
-        x += width + 0.38
-    core_x = x + 1.0
-
-    # capacitor bank over the spines and rows, stubs at heights inside row bands, which have no met2
+    # capacitor bank from the left edge, the rows after it
     cap_w = max(c[0] for c in CAPACITORS.values())
     cap_h = max(c[1] for c in CAPACITORS.values())
     column_pitch = 0.14 + cap_w + CAP_EXT + PLATE_SPACE + 1.0 + PLATE_SPACE
+    bank_columns = max(c[2] for c in CAPACITORS.values()) + 1
+    bank_right = 0.14 + (bank_columns - 1) * column_pitch + cap_w + CAP_EXT + PLATE_SPACE + 1.0
+    core_x = bank_right + BANK_CLEAR
+    for plan in plans:
+        plan["x0"] = core_x
+
+    # spines ending 1 um short of the rows, resistors left of them
+    widths = {net: POWER_W if net in ("vdd", "vss") else TRACK_W for net in spined}
+    x = core_x - 1.0 - sum(width + 0.38 for width in widths.values())
+    first_spine = x
+    spine_x = {}
+    for net in spined:
+        spine_x[net] = x + widths[net] / 2
+        x += widths[net] + 0.38
+    last_column = max(column for _, _, column in RESISTORS.values())
+    res_x = {name: first_spine - RES_CLEAR - (last_column - column) * RES_PITCH
+             for name, (_, _, column) in RESISTORS.items()}
+    if min(res_x.values()) < 1.0:
+        fail("the spines and resistors do not fit under the capacitor bank")
+
+    # stub heights inside row bands, which have no met2
     slots = []
     for plan in plans:
         y = plan["y0"] + 0.4
@@ -492,16 +651,37 @@ def main():
              run[-1]["y0"] + run[-1]["top"] + 0.3)
 
     # channel tracks and straps
+    # Every input strap reaches the farther input track, so both inputs cross the same tracks.
     spine_ys = {net: [] for net in spined}
     track_xs = {}
+    input_tracks = {net: [] for net in INPUTS}
     for channel, kind, (x, y_from, net) in straps:
-        sd_tracks, gate_tracks = channel_y[channel]
-        y_track = (sd_tracks if kind == "sd" else gate_tracks)[net]
-        strap(x, y_from, y_track)
+        tracks = {(n, k): y for n, k, y in channels[channel]}
+        y_track = tracks[(net, kind)]
+        inputs = [tracks[(n, "gate")] for n in INPUTS if (n, "gate") in tracks]
+        reach = min(inputs) if net in INPUTS else None
+        strap(x, y_from, y_track, reach)
         track_xs.setdefault((channel, kind, net, y_track), []).append(x)
+    spans = {}
     for (channel, kind, net, y_track), xs in track_xs.items():
         left = min(xs + ([spine_x[net]] if net in spined else []))
-        rect(MET2, left - 0.16, y_track - TRACK_W / 2, max(xs) + 0.16, y_track + TRACK_W / 2)
+        spans[(channel, kind, net, y_track)] = [left - 0.16, max(xs) + 0.16]
+    # give both inputs and their shields one span
+    for channel, tracks in enumerate(channels):
+        keys = [key for key in spans if key[0] == channel and key[2] in INPUTS and key[1] == "gate"]
+        if not keys:
+            continue
+        left = min(spans[key][0] for key in keys)
+        right = max(spans[key][1] for key in keys)
+        for key in keys:
+            spans[key] = [left, right]
+        for net, kind, y in tracks:
+            if kind == "shield":
+                spans[(channel, kind, net, y)] = [min(left, spine_x[net] - 0.16), right]
+    for (channel, kind, net, y_track), (left, right) in spans.items():
+        shape = rect(MET2, left, y_track - TRACK_W / 2, right, y_track + TRACK_W / 2)
+        if kind == "gate" and net in INPUTS:
+            input_tracks[net].append(shape)
         if net in spined:
             via1(spine_x[net], y_track)
             spine_ys[net].append(y_track)
@@ -514,7 +694,7 @@ def main():
         cy = bank_bottom + row * (cap_h + CAP_GAP_Y) + (cap_h - length) / 2
         free = [s for s in slots if cy + 0.5 < s < cy + length - 0.5 and s not in used]
         if len(free) < 2:
-            sys.exit(f"lc_ota.py: no room for the stubs of {name}")
+            fail(f"no room for the stubs of {name}")
         y_top, y_bottom = free[-1], free[0]
         used |= {y_top, y_bottom}
         for (sx, sy), net in zip(mim(cx, cy, width, length, y_top, y_bottom), (top, bottom)):
@@ -542,7 +722,7 @@ def main():
 
     # spines and port labels
     for net in spined:
-        width = POWER_W if net in ("vdd", "vss") else TRACK_W
+        width = widths[net]
         x = spine_x[net]
         low, high = min(spine_ys[net]) - 0.16, max(spine_ys[net]) + 0.16
         rect(MET1, x - width / 2, low, x + width / 2, high)
@@ -551,7 +731,8 @@ def main():
             cell.add(gdstk.Label(net, (snap(x), snap((low + high) / 2)),
                                  layer=MET1_LABEL[0], texttype=MET1_LABEL[1]))
 
-    # write the GDS and the picture
+    # check the matching, then write the GDS and the picture
+    check_matching(plans, input_tracks)
     GDS.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
