@@ -120,9 +120,9 @@ MATCHED = {
     "tail": {"tail": ["XMPT1", "XMPT2", "XMPT3", "XMPT4"], "diode": ["XMPB"]},
 }
 
-# Symmetric placement lands on the 5 nm grid, so two grid steps of centroid only allow rounding,
-# while moving one finger pair of the smallest group shifts it by a quarter of a finger pitch.
-# A hundredth of the gate area is what one grid step of a plate edge across a 0.5 um gate gives.
+# Keep both tolerances at the drawing grid. Two 5 nm steps of centroid allow rounding only, while one
+# finger moved by one pitch shifts its side by at least 0.12 um. A hundredth of the gate area is one
+# grid step of a plate edge across the shortest gate (0.5 um).
 CENTROID_TOLERANCE = 0.01
 COVERAGE_TOLERANCE = 0.01
 
