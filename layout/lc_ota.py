@@ -121,7 +121,7 @@ MATCHED = {
 }
 
 # Keep both tolerances at the drawing grid. Two 5 nm steps of centroid allow rounding only, while one
-# finger moved by one pitch shifts its side by at least 0.12 um. A hundredth of the gate area is one
+# finger moved by one pitch shifts its side by at least 0.18 um. A hundredth of the gate area is one
 # grid step of a plate edge across the shortest gate (0.5 um).
 CENTROID_TOLERANCE = 0.01
 COVERAGE_TOLERANCE = 0.01
@@ -250,6 +250,8 @@ def read_netlist():
                     fail(f"{NETLIST} line {number}: {words[0]} has {word}, which is not a number")
             else:
                 nodes.append(word)
+        if len(nodes) < 3:
+            fail(f"{NETLIST} line {number}: {words[0]} has no nodes and model")
         kind = "resistor" if "res_" in nodes[-1] else "capacitor" if "cap_" in nodes[-1] else "mos"
         needed = {"mos": 5, "capacitor": 3, "resistor": 4}[kind]
         if len(nodes) != needed or "w" not in params or "l" not in params:
@@ -522,8 +524,8 @@ def check_shields(channels, quiet):
             for b in range(a + 1, len(nets)):
                 if {first, nets[b]} & set(OUTPUT_GATES) and {first, nets[b]} & set(FOLDING_NODES) \
                         and not set(nets[a + 1:b]) & quiet:
-                    problems.append(f"channel {number}: {first} and {nets[b]} with only "
-                                    f"{', '.join(nets[a + 1:b]) or 'nothing'} between")
+                    between = f"only {', '.join(nets[a + 1:b])} between" if b > a + 1 else "side by side"
+                    problems.append(f"channel {number}: {first} and {nets[b]}, {between}")
     if problems:
         fail("no shield between output gates and folding nodes\n  " + "\n  ".join(problems))
 

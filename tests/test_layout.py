@@ -74,6 +74,15 @@ def test_capacitors_over_the_rows_stop_the_script(tmp_path):
     assert not (tmp_path / "build" / "layout" / "lc_ota.gds").exists()
 
 
+def test_output_gate_beside_a_folding_node_stops_the_script(tmp_path):
+    copy_tree(tmp_path)
+    apply(tmp_path, "gatep_beside_foldn.patch")
+    result = draw(tmp_path)
+    assert result.returncode != 0
+    assert "channel 5: gatep and foldn, side by side" in result.stderr
+    assert not (tmp_path / "build" / "layout" / "lc_ota.gds").exists()
+
+
 def test_failed_check_removes_an_older_gds(tmp_path):
     copy_tree(tmp_path)
     stale = tmp_path / "build" / "layout" / "lc_ota.gds"
