@@ -89,8 +89,8 @@ RESISTORS = {
 # rows bottom to top, islands of shared diffusion, one name per finger
 # The input pair sits right under the folding sinks and the n-channel cascodes, which keeps the
 # folding nodes short, and the two rows of class-AB devices meet in the middle. Every matched
-# group is placed about one axis, and a device whose twin cannot share its diffusion is split
-# into islands on either side of it.
+# group but the n-cascodes is placed about one axis, and a device whose twin cannot share its
+# diffusion is split into islands on either side of it.
 # Keep each finger in the model bin of the device that the schematic simulates, because the kit's
 # models change with the finger's W. The tail and its diode stay 8 um fingers: 4 um fingers moved
 # the diode against the other ibias mirrors and slowed the sample-and-hold's settling at slow by
@@ -670,23 +670,23 @@ def main():
         reach = min(inputs) if net in INPUTS else None
         strap(x, y_from, y_track, reach)
         track_xs.setdefault((channel, kind, net, y_track), []).append(x)
-    spans = {}
+    track_spans = {}
     for (channel, kind, net, y_track), xs in track_xs.items():
         left = min(xs + ([spine_x[net]] if net in spined else []))
-        spans[(channel, kind, net, y_track)] = [left - 0.16, max(xs) + 0.16]
+        track_spans[(channel, kind, net, y_track)] = [left - 0.16, max(xs) + 0.16]
     # give both inputs and their shields one span
     for channel, tracks in enumerate(channels):
-        keys = [key for key in spans if key[0] == channel and key[2] in INPUTS and key[1] == "gate"]
+        keys = [key for key in track_spans if key[0] == channel and key[2] in INPUTS and key[1] == "gate"]
         if not keys:
             continue
-        left = min(spans[key][0] for key in keys)
-        right = max(spans[key][1] for key in keys)
+        left = min(track_spans[key][0] for key in keys)
+        right = max(track_spans[key][1] for key in keys)
         for key in keys:
-            spans[key] = [left, right]
+            track_spans[key] = [left, right]
         for net, kind, y in tracks:
             if kind == "shield":
-                spans[(channel, kind, net, y)] = [min(left, spine_x[net] - 0.16), right]
-    for (channel, kind, net, y_track), (left, right) in spans.items():
+                track_spans[(channel, kind, net, y)] = [min(left, spine_x[net] - 0.16), right]
+    for (channel, kind, net, y_track), (left, right) in track_spans.items():
         shape = rect(MET2, left, y_track - TRACK_W / 2, right, y_track + TRACK_W / 2)
         if kind == "gate" and net in INPUTS:
             input_tracks[net].append(shape)
