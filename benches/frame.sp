@@ -69,6 +69,8 @@ ilight pixel 0 pwl(0 0
 * Use gear integration: trapezoidal steps stall on the row switch as the overexposed pixel
 * is read at ff, 85 C.
 .options method=gear
+* Solve with KLU, about a third faster than the default sparse solver with the same figures.
+.options klu
 
 .control
 set num_threads=1

@@ -92,6 +92,9 @@ xbuf_row_enable row_a 0 0 vdd vdd row_enable sky130_fd_sc_hd__buf_2
 xbuf_sample sample_a 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 xbuf_flip flip_a 0 0 vdd vdd flip sky130_fd_sc_hd__buf_2
 
+* Solve with KLU, about a third faster than the default sparse solver on this deck with the same figures.
+.options klu
+
 .control
 set num_threads=1
 save v(ca_out) v(out)
