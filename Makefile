@@ -18,11 +18,14 @@ build/rtl/lc_control.vvp: $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s lc_control_cosim -o $@ $(RTL)
 
-# drawn OTA of the charge amplifier, and its picture
-layout: build/layout/lc_ota.gds
+# drawn OTA and sample-and-hold switches, and their pictures
+layout: build/layout/lc_ota.gds build/layout/lc_sample_switches.gds
 
 build/layout/lc_ota.gds: layout/lc_ota.py
 	$(PYTHON) layout/lc_ota.py
+
+build/layout/lc_sample_switches.gds: layout/lc_sample_switches.py circuits/lc_sample_switches.spice
+	$(PYTHON) layout/lc_sample_switches.py
 
 # gm/ID tables of the kit's devices
 gmid:

@@ -32,6 +32,13 @@ Ihold xsh.top 0 dc 0
 
 XSH in line vref vtrim sample flip ibias vdd 0 lc_sample_hold
 
+* Copy the strong hold switch at the amplifier's output level, fully on, to log its resistance.
+* Extraction renumbers the drawn devices, so the switch itself cannot be reached by name.
+* The sizes must follow the switch in lc_sample_switches.
+Ereplica replica 0 xsh.drive 0 1
+xreplica_n replica vdd replica 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xreplica_p replica 0 replica vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * output line
 xline line line_far 0 tb_output_line
 
@@ -61,7 +68,7 @@ while index < 13
   let level = v(line)
   let drive = v(xsh.drive)
   let summing = v(xsh.inn)
-  let switch_ohm = 1/(@m.xsh.xmsfn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xsh.xmsfp.msky130_fd_pr__pfet_01v8_lvt[gds])
+  let switch_ohm = 1/(@m.xreplica_n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xreplica_p.msky130_fd_pr__pfet_01v8_lvt[gds])
   echo "config $config line $&level V drive $&drive V summing node $&summing V hold switch $&switch_ohm ohm"
   set level_text = "$&level"
   destroy all
