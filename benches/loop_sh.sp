@@ -1,5 +1,6 @@
 * sample-and-hold loop gain
 .include fixture.spice
+.include ../circuits/lc_bias.spice
 .include ../circuits/lc_sample_hold.spice
 
 * supplies and references

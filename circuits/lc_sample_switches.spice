@@ -27,11 +27,9 @@ XMND3 delay3 delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.12
 XMPD4 delay4 delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMND4 delay4 delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Tie the top plate to vref whenever the sample-and-hold neither samples nor holds.
-* Clearing the line after a bright hold otherwise pulls the floating top plate about 1.1 V down,
-* below ground, where the switch junctions on it conduct.
-* A latch marks the sample as taken from tracking until the hold starts, so the tie stays open
-* between the end of sampling and the hold for any skew between sample falling and flip rising.
+* Mark the sample as taken from tracking until the hold starts, so the top plate is tied to vref
+* only while the sample-and-hold neither samples nor holds, for any skew between sample and flip.
+* Clearing the line after a bright hold would otherwise pull the floating top plate below ground.
 * sample taken, set by the track phase and cleared by the hold phase
 XMPA1 stacka track vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPA2 takenb taken stacka vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -42,10 +40,10 @@ XMPB2 taken takenb stackb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 XMNB1 taken hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNB2 taken takenb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* The top-plate phase falls first when tracking ends, and rises one stage after sampling starts.
-* Out of a sample it also rises once the hold has ended, and it cannot rise while the sample is taken.
-* top-plate phase, OR of the tracking window and the tie, from sample inverted, the first delay, taken and hold
-* Widen the series pull-down, so the switch still opens as fast as from one device.
+* The top-plate phase falls first when tracking ends and rises one stage after sampling starts.
+* Between reads it rises again once the hold has ended.
+* top-plate phase, OR of tracking and the tie, from sample inverted, the first delay, taken and hold
+* Widen the series pull-down, so the switch opens as fast as from one device.
 XMPT1 stackt sampleb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPT2 toptrack delay1 stackt vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPT3 stacku taken vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -109,8 +107,8 @@ XMNS2 stacks late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XMPST strong strongb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNST strong strongb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* top plate to vref while tracking and while tied, small since its charge is a fixed offset that the trim removes
-* Its vref side comes in on its own port, where the noise estimate can probe the switch's charge.
+* top plate to vref while tracking and between reads, small since its charge is a fixed offset that the trim removes
+* Its vref side is a port of its own, so the noise estimate can probe the switch's charge.
 XMSTOP top toptrack topref vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * park the amplifier in unity gain on its own node, a gate that passes any level the idle output reached

@@ -101,6 +101,8 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+MET4_LABEL = (71, 5)
+MET4_PIN = (71, 16)
 CAPM = (89, 44)
 RPM = (86, 20)
 NSDM = (93, 44)
@@ -127,6 +129,10 @@ PLATE_SPACE = 1.2    # bottom plate to unrelated met3
 HEAD = 2.08          # poly past the resistor marker, the 2 um contact slot and its surround
 RES_PITCH = 2.5      # rpm 1.27 wide and 0.84 apart, with room to spare
 RES_CLEAR = 2.0      # resistor to the first spine
+
+# The summing node has no spine. Cs's top plate reaches its switches on met4 over a tab of the
+# bottom plate, which shields it from the phase tracks below.
+SUMMING = "top"
 
 # Order spines and tracks so that the summing node lies between vss and its own vref side,
 # away from every phase line, and the held output and the line sit next to it.
@@ -348,7 +354,7 @@ def strap(x, y_from, y_to):
 
 
 # MIM capacitor
-def mim(x0, y0, width, length, y_top, y_bottom):
+def mim(x0, y0, width, length, y_top, y_bottom, top_stub=True):
     """Draw a MIM with capm at (x0, y0); return the via2 landings of its top and bottom plates."""
     x1, y1 = x0 + width, y0 + length
     rect(CAPM, x0, y0, x1, y1)
@@ -362,6 +368,9 @@ def mim(x0, y0, width, length, y_top, y_bottom):
             square(VIA3, x0 + (width - (columns - 1)) / 2 + i, y0 + (length - (rows - 1)) / 2 + j, 0.2)
     # top plate out on met4 to a met3 island clear of the bottom plate
     island = x1 + CAP_EXT + PLATE_SPACE
+    if not top_stub:
+        via2(x1 + 0.6, y_bottom)
+        return (island + 0.75, y_top), (x1 + 0.6, y_bottom)
     rect(MET4, x1 - 0.5, y_top - 0.25, island + 0.5, y_top + 0.25)
     rect(MET3, island, y_top - 0.25, island + 1.0, y_top + 0.25)
     square(VIA3, island + 0.25, y_top, 0.2)
@@ -369,6 +378,25 @@ def mim(x0, y0, width, length, y_top, y_bottom):
     # bottom plate through a via2 in its widened edge
     via2(x1 + 0.6, y_bottom)
     return (island + 0.75, y_top), (x1 + 0.6, y_bottom)
+
+
+def summing_plate(x1, y0, y1, plans, channel_y, core_x):
+    """Join Cs's top plate to the summing node's track on met4, over a tab of the bottom plate."""
+    row = next(i for i, plan in enumerate(plans) if any(net == SUMMING for _, _, net in plan["sd"]))
+    y = channel_y[row + 1][0][SUMMING]
+    x = core_x + max(x for x, _, net in plans[row]["sd"] if net == SUMMING)
+    if not y0 + 0.5 < y < y1 - 0.5:
+        sys.exit(f"lc_sample_switches.py: the summing node's track at {y:.2f} um misses Cs")
+    # met2 from the track out to a via2, met3 to a via3, met4 back to the plate
+    rect(MET2, x - 0.16, y - TRACK_W / 2, x + 0.685, y + TRACK_W / 2)
+    via2(x + 0.5, y)
+    rect(MET3, x + 0.335, y - 0.25, x + 1.165, y + 0.25)
+    square(VIA3, x + 1.0, y, 0.2)
+    rect(MET4, x1 - 0.5, y - 0.25, x + 1.25, y + 0.25)
+    # bottom plate tab under the met4, stopping short of the met3 landing
+    rect(MET3, x1, y - 0.55, x + 0.335 - PLATE_SPACE, y + 0.55)
+    rect(MET4_PIN, x1 + 0.5, y - 0.25, x + 1.25, y + 0.25)
+    cell.add(gdstk.Label(SUMMING, (snap((x1 + x) / 2), snap(y)), layer=MET4_LABEL[0], texttype=MET4_LABEL[1]))
 
 
 # high-resistance poly resistor
@@ -471,6 +499,7 @@ def main():
     passive_nets = {n for c in CAPACITORS for n in instances[c]["nodes"]}
     passive_nets |= {n for r in RESISTORS for n in instances[r]["nodes"][:2]}
     spined = sorted({n for n, count in uses.items() if count > 1} | passive_nets | set(PORTS), key=order)
+    spined.remove(SUMMING)
 
     # spine positions, then the rows
     # Stand the resistors left of the spines, so that no channel track has to cross them.
@@ -533,7 +562,11 @@ def main():
             sys.exit(f"lc_sample_switches.py: no room for the stubs of {name}")
         y_top, y_bottom = free[-1], free[0]
         used |= {y_top, y_bottom}
-        for (sx, sy), net in zip(mim(cx, cy, width, length, y_top, y_bottom), (top, bottom)):
+        landings = list(zip(mim(cx, cy, width, length, y_top, y_bottom, top != SUMMING), (top, bottom)))
+        if top == SUMMING:
+            landings = landings[1:]
+            summing_plate(cx + width, cy, cy + length, plans, channel_y, core_x)
+        for (sx, sy), net in landings:
             rect(MET2, min(sx - 0.185, spine_x[net] - 0.16), sy - TRACK_W / 2,
                  max(sx + 0.185, spine_x[net] + 0.16), sy + TRACK_W / 2)
             via1(spine_x[net], sy)
