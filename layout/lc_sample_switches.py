@@ -38,7 +38,7 @@ DEVICES = {
     "XMPK1": (1, 0.15, 1), "XMPK2": (1, 0.15, 1), "XMNK1": (1, 0.15, 1), "XMNK2": (1, 0.15, 1),
     "XMPKB": (1, 0.15, 1), "XMNKB": (0.5, 0.15, 1),
     "XMPC1": (1, 0.15, 1), "XMPC2": (1, 0.15, 1), "XMNC1": (1, 0.15, 1), "XMNC2": (1, 0.15, 1),
-    "XMPCB": (1, 0.15, 1), "XMNCB": (0.5, 0.15, 1),
+    "XMPCB": (1, 0.15, 1), "XMNCB": (0.5, 0.15, 1), "XMPCD": (1, 0.15, 1), "XMNCD": (0.5, 0.15, 1),
     "XMPH1": (2, 0.15, 1), "XMPH2": (2, 0.15, 1), "XMNH1": (0.5, 0.15, 1), "XMNH2": (0.5, 0.15, 1),
     "XMPHB": (2, 0.15, 1), "XMNHB": (1, 0.15, 1),
     "XMPL1": (1, 0.15, 1), "XMNL1": (0.5, 0.15, 1), "XMPL2": (1, 0.15, 1), "XMNL2": (0.5, 0.15, 1),
@@ -71,13 +71,13 @@ MATCHED = {
 ROWS = [
     [["XMND1", "XMND2"], ["XMND3", "XMND4"], ["XMNSB", "XMNSF"], ["XMNFB", "XMNFD"], ["XMNA1", "XMNA2"],
      ["XMNB1", "XMNB2"], ["XMNH1", "XMNH2"], ["XMNL1", "XMNL2"]],
-    [["XMNKB", "XMNCB"], ["XMNT1", "XMNT3", "XMNT4", "XMNT2"], ["XMNTR", "XMNTRB"], ["XMNK1", "XMNK2"],
+    [["XMNKB", "XMNCB", "XMNCD"], ["XMNT1", "XMNT3", "XMNT4", "XMNT2"], ["XMNTR", "XMNTRB"], ["XMNK1", "XMNK2"],
      ["XMNC1", "XMNC2"], ["XMNS1", "XMNS2"], ["XMNHB", "XMNST"]],
     [["XMSFN", "XMSFN", "XMSFN", "XMSFN"], ["XMSWN"], ["XMSINN"], ["XMSCLR"], ["XMNRAMP"], ["XMSPARKN"],
      ["XMSREF", "XMSTRIM"], ["XMSTOP", "XMSFTOP"]],
     [["XMSFP", "XMSFP", "XMSFP", "XMSFP", "XMSFP", "XMSFP", "XMSFP", "XMSFP"], ["XMSWP"],
      ["XMSINP", "XMSINP"], ["XMPRAMP"], ["XMSPARKP"]],
-    [["XMPKB", "XMPCB"], ["XMPT2", "XMPT1"], ["XMPT4", "XMPT3"], ["XMPTR", "XMPTRB"], ["XMPK1", "XMPK2"],
+    [["XMPKB", "XMPCB", "XMPCD"], ["XMPT2", "XMPT1"], ["XMPT4", "XMPT3"], ["XMPTR", "XMPTRB"], ["XMPK1", "XMPK2"],
      ["XMPC1", "XMPC2"], ["XMPS1", "XMPS2"], ["XMPHB", "XMPST"]],
     [["XMPD1", "XMPD2"], ["XMPD3", "XMPD4"], ["XMPSB", "XMPSF"], ["XMPFB", "XMPFD"],
      ["XMPA2", "XMPA1", "XMPB1", "XMPB2"], ["XMPH2", "XMPH1"], ["XMPL1", "XMPL2"]],
@@ -163,6 +163,8 @@ def square(layer, x, y, size):
 
 # netlist
 def read_netlist():
+    if not NETLIST.is_file():
+        sys.exit(f"lc_sample_switches.py: no netlist at {NETLIST}")
     instances = {}
     text = NETLIST.read_text().replace("\n+", " ")
     for line in text.splitlines():
