@@ -66,8 +66,8 @@ MATCHED = {
 # Rows stack bottom to top, as in the OTA: drains, sources and taps reach met2 tracks in the
 # channel above a row, gates reach tracks in the channel below, and nets used in more than one
 # channel meet on met1 spines at the left. The switches take the two middle rows, with the strong
-# hold switch at their left ends right under Cs's bottom plate. The matched pairs keep to the
-# right end of their row, clear of every plate.
+# hold switch at their left ends, under and beside Cs's bottom plate. The matched pairs keep to
+# the right end of their row, clear of every plate.
 ROWS = [
     [["XMND1", "XMND2"], ["XMND3", "XMND4"], ["XMNSB", "XMNSF"], ["XMNFB", "XMNFD"], ["XMNA1", "XMNA2"],
      ["XMNB1", "XMNB2"], ["XMNH1", "XMNH2"], ["XMNL1", "XMNL2"]],
@@ -134,8 +134,8 @@ RES_CLEAR = 2.0      # resistor to the first spine
 # bottom plate, which shields it from the phase tracks below.
 SUMMING = "top"
 
-# Order spines and tracks so that the summing node lies between vss and its own vref side,
-# away from every phase line, and the held output and the line sit next to it.
+# Order spines and tracks so that the summing node's track lies between vss and its own vref side,
+# away from every phase line.
 NET_ORDER = ["vss", "top", "topref", "vref", "inn", "follow", "vtrim", "out", "drive", "line", "in", "vdd",
              "ibias", "ramp"]
 
@@ -514,7 +514,7 @@ def main():
         x += width + 0.38
     core_x = x + 1.0
 
-    # capacitor bank over the spines and rows, stubs at heights inside row bands, which have no met2
+    # stub heights inside row bands, which have no met2
     slots = []
     for plan in plans:
         y = plan["y0"] + 0.4
