@@ -17,7 +17,8 @@ XMNSF sampled sampleb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 XMPFB flipb flip vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNFB flipb flip vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* delay the sample phase, long devices for about 1 ns a stage
+* delay the sample phase with long devices
+* A stage takes about 1 ns on its own, and 4.5 ns at tt or 7 ns at slow with the drawn wiring.
 XMPD1 delay1 sampled vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMND1 delay1 sampled vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPD2 delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -92,6 +93,7 @@ XMPHB holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XMNHB holdb hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Time the strong hold switch from a copy of the amplifier's bias charging 200 fF, so the delay follows the amplifier's slew time across corners.
+* The drawn ramp node carries about 60 fF more, and the switch closes about 190 ns into the hold at tt and 270 ns at slow.
 * ramp source, a quarter of the bias diode
 XMPRAMP ramp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ramp reset while not holding
