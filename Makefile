@@ -18,14 +18,16 @@ build/rtl/lc_control.vvp: $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s lc_control_cosim -o $@ $(RTL)
 
-# drawn leaves of the charge amplifier, and their pictures
-layout: build/layout/lc_ota.gds build/layout/lc_feedback.gds
+# drawn blocks, simulated extracted in every bench
 
 build/layout/lc_ota.gds: layout/lc_ota.py
 	$(PYTHON) layout/lc_ota.py
 
 build/layout/lc_feedback.gds: layout/lc_feedback.py circuits/lc_feedback.spice
 	$(PYTHON) layout/lc_feedback.py
+
+build/layout/lc_sample_switches.gds: layout/lc_sample_switches.py circuits/lc_sample_switches.spice
+	$(PYTHON) layout/lc_sample_switches.py
 
 # gm/ID tables of the kit's devices
 gmid:
