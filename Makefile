@@ -18,7 +18,8 @@ build/rtl/lc_control.vvp: $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s lc_control_cosim -o $@ $(RTL)
 
-# drawn blocks, simulated extracted in every bench
+# drawn OTA and leaves of the signal path, and their pictures
+layout: build/layout/lc_ota.gds build/layout/lc_feedback.gds build/layout/lc_sample_switches.gds
 
 build/layout/lc_ota.gds: layout/lc_ota.py
 	$(PYTHON) layout/lc_ota.py

@@ -116,7 +116,7 @@ def test_charge_amplifier_probe_sits_on_the_feedback_leaf_weak_port_only():
 def test_sample_hold_probe_sits_on_the_top_plate_reference_port():
     copy = sample_hold_copy(dc_path=True)
     switches = next(line.split() for line in copy.splitlines() if line.split()[-1] == "lc_sample_switches")
-    assert switches[6] == "probed" and switches[5] == "vref"
+    assert switches[7] == "probed" and switches[6] == "vref"
     assert "vprobe probed vref 0" in copy
     assert "gestimate top line top line" in copy
     assert not any(line.startswith("gestimate ") for line in sample_hold_copy(False).splitlines())
