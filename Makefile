@@ -57,14 +57,16 @@ signoff: rtl layout
 crossings: rtl layout
 	signoff run benches/crossings.toml; status=$$?; \
 	$(PYTHON) scripts/datasheet.py build/signoff/crossings/spec/values.csv --limits benches/crossings.toml \
-	    --netlist "schematic, OTA extracted" --run "make crossings at commit $$(git rev-parse --short HEAD)" \
+	    --netlist "OTA extracted, every other block schematic" --run "make crossings at commit $$(git rev-parse --short HEAD)" \
 	    --out doc/crossings_table.rst; \
 	echo "crossings: signoff exited $$status"
 
 # results table of the README from the last signoff run in build/
 results:
 	$(PYTHON) scripts/results_table.py --run signoff/lucidcolumn.toml,build/signoff/lucidcolumn \
-	    --run "signoff/lucidcolumn_ota.toml,build/signoff/lucidcolumn_ota,drawn OTA,on the OTA's own configuration"
+	    --run "signoff/lucidcolumn_ota.toml,build/signoff/lucidcolumn_ota,drawn OTA,on the OTA's own configuration" \
+	    --run "signoff/lc_feedback.toml,build/signoff/lc_feedback,drawn feedback network,on lc_feedback's own configuration" \
+	    --run "signoff/lc_sample_switches.toml,build/signoff/lc_sample_switches,drawn switches,on lc_sample_switches' own configuration"
 
 # datasheet tables and plots from the last signoff and crossings runs in build/, named by RUN and CROSSINGS_RUN
 datasheet:
@@ -72,8 +74,8 @@ datasheet:
 	@test -n "$(CROSSINGS_RUN)" || { echo "datasheet: name the run that made build/signoff/crossings, as CROSSINGS_RUN=\"...\""; exit 1; }
 	$(PYTHON) scripts/datasheet.py build/signoff/lucidcolumn/spec/values.csv \
 	    --limits signoff/lucidcolumn.limits.toml --limits signoff/lucidcolumn.toml \
-	    --netlist "schematic, both OTAs extracted" --run "$(RUN)" --out doc/datasheet_table.rst \
-	    --source "model_agreement=model against the schematic with both OTAs extracted" \
+	    --netlist "both OTAs, lc_feedback and lc_sample_switches extracted, other blocks schematic" --run "$(RUN)" --out doc/datasheet_table.rst \
+	    --source "model_agreement=model against the channel with its drawn cells extracted" \
 	    --source "inl=model" --source "logic_bench=RTL around the model in Icarus" \
 	    --source "logic_reset=RTL in Icarus" --source "flow_routing=routed logic on sky130hd" \
 	    --source "flow_setup=routed logic on sky130hd, extracted, worse of its slow and fast corners" \
@@ -81,6 +83,12 @@ datasheet:
 	$(PYTHON) scripts/datasheet.py build/signoff/lucidcolumn_ota/spec/values.csv \
 	    --limits signoff/lucidcolumn_ota.limits.toml \
 	    --netlist "extracted layout" --run "$(RUN)" --out doc/datasheet_ota_table.rst
+	$(PYTHON) scripts/datasheet.py build/signoff/lc_feedback/spec/values.csv \
+	    --limits signoff/lc_feedback.limits.toml \
+	    --netlist "extracted layout" --run "$(RUN)" --out doc/datasheet_feedback_table.rst
+	$(PYTHON) scripts/datasheet.py build/signoff/lc_sample_switches/spec/values.csv \
+	    --limits signoff/lc_sample_switches.limits.toml \
+	    --netlist "extracted layout" --run "$(RUN)" --out doc/datasheet_switches_table.rst
 	$(PYTHON) scripts/datasheet_plots.py --signoff build/signoff/lucidcolumn --run "$(RUN)" \
 	    --limits signoff/lucidcolumn.limits.toml --limits signoff/lucidcolumn.toml \
 	    --crossings build/signoff/crossings --crossings-config benches/crossings.toml \

@@ -3,8 +3,10 @@ lucidcolumn datasheet
 
 The channel reads one column of a passive-pixel imager by recharge sampling and trims
 its own dark offset at power-up. Every figure below is from the whole channel with both
-OTAs extracted from the drawn layout (capacitance only), every other block as its
-schematic, and the control logic running in Icarus inside ngspice, at the
+OTAs, the feedback network (``lc_feedback``) and the sample-and-hold's switches and Cs
+(``lc_sample_switches``) extracted from their drawn layouts (capacitance only), the
+bias block, trim DAC and comparator as their schematics, and the control logic running
+in Icarus inside ngspice, at the
 specification's corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high
 resistors and capacitors) and fast (ff, 1.98 V, 85 C, low resistors and capacitors).
 Mismatch rows use fixed seeds. The table is written by ``scripts/datasheet.py`` from
@@ -23,10 +25,13 @@ output noise.
 Curves
 ------
 
-The figures below are drawn by ``scripts/datasheet_plots.py`` from the same sign-off run,
-from the crossings run named under Crossings, and from the two records of the model that
-``make linearity`` and ``make calibration-statistics`` write to ``doc/records``. Each
-caption names its run and whether it comes from the model, the schematic or the
+The figures below are drawn by ``scripts/datasheet_plots.py`` from the sign-off run of
+commit 5e55f3d in CI, before the feedback network and the sample-and-hold's switches were
+drawn and before the amplifiers' bias and compensation changed for settling margin, from
+the crossings run named under Crossings, and from the two records of the model that
+``make linearity`` and ``make calibration-statistics`` write to ``doc/records``. They
+were not drawn again from the run named above, so the curves show the earlier design.
+Each caption names its run and whether it comes from the model, the schematic or the
 extracted OTA.
 
 .. include:: datasheet_figures.rst
@@ -51,18 +56,33 @@ Icarus, and by the kit's stock OpenROAD flow on sky130hd, timed at the slow corn
 1.60 V, -40 C) and the fast corner (ff, 1.95 V, -40 C) with a 5% derate. Their rows are in
 the table above, and the user guide lists what each bench checks.
 
-Drawn OTA
----------
+Drawn cells
+-----------
 
 The charge amplifier's OTA is drawn by ``layout/lc_ota.py`` with a common-centroid
-input pair and dummies at both ends, the folding sinks and the top mirror matched the
-same way, and its compensation and decoupling capacitors as kit MIM over the rows. It
-takes 72.0 by 102.0 um (7346 um2). In the sign-off run named above it has no error in
-the kit's KLayout deck or in Magic's full rules, its LVS matches, and both OTAs of the
-channel are simulated from its extraction. The charge amplifier's loop with the OTA
-extracted is judged in its own configuration, ``signoff/lucidcolumn_ota.toml``:
+input pair between shield tracks and dummies at both ends, the folding sinks, the top
+mirror, the tail and the class-AB pairs matched the same way, and its compensation and
+decoupling capacitors as kit MIM beside the rows, so that no upper metal or MIM lies
+over a matched device. Before it writes the GDS the script prints every matched group's
+centroid and its coverage by met3, met4 and MIM, side by side, and stops when the sides
+differ. It takes 104.1 by 103.3 um (10752 um2). ``scripts/coupling.py`` prints the
+extracted capacitance of each input, and of each folding node, to every other net.
+
+The feedback network of the charge amplifier (Cf, the wide reset switch with its two
+dummies, the weak path and the phase inverters) is drawn by ``layout/lc_feedback.py``
+in 65.3 by 42.9 um, and the sample-and-hold's switches, phase logic, Cs and isolation
+resistor by ``layout/lc_sample_switches.py`` in 64.8 by 113.7 um. In the sign-off run
+named above each drawn cell has no error in the kit's KLayout deck or in Magic's full
+rules, its LVS matches, and every bench of the channel simulates its extraction. Each
+drawn cell has its own configuration with the loop that it belongs to: the charge
+amplifier's loop in ``signoff/lucidcolumn_ota.toml`` and ``signoff/lc_feedback.toml``,
+and the sample-and-hold's loop in ``signoff/lc_sample_switches.toml``.
 
 .. include:: datasheet_ota_table.rst
+
+.. include:: datasheet_feedback_table.rst
+
+.. include:: datasheet_switches_table.rst
 
 .. figure:: lc_ota_layout.png
    :width: 60%
@@ -70,12 +90,24 @@ extracted is judged in its own configuration, ``signoff/lucidcolumn_ota.toml``:
    The drawn OTA as ``make layout`` writes it from ``layout/lc_ota.py``, the layout that the
    sign-off run named above checks and extracts.
 
+.. figure:: lc_feedback_layout.png
+   :width: 50%
+
+   The feedback network as ``make layout`` writes it from ``layout/lc_feedback.py``.
+
+.. figure:: lc_sample_switches_layout.png
+   :width: 50%
+
+   The sample-and-hold's switches and Cs as ``make layout`` writes them from
+   ``layout/lc_sample_switches.py``.
+
 Crossings
 ---------
 
 Each block's shortest bench was also run outside CI at the crossings of the
 specification's ranges: slow and cold, fast and hot at the low supply, slow at the high
-supply, and passives against transistors. The OTA is extracted there too. The table is
+supply, and passives against transistors. The OTA is extracted there, and the two drawn
+leaves are their schematics. The table is
 written by ``make crossings``, and names the commit that it ran.
 
 .. include:: crossings_table.rst

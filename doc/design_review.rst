@@ -6,7 +6,8 @@ plan, each working concrete failing cases through it (R1 to R13, C1 to C4). The 
 transistor-level landing was then read netlist by netlist and simulated block by block,
 with more seeds and crossings than CI runs (D1 to D6), and the revised plan was given
 to one more reader (E1 to E5). Findings met while building the revision are F1 to F8.
-The table keeps each finding with its fix and the test or run that covers it.
+The table keeps each finding with its fix and the test or run that covers it. The
+reviews of the drawn OTA and of the drawn signal path follow in a table of their own.
 
 Results are from the sign-off run of commit 7d7cea5 in CI (``signoff run`` on
 ``signoff/lucidcolumn.toml`` and ``signoff/lucidcolumn_ota.toml`` at tt, slow and fast).
@@ -203,3 +204,78 @@ are over ten fixed seeds a corner, together with the nominal run.
      - Found at the control logic's flow: ``reset_n`` went straight to the asynchronous clear of every register. A release close to a rising clock edge can let the sequencer's cycle counter and the search leave reset on different edges, and a calibration that starts misaligned keeps a wrong code until the next reset. The flow could only bound the path and drop the removal check.
      - A two-register synchronizer in ``lc_control`` asserts the logic's reset at once and releases it two edges after ``reset_n``. Calibration cycle 0 moves two cycles later, to the third rising edge after the release, and ``calibration_done`` rises 87 cycles after it. ``cal`` and ``frame`` take their read times from that edge.
      - ``logic``: the reset state through the synchronizer's two edges and the calibration from cycle 0 in every session, 0 failures, commit 9ed28c6. ``flow``: setup slack 46.6 ns and hold slack 0.204 ns at worst with the synchronizer, ``signoff sim`` at commit ae0fd06. ``cal`` at tt: calibration_time 87 cycles, dark_offset_mean -0.0919 mV (10 samples); ``frame`` at tt: main 0.0217%, ``signoff sim`` at commit ae0fd06. In the sign-off run of commit 5e55f3d in CI, fast sample 8 ended one code lower than before the change (dark_offset 0.790 to -0.857 mV, its decision at a step's edge), which moved dark_offset_mean at fast from -0.103 to -0.268 mV against the bound of -0.3 mV. Every other sample kept its code.
+
+Review of the drawn OTA and the drawn signal path
+-------------------------------------------------
+
+The landing that drew the OTA and added the model, logic and flow was read netlist by
+netlist, layout by layout and bench by bench, and the plan for the modes and the drawn
+signal path was given to one more reader. The findings below are the ones this landing
+covers. Results are from the sign-off run of commit 7c48eaa on this machine (``.ci/run``
+on a clean clone, ``signoff run`` on every configuration in ``signoff/``), with both
+OTAs, ``lc_feedback`` and ``lc_sample_switches`` extracted and every other block as its
+schematic, unless a result says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by, and its result
+   * - S1
+     - high
+     - ``settling`` was 997.9 ns at slow against 1000 ns, with the normal read opening the row for exactly 1000 ns, and the drawn signal path still to come.
+     - The charge amplifier's bias rises from 8 to 14 units and the sample-and-hold's to 14, with 0.8 pF Miller capacitors, 17 kohm zero resistors and a class-AB quiescent current about 1.4 times larger. ``settle`` interpolates the 1 mV crossing and reads a dark pixel first. Power at tt rises from 170 to 296.6 uW of 470.
+     - ``settle`` with both leaves and both OTAs extracted, own rows settling_margin and settling_margin_mismatch (900 ns): settling_margin 439.8 (fast) to 743.4 ns (slow), settling_margin_mismatch 673.6 (slow sample 5) to 798.3 ns (slow sample 1).
+   * - S2
+     - medium
+     - ``stability_charge_amp`` was 64.0 degrees at fast and 61.9 over seeds, and the OTA's smallest saturation margin 25 mV at fast over seeds.
+     - The compensation and quiescent current of S1 were chosen on the reset loop at fast and the flush loop at slow over seeds; the loop bench writes its mid-scale operating point to a file and ``scripts/saturation.py`` prints the smallest margin.
+     - ``loop_ca``: stability_charge_amp_mismatch, raised to 66 degrees: 75.3 (fast sample 8) to 95.8 degrees (tt sample 4); stability_charge_amp 77.6 (fast) to 92.9 degrees. saturation_margin (50 mV at slow and fast over seeds): 31.8 (slow sample 4) to 80.8 mV (slow sample 10), 6 of 20 seeds below 50 mV, unmet after three recorded attempts and listed in ``signoff/pending``.
+   * - L1
+     - high
+     - The OTA's capacitor bank covered 0.87 of inn's gate area against 0.74 of inp's, and the folding sinks 0.58 against 0.41.
+     - The bank sits beside the rows. ``layout/lc_ota.py`` prints every matched group's centroid and coverage by met3, met4 and MIM and stops when the sides differ by 0.01 um or 0.01. The n-cascodes, one finger each, are checked on coverage only.
+     - ``tests/test_layout.py``: a copy with a swapped pair of input fingers stops the script, as do capacitors over the rows; every group of the drawn OTA has coverage 0.000 on both sides. ``lucidcolumn_ota``: DRC clean, LVS match, the planted fault caught by LVS, stability_charge_amp 77.6 (fast) to 92.9 degrees.
+   * - L2
+     - medium
+     - inp's straps crossed the inn and tail tracks (1.61 fF to nbias against 0.09 fF), and gatep ran beside foldn for 38.6 um (3.60 fF against 0.18 fF).
+     - Input tracks between two vdd shields with straps of equal length and crossings, and a decoupled bias between the output gates and the folding nodes, which the script checks.
+     - ``scripts/coupling.py`` on the extraction (helper run of ``signoff extract`` on the redrawn OTA): inp and inn to nbias 0.086 and 0.080 fF, gatep to foldn and foldp 0.11 fF each, the largest difference of the inputs to any net 0.05 fF.
+   * - B1
+     - medium
+     - ``startup`` loaded each bias output with one stand-in diode, where the trim DAC hangs about 90 unit gates and each OTA its bias network and 1 pF decoupling.
+     - Each output drives the block it feeds (the OTAs' bias inputs with their decoupling and the hold switch's ramp, the trim DAC and the comparator), and a new bench ``restart`` starts the bias from the zero-current state with the supply present.
+     - ``startup`` at every ramp and corner: 0 (tt, 100 us ramp) to 6.69 us (slow, 1 us ramp). ``restart`` (own row, 20 us): 6.02 (fast) to 6.75 us (slow).
+   * - N2
+     - medium
+     - The park switch freezes the charge of the OTA's inverting-input island, which the summing-node switch puts onto Cs, and no noise term covered it.
+     - The noise estimate probes the amplifier's inverting input in the sampling state and adds its charge over Cs as term f.
+     - ``noise``, term f in its log: 166 uV at tt, 116 at slow, 222 at fast; output noise 442 (slow) to 604 uV rms (fast).
+   * - K1
+     - low
+     - Comments disagreed with sizes and operating points, ``lc_trim_dac`` and ``lc_bias`` had no wire estimates, and the first read of ``settle`` was an overexposed pixel.
+     - Comments of ``lc_ota`` and ``lc_bias`` from an operating point of the channel's bias at each corner, wire estimates in both blocks, and the settle bench's pixel starting at vref.
+     - Read against the operating point of commit 7c48eaa at tt, slow and fast (scratch deck of the bias with both OTAs): tail unit 6.8 uA and quiescent current 19 uA at tt.
+   * - P1
+     - medium
+     - CI took 303 CPU-minutes, and the transient decks allowed steps at which their figures still moved.
+     - Each transient deck was run once at half its maximum step at tt: ``cal`` at 5 ns moved the residual by 0.3 uV, ``frame`` at 5 ns moved main by 0.006% of full scale and the dark level by 0.6 uV, and ``settle`` at 1 ns moved settled_read from 0.048% to 0.0013%, so ``settle`` now takes 1 ns steps (0.5 ns moved it by 0.0013%). The transient decks solve with KLU, one ``cal`` run at tt from 168 to 110 s with the same figures.
+     - CPU time of ``.ci/run`` on clean clones, one after the other on this machine: «CPU».
+   * - M3
+     - high
+     - Splitting the parents breaks the strong hold switch's ramp, the noise estimate's probes and every configuration that lists one leaf.
+     - ``lc_sample_switches`` has ``ibias``; ``lc_feedback`` brings out ``weak`` and ``lc_sample_switches`` brings out ``topref`` and ``top``, and the noise estimate probes them in the parents; every configuration, the noise and model benches and ``benches/crossings.toml`` list all three cells.
+     - Every configuration in CI: ``lc_feedback`` and ``lc_sample_switches`` SIGNOFF PASS with their loops at 77.6 to 92.9 and 102.7 to 107.8 degrees and the planted fault of ``lc_feedback`` (the weak switch's drain left off its spine) caught by LVS, ``lucidcolumn_ota`` SIGNOFF PASS, ``lucidcolumn`` SIGNOFF OPEN with saturation_margin alone open.
+   * - J1
+     - medium
+     - Clearing the line after a bright hold pulled Cs's floating top plate to -0.60 V (``frame`` at tt), forward-biasing its junctions.
+     - A latch set by the track phase and cleared by the hold phase keeps the top-plate switch closed whenever the sample-and-hold neither samples nor holds.
+     - ``frame``, own row top_plate_low (-0.3 V): -0.085 (fast) to 0.065 V (slow).
+
+The findings G1 to G4, N1, M1, M2, M4 and M5 of the same reviews concern the model, the
+flow's fast corner and the sleep and recalibration modes, which are not built yet; no
+test covers them in this landing.

@@ -143,6 +143,118 @@ lvt pfet shorter than 0.35 um
    a valid modelname", because the kit's pfet_01v8_lvt has no model below L = 0.35 um.
    The pfet is 20/0.35.
 
+Margins and the drawn signal path
+---------------------------------
+
+Settling with 2 ns of margin
+   ``settle`` at slow took 997.9 ns against the 1000 ns that a read opens the row for.
+   The charge amplifier settled as one pole of 146 ns, its read loop crossing near
+   1.1 MHz, so the loop and not slewing set it. Fixed by 14 bias units for the charge
+   amplifier instead of 8, 0.8 pF Miller capacitors instead of 0.65 pF, 17 kohm zero
+   resistors instead of 27 kohm and a class-AB quiescent current about 1.4 times larger,
+   with 14 units for the sample-and-hold. ``settle`` at slow then gave 667 ns for the
+   charge amplifier and 752 ns for the sample-and-hold with 11 units (``signoff sim``,
+   schematic leaves, both OTAs extracted), and with both leaves drawn and extracted and
+   14 units 719 and 743 ns, at most 798 ns over ten seeds (``signoff sim`` at commit
+   7c48eaa).
+
+Reset loop margin lost to more bias
+   The first attempt gave the charge amplifier 11 units with the compensation unchanged.
+   Settling at slow fell to 780 ns, but the reset loop's crossing rose from about 25 to
+   38 MHz at fast and its margin fell from 64 to 51.7 degrees (48.9 over seeds), because
+   the pole of each zero resistor and its output gate's capacitance then lay near the
+   crossing. A shorter resistor moved that pole up but also the zero above the flush
+   loop's crossing at slow, where one seed fell to 60.7 degrees with a 15 kohm
+   resistor. The larger Miller capacitors and quiescent current hold both.
+
+Scratch reruns without the sign-off's compatibility mode
+   A copy of a sign-off run deck rerun by hand gave 78.5 degrees where the sign-off run
+   gave 66.9, because ngspice was started without ``ngbehavior=hsa``, which the sign-off
+   runs use. Every scratch rerun now has a ``.spiceinit`` that sets it.
+
+Saturation margin of the top mirror and its cascode
+   The smallest saturation margin of the charge amplifier's OTA at mid-scale over ten
+   seeds is held to 50 mV. At fast the top mirror (16/2) and its cascode share the output
+   PMOS's source-gate voltage, about 0.45 V, against saturation voltages of about 0.23
+   and 0.1 V, and mismatch moves the split by tens of millivolts. Three attempts were
+   recorded at fast, each on the seeds that missed. A top mirror of 32/2 lowered its own
+   saturation voltage but took the cascode to -20 mV at sample 6. A cascode bias diode of
+   2/0.5 instead of 4/0.5 raised the mirror's drain-source voltage and left the cascode
+   at 28.9 mV at sample 6. A replica diode of 0.42/1 instead of 0.64/1 left 2.3 mV at
+   sample 6. The row stays unmet, with its figure in ``signoff/pending``.
+
+Operating-point table broken by model warnings
+   ``loop_ca`` printed its operating point with ``show`` into the log, where the model
+   checks' warnings on the error stream could fall between a row's values. The table
+   now goes to a file of its own, ``operating_point.txt``, which the saturation script
+   reads.
+
+Follower loads slowed the start-up bench
+   With both OTAs as unity-gain followers on the bias outputs, one ``startup`` run with
+   the 1 ms ramp took 522 s against about 2 s without them. Each OTA is now represented
+   by its bias input: the diode, every gate on ``ibias`` with its drain on vss, and the
+   decoupling capacitor. Start-up at slow with the 1 us ramp is 6.25 us against 4.84 us
+   with the single stand-in diodes.
+
+Settling bench's 2 ns step
+   At a 2 ns maximum step ``settle`` at tt gave settled_read 0.048%, and 0.0013% at 1 ns
+   and 0.0026% at 0.5 ns, with settle_ns within 2 ns of each other. The normal and the
+   stretched reads differed by the steps alone. The deck now takes steps of at most 1 ns,
+   which costs about a third more time.
+
+Widening the reset switch for the reset loop
+   The reset loop at fast kept 63.8 to 64.0 degrees for reset switches of 2 to 16 um and
+   64.5 degrees with an ideal 1 ohm short, so the switch's resistance is not the pole
+   that sets it. The switch stays 4 um and the loop was mended in the OTA (above).
+
+Clear phase pulling the line before every hold
+   The line's clear phase was park AND NOT sample, and park stays high for three delay
+   stages after sampling ends, so the clear switch pulled the line and Cs's bottom plate
+   135 mV toward vref just before every hold at tt (a 1 V read) and took the floating top
+   plate to about 0.15 V. The clear phase now also waits for the last sample delay to
+   fall.
+
+Top plate floating between reads
+   Between reads both top-plate switches were open, and clearing the line after a bright
+   hold took Cs's top plate to -0.60 V in ``frame`` at tt, where its nfet junctions
+   conduct. A latch set by the track phase and cleared by the hold phase now keeps the
+   top-plate switch closed whenever the sample-and-hold neither samples nor holds, so the
+   tie can never close between the end of sampling and the end of the hold. The top
+   plate's lowest level in ``frame`` at tt is -0.049 V (``signoff sim`` at commit
+   6595ede, all drawn cells extracted).
+
+Phase logic slowed by its drawn wiring
+   The drawn leaf of the sample-and-hold's switches puts 40 to 70 fF on each logic net,
+   against the 2 to 5 fF that the schematic estimated, so a delay stage went from about
+   1 ns to 4.5 ns at tt and 7 ns at slow. The hold now starts 29 ns after ``flip`` at slow
+   instead of 4 ns, and the sample-and-hold's settling at slow went from 762 to 856 ns
+   with the leaf extracted (8 bias units, before the bias change above). Open: a compact
+   logic layout with shared channels would recover it.
+
+Line coupled to the charge amplifier's output
+   The drawn input switch's parallel straps put 8.4 fF between ``in`` and ``line``. When
+   ``ca_out`` steps at the end of the flush, the held output moves about 0.1 mV at tt and
+   0.15 mV at slow and recovers within about 100 ns, and the model's line-settling figure
+   rose, with model_agreement at tt from 0.09% to 0.22% (``signoff sim``, schematic
+   against extracted leaf). Open.
+
+Device names lost in extraction
+   ``loop_sh`` read the strong hold switch's resistance from its device, whose name does
+   not survive extraction. It now reads a replica of the switch biased at the amplifier's
+   output level, whose sizes must follow the leaf's.
+
+Bias block missing from a leaf's own configuration
+   ``loop_sh`` stopped at an unknown ``lc_bias`` in the sample-and-hold leaf's own
+   configuration, and listing ``lc_bias`` there with no layout fails its row. The deck
+   includes ``lc_bias`` itself, as ``loop_ca`` does.
+
+MIM counted again by the extraction
+   Magic extracts about 14 fF from ``column`` to ``out`` beside Cf's 300 fF device, the
+   met4 over met3 area and edge of the plate, and 32 fF across each Miller capacitor of
+   the OTA. The extracted charge amplifier's gain is about 4.5% lower than the
+   schematic's, and the 1 V read of ``settle`` reads 0.93 V. Left as extracted, because
+   the sign-off simulates the extraction.
+
 OTA, charge amplifier and sample-and-hold
 -----------------------------------------
 
@@ -330,7 +442,8 @@ Latch-up rule LU.2
 
 Area of a separate capacitor bank
    With the MIMs beside the rows the cell was 15,148 um2. The MIMs now sit over the rows
-   and spines, and the input pair and the mirror are one row each.
+   and spines, and the input pair and the mirror are one row each. The bank later moved off the rows
+   again for matching (below).
 
 Coupling between the folding nodes
    Alphabetically adjacent spines gave 18.9 fF from one folding node to the other in the
@@ -348,6 +461,43 @@ Netlist comments read as nodes
    The layout script reads the OTA's connections from its netlist, and took the words of
    a ``$`` comment as nodes and the last one as the model. It now drops everything after
    ``$``.
+
+Model bins follow the finger width
+   Splitting the OTA's bias diode and tail into 4 um fingers moved them into another model
+   bin (the kit's edges are at 1, 3, 5 and 7 um) from the other mirrors on ``ibias``, and
+   the sample-and-hold's settling at slow went from 775 to 958 ns. Matched devices keep
+   the schematic's finger width, and the class-AB p-side replica is 3.2 um, above 3 um, so
+   it shares the bin of the output PMOS's 4 um fingers.
+
+Capacitor bank over the matched rows
+   With the MIMs over the rows, the bank's edge covered 0.87 of inn's gate area against
+   0.74 of inp's, and the folding sinks 0.58 against 0.41. The bank now sits left of the
+   rows, over the spines and resistors, and the script stops when a matched group's sides
+   differ in centroid or in coverage by met3, met4 and MIM. The cell grew from 7346 to
+   10752 um2.
+
+Unequal input straps
+   Each inp strap crossed the inn and tail tracks and each inn strap crossed nothing, for
+   1.61 fF from inp to nbias against 0.09 fF, and gatep ran beside foldn in one channel
+   for 3.60 fF. The input tracks now sit between two vdd shields, every strap reaches the
+   farther input track, and a decoupled bias lies between the output gates and the folding
+   nodes, for 0.086 against 0.080 fF and 0.11 fF.
+
+n-cascodes left side by side
+   XMNC1 and XMNC2 are one 4 um finger each, so they cannot share a centroid. In 2 um
+   fingers they shared it but took 2 ns of the charge amplifier's settling at slow when it
+   had none to spare. They are checked for equal coverage only. Their mismatch reaches the
+   input divided by the folding stage's gain.
+
+Matching check that caught the LVS fault first
+   A coverage check over the input straps stopped the script on the planted fault's seven
+   against nine straps, so the fault never reached LVS. The check now compares the input
+   tracks, and LVS catches the fault.
+
+Gate contacts on minimum gates
+   A poly contact placed straight on a 0.15 um gate left too little poly around it in
+   Magic's rules (licon.1 and licon.8, 28 places in the feedback leaf). Each gate contact
+   now sits on a 0.27 by 0.33 um poly pad.
 
 Comparator
 ----------

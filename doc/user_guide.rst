@@ -209,7 +209,9 @@ The row switch opens a cycle before sampling starts, so the output line's kick a
 start of sampling reaches the column alone, whose charge is conserved, and never the
 pixel. While the sample-and-hold neither samples nor holds (cycles 0 to 19), it clears
 the output line to ``vref``, so every read starts sampling from one line level,
-whatever the previous read or the line's level at power-up. While the output is held,
+whatever the previous read or the line's level at power-up. In the same cycles Cs's top
+plate is tied to ``vref`` through the top-plate switch, so clearing the line after a bright
+hold cannot pull the top plate below ground and forward-bias its junctions. While the output is held,
 the charge amplifier flushes the pixel just read, so a pixel driven far above full
 scale is left at ``vref`` and leaves no ghost in the next frame. The wide reset stays
 closed for six cycles of that flush, because after an overexposed read the amplifier
