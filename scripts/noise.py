@@ -90,60 +90,19 @@ def subcircuit(text, name):
     raise NoiseError(f"no complete subcircuit {name}")
 
 
-def terminals(line):
-    """Positions of the two nodes that carry a device's current, or none for other lines."""
-    words = line.split()
-    kind = words[0][0].lower()
-    if kind in "rcl":
-        return (1, 2)
-    if kind == "x":
-        model = next((word for word in words[1:] if "=" not in word and word.startswith("sky130")), "")
-        if "fet" in model:
-            return (1, 3)
-        if "res_" in model or "cap_" in model:
-            return (1, 2)
-    return ()
-
-
-def is_switch(line):
-    return line[0].lower() == "x" and terminals(line) == (1, 3)
-
-
 def with_probe(name, ports, body, node, extra=()):
-    """Subcircuit text from a body whose probed side reads probed, with the probe itself added."""
+    """Copy named name_probed of a body whose probed side reads probed, with the probe added.
+
+    The copy gains a last port, probe, whose voltage is the probe's current at 1 V per A.
+    """
     lines = [*body, "vprobe probed " + node + " 0", "hprobe probe 0 vprobe 1", *extra]
     return "\n".join([f".subckt {name}_probed {' '.join(ports)} probe", *lines, ".ends", ""])
 
 
-def probe_free_nets(name, ports, body):
+def check_probe_names(name, ports, body):
     nets = set(ports).union(*(line.split() for line in body))
     if {"probe", "probed"} & nets:
         raise NoiseError(f"{name} already has a net named probe or probed")
-    return nets
-
-
-def probed_subcircuit(text, name, node, joins, extra=()):
-    """Copy of a subcircuit with a zero-volt probe between node and the switches that join it to another net.
-
-    joins picks the switches by the net on their other side. The copy is named name_probed and
-    gains a last port, probe, whose voltage is the probe's current at 1 V per A. The probe sits
-    outside the switch's own junction on that side, a few fF against the island's capacitance.
-    """
-    ports, body = subcircuit(text, name)
-    if node not in probe_free_nets(name, ports, body):
-        raise NoiseError(f"{name} has no net {node}")
-    copied, switches = [], 0
-    for line in body:
-        words = line.split()
-        pair = terminals(line)
-        nodes = [words[index] for index in pair]
-        if is_switch(line) and nodes.count(node) == 1 and joins(nodes[1 - nodes.index(node)]):
-            words[pair[nodes.index(node)]] = "probed"
-            switches += 1
-        copied.append(" ".join(words))
-    if not switches:
-        raise NoiseError(f"{name} has no switch on {node} to probe")
-    return with_probe(name, ports, copied, node, extra)
 
 
 def probed_port(text, name, leaf, ports_of_leaf, port, extra=()):
@@ -153,7 +112,7 @@ def probed_port(text, name, leaf, ports_of_leaf, port, extra=()):
     brings out for them.
     """
     ports, body = subcircuit(text, name)
-    probe_free_nets(name, ports, body)
+    check_probe_names(name, ports, body)
     if port not in ports_of_leaf:
         raise NoiseError(f"{leaf} has no port {port}")
     found = [index for index, line in enumerate(body)

@@ -12,7 +12,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from noise import (BOLTZMANN, NoiseError, charge_amplifier_copy, charge_rms,  # noqa: E402
-                   check_capacitances, noise_run, output_terms, probed_port, probed_subcircuit,
+                   check_capacitances, noise_run, output_terms, probed_port,
                    read_spectrum, sample_hold_copy, value, voltage_rms)
 
 KT = BOLTZMANN * 300.15
@@ -33,16 +33,23 @@ def kit_header(folder):
     return header
 
 
+SWITCH_LEAF = """.subckt switch_leaf drain gate source vss
+xdevice drain gate source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends
+"""
+
+
 def rc_network(island_to_driven=0.0, island_to_ground=None):
     """A source, a resistor and a closed kit switch charging an island of 1 pF to ground.
 
+    The switch is a leaf, as the drawn cells are, so the probe sits on its island-side port.
     island_to_driven adds a capacitor from the island to the source node, island_to_ground
     a resistor that gives the island a DC path of its own.
     """
     lines = [
         ".subckt network source island",
         "rsource source middle 10k",
-        "xswitch middle gate island 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42",
+        "xswitch middle gate island 0 switch_leaf",
         "vgate gate 0 1.8",
         "cground island 0 1p",
     ]
@@ -55,11 +62,12 @@ def rc_network(island_to_driven=0.0, island_to_ground=None):
 
 
 def run_network(tmp_path, name, network, output):
-    probed = probed_subcircuit(network, "network", "island", lambda other: other == "middle")
+    probed = probed_port(network, "network", "switch_leaf", ["drain", "gate", "source", "vss"], "source")
     text = f"""* {name}
 .include {kit_header(tmp_path)}
 .temp 27
 .options sparse
+{SWITCH_LEAF}
 {probed}
 vsource source 0 dc 0.3 ac 1
 xnetwork source island probe network_probed
@@ -149,9 +157,9 @@ def test_port_probe_refuses_missing_port_instance_or_name(text, leaf, port):
     ".subckt network source island\ncground island 0 1p\n",
     ".subckt network source island\ncground island 0 1p\n.ends\n",
 ])
-def test_probe_refuses_missing_subcircuit_or_switch(text):
+def test_probe_refuses_missing_subcircuit_or_leaf(text):
     with pytest.raises(NoiseError):
-        probed_subcircuit(text, "network", "island", lambda other: True)
+        probed_port(text, "network", "switch_leaf", ["drain", "gate", "source", "vss"], "source")
 
 
 # arithmetic and refusals
