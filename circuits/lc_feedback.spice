@@ -18,7 +18,7 @@ XMNF2 fine fineb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 XMPI3 dummy closed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNI3 dummy closed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* reset switch, wide so the reset and flush loops keep their margin into the column and pixel
+* reset switch, 4 um, which costs the reset and flush loops under half a degree against an ideal short
 XMSW column closed out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Keep the dummies at minimum size. Half-size dummies overcompensate by about 11 mV at the output,
