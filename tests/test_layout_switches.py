@@ -6,11 +6,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "lc_sample_switches.py"
+DRAWING = ROOT / "layout" / "drawing.py"
 NETLIST = ROOT / "circuits" / "lc_sample_switches.spice"
 
 
 def copy_project(tmp_path, script_edit=None, netlist_edit=None):
-    """Copy the script and its netlist under tmp_path, each optionally edited, and return the script."""
+    """Copy the script and its netlist, each optionally edited, and the drawing module under tmp_path; return the script."""
     (tmp_path / "layout").mkdir()
     script = SCRIPT.read_text()
     if script_edit:
@@ -18,6 +19,7 @@ def copy_project(tmp_path, script_edit=None, netlist_edit=None):
         assert old in script
         script = script.replace(old, new)
     (tmp_path / "layout" / SCRIPT.name).write_text(script)
+    shutil.copy(DRAWING, tmp_path / "layout")
     if netlist_edit is not False:
         (tmp_path / "circuits").mkdir()
         netlist = NETLIST.read_text()
@@ -48,7 +50,7 @@ def test_draws_and_prints_each_matched_group(tmp_path):
 
 def test_plate_over_one_side_of_a_pair_stops(tmp_path):
     uneven = ("    check_matching()\n",
-              "    rect(MET3, *next(area for finger, area in gate_areas if finger == \"XMSTOP\"))\n"
+              "    canvas.rect(MET3, *next(area for finger, area in gate_areas if finger == \"XMSTOP\"))\n"
               "    check_matching()\n")
     result = run(copy_project(tmp_path, script_edit=uneven))
     assert result.returncode != 0
