@@ -21,13 +21,13 @@ build/rtl/lc_control.vvp: $(RTL)
 # drawn OTA and leaves of the signal path, and their pictures
 layout: build/layout/lc_ota.gds build/layout/lc_feedback.gds build/layout/lc_sample_switches.gds
 
-build/layout/lc_ota.gds: layout/lc_ota.py
+build/layout/lc_ota.gds: layout/lc_ota.py layout/drawing.py
 	$(PYTHON) layout/lc_ota.py
 
-build/layout/lc_feedback.gds: layout/lc_feedback.py circuits/lc_feedback.spice
+build/layout/lc_feedback.gds: layout/lc_feedback.py layout/drawing.py circuits/lc_feedback.spice
 	$(PYTHON) layout/lc_feedback.py
 
-build/layout/lc_sample_switches.gds: layout/lc_sample_switches.py circuits/lc_sample_switches.spice
+build/layout/lc_sample_switches.gds: layout/lc_sample_switches.py layout/drawing.py circuits/lc_sample_switches.spice
 	$(PYTHON) layout/lc_sample_switches.py
 
 # gm/ID tables of the kit's devices

@@ -1,11 +1,12 @@
 # lc_ota layout
-import math
-import os
 import sys
 from pathlib import Path
 
 import gdstk
-import klayout.lay
+
+from drawing import (CAP_EXT, CAPM, HEAD, MET2, MET3, MET4, PLATE_SPACE, RES_CLEAR, RES_PITCH, TRACK_PITCH,
+                     TRACK_W, Canvas, LayoutError, net_order, place_spines, plan_row, plate_slots, render,
+                     size_problems, spine_width, stub_slots)
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "circuits" / "lc_ota.spice"
@@ -141,52 +142,11 @@ INPUT_SHIELD = "vdd"
 OUTPUT_GATES = ("gaten", "gatep")
 FOLDING_NODES = ("foldn", "foldp")
 
-# layers
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-POLY_RES = (66, 13)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-MET1_LABEL = (68, 5)
-MET1_PIN = (68, 16)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-CAPM = (89, 44)
-RPM = (86, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-LVTN = (125, 44)
+# layers that cover the matched groups
 COVER_LAYERS = {"met3": MET3, "met4": MET4, "capm": CAPM}
 
 # pitches and clearances in um
-SD = 0.5             # contacted diffusion between gates and at island ends
-ISLAND_GAP = 0.6
-VT_GAP = 1.0         # between an lvt island and a regular one, room for the lvtn edge
-TAP_W = 0.47
-TAP_GAP = 0.6
-STRIP_GAP = 0.3      # diffusion to the tap strip, the implants meet halfway
-STRIP_W = 0.41
-GATE_CONTACT = 0.45  # below the diffusion, clear of it by the poly licon rule
-TRACK_PITCH = 0.62
-TRACK_W = 0.32
-STUB_PITCH = 0.7
-POWER_W = 1.0
 CAP_GAP_Y = 1.6
-CAP_EXT = 1.0        # bottom plate widened on its right for the via2 landing
-PLATE_SPACE = 1.2    # bottom plate to unrelated met3
-HEAD = 2.08          # poly past the resistor marker, the 2 um contact slot and its surround
-RES_PITCH = 2.5      # rpm 1.27 wide and 0.84 apart, with room to spare
-RES_CLEAR = 2.0      # resistor to the first spine
-
 BANK_CLEAR = 1.0     # last capacitor landing to the rows
 
 # Order spines and tracks so that a rail or a decoupled bias lies between two moving nets.
@@ -195,31 +155,14 @@ NET_ORDER = ["vss", "inn", "inp", "vdd", "tail", "ibias", "out", "topp", "vcp", 
              "vabp", "abn", "gaten", "ccn", "abp", "gatep", "ccp", "vcphigh", "vcn", "foldn", "vcnlow", "foldp",
              "nbias"]
 
-cell = gdstk.Cell(CELL)
-
-
-def order(net):
-    return (NET_ORDER.index(net) if net in NET_ORDER else len(NET_ORDER), net)
+order = net_order(NET_ORDER)
+canvas = Canvas(CELL)
 
 
 def fail(message):
     """Stop with a message, and remove an older GDS so that nothing judges a stale drawing."""
     GDS.unlink(missing_ok=True)
     sys.exit(f"lc_ota.py: {message}")
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x0, y0, x1, y1):
-    shape = gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1])
-    cell.add(shape)
-    return shape
-
-
-def square(layer, x, y, size):
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 # netlist
@@ -268,227 +211,12 @@ def read_netlist():
 
 
 def check_sizes(instances):
-    problems = []
-    tables = [(name, size, DEVICES) for name, size in DEVICES.items()]
-    tables += [(name, size, CAPACITORS) for name, size in CAPACITORS.items()]
-    tables += [(name, size, RESISTORS) for name, size in RESISTORS.items()]
-    for name, size, table in tables:
-        if name not in instances:
-            problems.append(f"{name} is not in the netlist")
-        elif (instances[name]["w"], instances[name]["l"]) != size[:2]:
-            netlist = (instances[name]["w"], instances[name]["l"]) + size[2:]
-            problems.append(f"{name} differs, the netlist needs \"{name}\": ({', '.join(f'{v:g}' for v in netlist)}),")
-    drawn = set(DEVICES) | set(CAPACITORS) | set(RESISTORS)
-    problems += [f"{name} is in the netlist but not drawn" for name in instances if name not in drawn]
-    for name in DEVICES:
-        count = sum(island.count(name) for row in ROWS for island in row)
-        if count != DEVICES[name][2]:
-            problems.append(f"{name}: {count} fingers placed, the table says {DEVICES[name][2]}")
+    problems = size_problems(instances, DEVICES, CAPACITORS, RESISTORS, ROWS)
     for group, sides in MATCHED.items():
         problems += [f"matched group {group} names {name}, which is not in DEVICES"
                      for names in sides.values() for name in names if name not in DEVICES]
     if problems:
         fail("the tables do not match the netlist\n  " + "\n  ".join(problems))
-
-
-# MOS finger row
-def contact_column(x, y0, y1):
-    """Draw licons, li1 and mcons up a strip of diffusion; return the met1 bottom."""
-    count = max(1, math.floor((y1 - y0 - 0.12 - 0.17) / 0.34) + 1)
-    span = 0.17 + (count - 1) * 0.34
-    start = (y0 + y1 - span) / 2
-    for k in range(count):
-        rect(LICON, x - 0.085, start + k * 0.34, x + 0.085, start + k * 0.34 + 0.17)
-    li0, li1 = start - 0.1, start + span + 0.1
-    rect(LI, x - 0.085, li0, x + 0.085, li1)
-    mcons = max(1, math.floor((li1 - li0 - 0.17) / 0.36) + 1)
-    first = (li0 + li1 - 0.17 - (mcons - 1) * 0.36) / 2
-    for k in range(mcons):
-        rect(MCON, x - 0.085, first + k * 0.36, x + 0.085, first + k * 0.36 + 0.17)
-    return first - 0.06
-
-
-def island_nets(island, instances):
-    """Order each finger so that neighbours share a diffusion; return diffusion and gate nets."""
-    real = [f for f in island if f != "D"]
-    first = instances[real[0]]["nodes"]
-    for start in (first[2], first[0]):
-        diffusion, gates, ok = [], [], True
-        left = start
-        pending = 0
-        for finger in island:
-            if finger == "D":
-                if not diffusion:
-                    pending += 1
-                    continue
-                diffusion.append(left)
-                gates.append(("D", left))
-                continue
-            drain, gate, source = instances[finger]["nodes"][:3]
-            if left not in (drain, source):
-                ok = False
-                break
-            if not diffusion:
-                diffusion = [left] * (pending + 1)
-                gates = [("D", left)] * pending
-            right = source if left == drain else drain
-            diffusion.append(right)
-            gates.append((finger, gate))
-            left = right
-        if ok:
-            return diffusion, gates
-    fail(f"fingers {island} cannot share one diffusion")
-
-
-def plan_row(row, instances):
-    """Lay a row out in x from 0 and list its straps, nets and heights."""
-    models = [instances[f]["model"] for island in row for f in island if f != "D"]
-    pmos = "pfet" in models[0]
-    body = "vdd" if pmos else "vss"
-    plan = {"pmos": pmos, "body": body, "islands": [], "sd": [], "gates": [], "fingers": []}
-    x = TAP_W + TAP_GAP
-    previous_lvt = None
-    for island in row:
-        real = [f for f in island if f != "D"]
-        lvt = "lvt" in instances[real[0]]["model"]
-        widths = {instances[f]["w"] * instances[f]["m"] / DEVICES[f][2] for f in real}
-        lengths = {DEVICES[f][1] for f in real}
-        if len(widths) != 1 or len(lengths) != 1:
-            fail(f"island {island} mixes finger sizes")
-        if previous_lvt is not None:
-            x += ISLAND_GAP if lvt == previous_lvt else VT_GAP
-        previous_lvt = lvt
-        width, length = widths.pop(), lengths.pop()
-        diffusion, gates = island_nets(island, instances)
-        x1 = x + len(gates) * length + (len(gates) + 1) * SD
-        plan["islands"].append({"x0": x, "x1": x1, "w": width, "l": length, "lvt": lvt,
-                                "diffusion": diffusion, "gates": gates})
-        for k, net in enumerate(diffusion):
-            plan["sd"].append((x + SD / 2 + k * (SD + length), width, net))
-        for k, (finger, net) in enumerate(gates):
-            plan["gates"].append((x + SD + k * (SD + length) + length / 2, net))
-            plan["fingers"].append((finger, width, length))
-        x = x1
-    plan["width"] = x + TAP_GAP + TAP_W
-    plan["height"] = max(i["w"] for i in plan["islands"])
-    plan["top"] = plan["height"] + STRIP_GAP + STRIP_W
-    plan["sd"] += [(TAP_W / 2, plan["top"], body), (plan["width"] - TAP_W / 2, plan["top"], body)]
-    return plan
-
-
-def draw_row(plan, x0, y0):
-    """Draw a planned row at (x0, y0); return strap starts for drains, sources and gates."""
-    height = plan["height"]
-    straps_up, straps_down = [], []
-    first, last = plan["islands"][0], plan["islands"][-1]
-    # taps at both ends joined by a strip above, which keeps every diffusion near a tap
-    implant, tap_implant = (PSDM, NSDM) if plan["pmos"] else (NSDM, PSDM)
-    top, x1 = y0 + plan["top"], x0 + plan["width"]
-    strip = y0 + height + STRIP_GAP
-    for tx in (x0, x1 - TAP_W):
-        rect(TAP, tx, y0, tx + TAP_W, top)
-    rect(TAP, x0, strip, x1, top)
-    rect(tap_implant, x0 - 0.3, y0 - 0.2, x0 + TAP_W + TAP_GAP / 2, top + 0.2)
-    rect(tap_implant, x1 - TAP_W - TAP_GAP / 2, y0 - 0.2, x1 + 0.3, top + 0.2)
-    rect(tap_implant, x0 - 0.3, strip - STRIP_GAP / 2, x1 + 0.3, top + 0.2)
-    rect(implant, x0 + first["x0"] - TAP_GAP / 2, y0 - 0.2, x0 + last["x1"] + TAP_GAP / 2, strip - STRIP_GAP / 2)
-    # contact the strip along its length on li1
-    count = math.floor((plan["width"] - 2 * TAP_W) / 0.34)
-    for k in range(count):
-        square(LICON, x0 + TAP_W + 0.17 + k * 0.34, (strip + top) / 2, 0.17)
-    rect(LI, x0 + TAP_W / 2, (strip + top) / 2 - 0.085, x1 - TAP_W / 2, (strip + top) / 2 + 0.085)
-    # diffusion and gates
-    for island in plan["islands"]:
-        rect(DIFF, x0 + island["x0"], y0, x0 + island["x1"], y0 + island["w"])
-        for k in range(len(island["gates"])):
-            gx = x0 + island["x0"] + SD + k * (SD + island["l"])
-            rect(POLY, gx, y0 - GATE_CONTACT - 0.165, gx + island["l"], y0 + island["w"] + 0.13)
-    # lvtn over runs of lvt islands
-    runs = []
-    for k, island in enumerate(plan["islands"]):
-        if island["lvt"] and k and plan["islands"][k - 1]["lvt"]:
-            runs[-1][1] = island
-        elif island["lvt"]:
-            runs.append([island, island])
-    for a, b in runs:
-        rect(LVTN, x0 + a["x0"] - 0.18, y0 - 0.18, x0 + b["x1"] + 0.18, y0 + height + 0.18)
-    # drain, source and tap contacts
-    for x, width, net in plan["sd"]:
-        bottom = contact_column(x0 + x, y0, y0 + width)
-        straps_up.append((x0 + x, bottom, net))
-    # gate contacts on poly, one npc strip for the row
-    gy = y0 - GATE_CONTACT
-    for x, net in plan["gates"]:
-        square(LICON, x0 + x, gy, 0.17)
-        rect(LI, x0 + x - 0.125, gy - 0.165, x0 + x + 0.125, gy + 0.165)
-        square(MCON, x0 + x, gy, 0.17)
-        straps_down.append((x0 + x, gy + 0.145, net))
-    rect(NPC, x0 + first["x0"] + SD - 0.1, gy - 0.185, x0 + last["x1"] - SD + 0.1, gy + 0.185)
-    return straps_up, straps_down
-
-
-# routing
-def via1(x, y):
-    square(VIA1, x, y, 0.15)
-
-
-def via2(x, y):
-    square(VIA2, x, y, 0.2)
-
-
-def strap(x, y_from, y_to, reach=None):
-    """Draw a met1 strap from a contact to a track, with the via1 on the track, reaching down to reach."""
-    ends = [y_from, y_to - 0.16, y_to + 0.16] + ([reach - 0.16, reach + 0.16] if reach is not None else [])
-    via1(x, y_to)
-    rect(MET1, x - 0.13, min(ends), x + 0.13, max(ends))
-
-
-# MIM capacitor
-def mim(x0, y0, width, length, y_top, y_bottom):
-    """Draw a MIM with capm at (x0, y0); return the via2 landings of its top and bottom plates."""
-    x1, y1 = x0 + width, y0 + length
-    rect(CAPM, x0, y0, x1, y1)
-    rect(MET3, x0 - 0.14, y0 - 0.14, x1 + CAP_EXT, y1 + 0.14)
-    rect(MET4, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
-    # top plate contacts on a 1 um grid
-    columns = math.floor((width - 1.0) / 1.0) + 1
-    rows = math.floor((length - 1.0) / 1.0) + 1
-    for i in range(columns):
-        for j in range(rows):
-            square(VIA3, x0 + (width - (columns - 1)) / 2 + i, y0 + (length - (rows - 1)) / 2 + j, 0.2)
-    # top plate out on met4 to a met3 island clear of the bottom plate
-    island = x1 + CAP_EXT + PLATE_SPACE
-    rect(MET4, x1 - 0.5, y_top - 0.25, island + 0.5, y_top + 0.25)
-    rect(MET3, island, y_top - 0.25, island + 1.0, y_top + 0.25)
-    square(VIA3, island + 0.25, y_top, 0.2)
-    via2(island + 0.75, y_top)
-    # bottom plate through a via2 in its widened edge
-    via2(x1 + 0.6, y_bottom)
-    return (island + 0.75, y_top), (x1 + 0.6, y_bottom)
-
-
-# high-resistance poly resistor
-def resistor(x, y0, width, length):
-    """Draw a res_high_po standing up from (x, y0); return the met1 spans of its bottom and top heads."""
-    y1 = y0 + length + 2 * HEAD
-    rect(POLY, x - width / 2, y0, x + width / 2, y1)
-    rect(POLY_RES, x - width / 2, y0 + HEAD, x + width / 2, y1 - HEAD)
-    # implants and markers around the whole bar, rpm grown to its minimum width
-    rect(NPC, x - width / 2 - 0.095, y0 - 0.095, x + width / 2 + 0.095, y1 + 0.095)
-    rect(PSDM, x - width / 2 - 0.11, y0 - 0.11, x + width / 2 + 0.11, y1 + 0.11)
-    half = max(width / 2 + 0.2, 0.635)
-    rect(RPM, x - half, y0 - 0.2, x + half, y1 + 0.2)
-    # one contact slot per head, li reaching 0.08 into the body as Magic reads it
-    spans = []
-    for bottom, top in ((y0, y0 + HEAD + 0.08), (y1 - HEAD - 0.08, y1)):
-        rect(LICON, x - 0.095, bottom + 0.08, x + 0.095, bottom + 2.08)
-        rect(LI, x - width / 2, bottom, x + width / 2, top)
-        count = math.floor((top - bottom - 0.18 - 0.17) / 0.36) + 1
-        first = (bottom + top - 0.17 - (count - 1) * 0.36) / 2
-        for k in range(count):
-            rect(MCON, x - 0.085, first + k * 0.36, x + 0.085, first + k * 0.36 + 0.17)
-        spans.append((first - 0.06, first + (count - 1) * 0.36 + 0.23))
-    return spans
 
 
 # channels and checks
@@ -550,7 +278,7 @@ def check_matching(plans, input_tracks):
     """Print every matched group's centroid and coverage per side; stop when the sides differ."""
     covers = {}
     for name, layer in COVER_LAYERS.items():
-        covers[name] = gdstk.boolean(cell.get_polygons(layer=layer[0], datatype=layer[1]), [], "or")
+        covers[name] = gdstk.boolean(canvas.cell.get_polygons(layer=layer[0], datatype=layer[1]), [], "or")
     gates = {}
     for plan in plans:
         for (x, _), (finger, width, length) in zip(plan["gates"], plan["fingers"]):
@@ -588,7 +316,7 @@ def main():
           f"{len(RESISTORS)} resistors, {len(ROWS)} rows")
 
     # plan rows and channel tracks
-    plans = [plan_row(row, instances) for row in ROWS]
+    plans = [plan_row(row, instances, DEVICES) for row in ROWS]
     sd_nets = [sorted({net for _, _, net in p["sd"]}, key=order) for p in plans]
     gate_nets = [sorted({net for _, net in p["gates"]}, key=order) for p in plans]
     channels, core_top = plan_channels(plans, sd_nets, gate_nets)
@@ -619,44 +347,24 @@ def main():
         plan["x0"] = core_x
 
     # spines ending 1 um short of the rows, resistors left of them
-    widths = {net: POWER_W if net in ("vdd", "vss") else TRACK_W for net in spined}
-    x = core_x - 1.0 - sum(width + 0.38 for width in widths.values())
-    first_spine = x
-    spine_x = {}
-    for net in spined:
-        spine_x[net] = x + widths[net] / 2
-        x += widths[net] + 0.38
+    first_spine = core_x - 1.0 - sum(spine_width(net) + 0.38 for net in spined)
+    spine_x, _ = place_spines(spined, first_spine)
     last_column = max(column for _, _, column in RESISTORS.values())
     res_x = {name: first_spine - RES_CLEAR - (last_column - column) * RES_PITCH
              for name, (_, _, column) in RESISTORS.items()}
     if min(res_x.values()) < 1.0:
         fail("the spines and resistors do not fit under the capacitor bank")
 
-    # stub heights inside row bands, which have no met2
-    slots = []
-    for plan in plans:
-        y = plan["y0"] + 0.4
-        while y < plan["y0"] + plan["height"] - 0.4:
-            slots.append(y)
-            y += STUB_PITCH
+    slots = stub_slots(plans)
     bank_rows = max(c[3] for c in CAPACITORS.values()) + 1
     bank_bottom = (core_top - bank_rows * (cap_h + CAP_GAP_Y) + CAP_GAP_Y) / 2
 
     # draw rows
     straps = []
     for i, plan in enumerate(plans):
-        up, down = draw_row(plan, core_x, plan["y0"])
+        up, down = canvas.draw_row(plan, core_x, plan["y0"])
         straps += [(i + 1, "sd", s) for s in up] + [(i, "gate", s) for s in down]
-    # one nwell over each run of p-channel rows
-    runs = []
-    for i, plan in enumerate(plans):
-        if plan["pmos"] and i and plans[i - 1]["pmos"]:
-            runs[-1].append(plan)
-        elif plan["pmos"]:
-            runs.append([plan])
-    for run in runs:
-        rect(NWELL, core_x - 0.3, run[0]["y0"] - 0.3, core_x + max(p["width"] for p in run) + 0.3,
-             run[-1]["y0"] + run[-1]["top"] + 0.3)
+    canvas.nwells(plans, core_x)
 
     # channel tracks and straps
     # Every input strap reaches the farther input track, so both inputs cross the same tracks.
@@ -668,7 +376,7 @@ def main():
         y_track = tracks[(net, kind)]
         inputs = [tracks[(n, "gate")] for n in INPUTS if (n, "gate") in tracks]
         reach = min(inputs) if net in INPUTS else None
-        strap(x, y_from, y_track, reach)
+        canvas.strap(x, y_from, y_track, reach)
         track_xs.setdefault((channel, kind, net, y_track), []).append(x)
     track_spans = {}
     for (channel, kind, net, y_track), xs in track_xs.items():
@@ -687,11 +395,11 @@ def main():
             if kind == "shield":
                 track_spans[(channel, kind, net, y)] = [min(left, spine_x[net] - 0.16), right]
     for (channel, kind, net, y_track), (left, right) in track_spans.items():
-        shape = rect(MET2, left, y_track - TRACK_W / 2, right, y_track + TRACK_W / 2)
+        shape = canvas.rect(MET2, left, y_track - TRACK_W / 2, right, y_track + TRACK_W / 2)
         if kind == "gate" and net in INPUTS:
             input_tracks[net].append(shape)
         if net in spined:
-            via1(spine_x[net], y_track)
+            canvas.via1(spine_x[net], y_track)
             spine_ys[net].append(y_track)
 
     # capacitors and their stubs
@@ -700,69 +408,32 @@ def main():
         top, bottom = instances[name]["nodes"]
         cx = 0.14 + column * column_pitch + (cap_w - width)
         cy = bank_bottom + row * (cap_h + CAP_GAP_Y) + (cap_h - length) / 2
-        free = [s for s in slots if cy + 0.5 < s < cy + length - 0.5 and s not in used]
-        if len(free) < 2:
-            fail(f"no room for the stubs of {name}")
-        y_top, y_bottom = free[-1], free[0]
-        used |= {y_top, y_bottom}
-        for (sx, sy), net in zip(mim(cx, cy, width, length, y_top, y_bottom), (top, bottom)):
-            rect(MET2, min(sx - 0.185, spine_x[net] - 0.16), sy - TRACK_W / 2,
-                 max(sx + 0.185, spine_x[net] + 0.16), sy + TRACK_W / 2)
-            via1(spine_x[net], sy)
-            spine_ys[net].append(sy)
+        y_top, y_bottom = plate_slots(slots, used, cy, length, name)
+        for (sx, sy), net in zip(canvas.mim(cx, cy, width, length, y_top, y_bottom), (top, bottom)):
+            canvas.landing_to_spine(sx, sy, net, spine_x, spine_ys)
 
     # resistors centred on the rows that hold their first net, each head reaching its spine
-    # through the nearest free stub height
     for name, (width, length, _) in RESISTORS.items():
         x = res_x[name]
         rows = [p for p, nets in zip(plans, sd_nets) if instances[name]["nodes"][0] in nets]
         middle = sum(p["y0"] + p["height"] / 2 for p in rows) / len(rows)
-        spans = resistor(x, middle - length / 2 - HEAD, width, length)
-        for (low, high), net in zip(spans, instances[name]["nodes"][:2]):
-            free = [s for s in slots if s not in used]
-            sy = min(free, key=lambda s: abs(s - (low + high) / 2))
-            used.add(sy)
-            rect(MET1, x - 0.13, min(low, sy - 0.16), x + 0.13, max(high, sy + 0.16))
-            via1(x, sy)
-            rect(MET2, x - 0.16, sy - TRACK_W / 2, spine_x[net] + 0.16, sy + TRACK_W / 2)
-            via1(spine_x[net], sy)
-            spine_ys[net].append(sy)
+        spans = canvas.resistor(x, middle - length / 2 - HEAD, width, length)
+        for (_, span), net in zip(spans, instances[name]["nodes"][:2]):
+            canvas.head_to_spine(x, span, net, slots, used, spine_x, spine_ys)
 
-    # spines and port labels
-    for net in spined:
-        width = widths[net]
-        x = spine_x[net]
-        low, high = min(spine_ys[net]) - 0.16, max(spine_ys[net]) + 0.16
-        rect(MET1, x - width / 2, low, x + width / 2, high)
-        if net in PORTS:
-            rect(MET1_PIN, x - width / 2, low, x + width / 2, high)
-            cell.add(gdstk.Label(net, (snap(x), snap((low + high) / 2)),
-                                 layer=MET1_LABEL[0], texttype=MET1_LABEL[1]))
+    canvas.spines(spine_x, spine_ys, PORTS)
 
     # check the matching, then write the GDS and the picture
     check_matching(plans, input_tracks)
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell)
-    library.write_gds(GDS)
-    (x_min, y_min), (x_max, y_max) = cell.bounding_box()
-    print(f"lc_ota.py: {len(spined)} spines, {x_max - x_min:.1f} x {y_max - y_min:.1f} um "
-          f"= {(x_max - x_min) * (y_max - y_min):.0f} um2, wrote {GDS.relative_to(ROOT)}")
-    render(x_max - x_min, y_max - y_min)
-
-
-def render(width, height):
-    """Draw the GDS with the kit's layer colours into a small PNG."""
-    view = klayout.lay.LayoutView()
-    view.load_layout(str(GDS), True)
-    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                       "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    PNG.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(PNG), round(800 * width / height), 800)
+    width, height = canvas.write(GDS)
+    print(f"lc_ota.py: {len(spined)} spines, {width:.1f} x {height:.1f} um "
+          f"= {width * height:.0f} um2, wrote {GDS.relative_to(ROOT)}")
+    render(GDS, PNG, round(800 * width / height), 800)
     print(f"lc_ota.py: wrote {PNG.relative_to(ROOT)} ({PNG.stat().st_size // 1024} kB)")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except LayoutError as error:
+        fail(str(error))

@@ -17,9 +17,10 @@ FF = 1e-15
 
 
 def copy_tree(folder, netlist=True):
-    """Copy the layout script and, unless told not to, the OTA's netlist into a scratch project."""
+    """Copy the layout script, its drawing module and, unless told not to, the OTA's netlist into a scratch project."""
     (folder / "layout").mkdir()
     shutil.copy(ROOT / "layout" / "lc_ota.py", folder / "layout")
+    shutil.copy(ROOT / "layout" / "drawing.py", folder / "layout")
     if netlist:
         (folder / "circuits").mkdir()
         shutil.copy(ROOT / "circuits" / "lc_ota.spice", folder / "circuits")

@@ -11,7 +11,7 @@ NETLIST = ROOT / "circuits" / "lc_sample_switches.spice"
 
 
 def copy_project(tmp_path, script_edit=None, netlist_edit=None):
-    """Copy the script and its netlist, each optionally edited, and the drawing module under tmp_path; return the script."""
+    """Copy the script, its netlist (each optionally edited) and the drawing module; return the script."""
     (tmp_path / "layout").mkdir()
     script = SCRIPT.read_text()
     if script_edit:
