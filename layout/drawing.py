@@ -386,6 +386,16 @@ class Canvas:
         self.via1(spine_x[net], sy)
         spine_ys[net].append(sy)
 
+    def resistors(self, resistors, res_x, plans, sd_nets, instances, slots, used, spine_x, spine_ys):
+        """Stand each resistor centred on the rows that hold its first net, each head reaching its spine."""
+        for name, (width, length, _) in resistors.items():
+            x = res_x[name]
+            rows = [p for p, nets in zip(plans, sd_nets) if instances[name]["nodes"][0] in nets]
+            middle = sum(p["y0"] + p["height"] / 2 for p in rows) / len(rows)
+            spans = self.resistor(x, middle - length / 2 - HEAD, width, length)
+            for (_, span), net in zip(spans, instances[name]["nodes"][:2]):
+                self.head_to_spine(x, span, net, slots, used, spine_x, spine_ys)
+
     def spines(self, spine_x, spine_ys, ports):
         """Draw each met1 spine over its stubs, with a pin and a label on the ports."""
         for net, x in spine_x.items():

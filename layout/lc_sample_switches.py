@@ -4,7 +4,7 @@ from pathlib import Path
 
 import gdstk
 
-from drawing import (CAPM, HEAD, MET2, MET3, MET4, MET4_LABEL, MET4_PIN, PLATE_SPACE, RES_CLEAR, RES_PITCH, SD,
+from drawing import (CAPM, MET2, MET3, MET4, MET4_LABEL, MET4_PIN, PLATE_SPACE, RES_CLEAR, RES_PITCH, SD,
                      TRACK_W, VIA3, Canvas, LayoutError, channel_uses, net_order, place_spines, plan_row,
                      plate_slots, render, size_problems, stack_rows, stub_slots)
 
@@ -243,15 +243,7 @@ def main():
         for (sx, sy), net in landings:
             canvas.landing_to_spine(sx, sy, net, spine_x, spine_ys)
 
-    # resistors centred on the rows that hold their first net, each head reaching its spine
-    for name, (width, length, _) in RESISTORS.items():
-        x = res_x[name]
-        rows = [p for p, nets in zip(plans, sd_nets) if instances[name]["nodes"][0] in nets]
-        middle = sum(p["y0"] + p["height"] / 2 for p in rows) / len(rows)
-        spans = canvas.resistor(x, middle - length / 2 - HEAD, width, length)
-        for (_, span), net in zip(spans, instances[name]["nodes"][:2]):
-            canvas.head_to_spine(x, span, net, slots, used, spine_x, spine_ys)
-
+    canvas.resistors(RESISTORS, res_x, plans, sd_nets, instances, slots, used, spine_x, spine_ys)
     canvas.spines(spine_x, spine_ys, PORTS)
     check_matching()
 

@@ -154,7 +154,7 @@ specification's ranges and writes `doc/crossings_table.rst`.
 | `benches/` | ngspice testbenches, one for each figure, their shared fixture, and the crossings configuration |
 | `rtl/` | the control logic, its bench, reset test and flow configuration |
 | `model/` | the real-number model of the channel and its Icarus benches |
-| `layout/` | the gdstk scripts of the drawn OTA, feedback network and sample-and-hold switches |
+| `layout/` | the gdstk scripts of the drawn OTA, feedback network and sample-and-hold switches, and the drawing module they share |
 | `scripts/` | measurement, noise and datasheet scripts |
 | `tests/` | tests of the scripts, with their known-answer inputs in `tests/cases/` |
 | `signoff/` | the sign-off configurations, the specification's limits, the pending list and the planted faults |
