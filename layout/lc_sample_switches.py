@@ -105,16 +105,19 @@ def read_netlist():
         sys.exit(f"lc_sample_switches.py: no netlist at {NETLIST}")
     instances = {}
     text = NETLIST.read_text().replace("\n+", " ")
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), 1):
         if not line[:1].upper() == "X":
             continue
         words = line.split("$")[0].split()
-        params = dict(w.split("=") for w in words if "=" in w)
-        nodes = [w for w in words[1:] if "=" not in w]
-        model = nodes.pop()
-        instances[words[0]] = {"nodes": nodes, "model": model,
-                               "w": float(params.get("w", 0)), "l": float(params.get("l", 0)),
-                               "m": int(params.get("m", 1))}
+        try:
+            params = dict(w.split("=") for w in words if "=" in w)
+            nodes = [w for w in words[1:] if "=" not in w]
+            model = nodes.pop()
+            instances[words[0]] = {"nodes": nodes, "model": model,
+                                   "w": float(params.get("w", 0)), "l": float(params.get("l", 0)),
+                                   "m": int(params.get("m", 1))}
+        except (ValueError, IndexError):
+            sys.exit(f"lc_sample_switches.py: cannot read line {number} of {NETLIST.name}: {line.strip()}")
     return instances
 
 

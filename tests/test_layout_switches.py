@@ -86,3 +86,12 @@ def test_missing_netlist_stops(tmp_path):
     assert result.returncode != 0
     assert "no netlist at" in result.stderr
     assert not gds(tmp_path).exists()
+
+
+def test_garbled_netlist_line_fails_clearly(tmp_path):
+    garbled = ("XMSTOP top toptrack topref vss sky130_fd_pr__nfet_01v8 w=0.5 ",
+               "XMSTOP top toptrack topref vss sky130_fd_pr__nfet_01v8 w=0.x5 ")
+    result = run(copy_project(tmp_path, netlist_edit=garbled))
+    assert result.returncode != 0
+    assert "cannot read line" in result.stderr and "Traceback" not in result.stderr
+    assert not gds(tmp_path).exists()
