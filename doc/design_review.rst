@@ -264,7 +264,7 @@ schematic, unless a result says otherwise.
      - medium
      - CI took 303 CPU-minutes, and the transient decks allowed steps at which their figures still moved.
      - Each transient deck was run once at half its maximum step at tt: ``cal`` at 5 ns moved the residual by 0.3 uV, ``frame`` at 5 ns moved main by 0.006% of full scale and the dark level by 0.6 uV, and ``settle`` at 1 ns moved settled_read from 0.048% to 0.0013%, so ``settle`` now takes 1 ns steps (0.5 ns moved it by 0.0013%). The transient decks solve with KLU, one ``cal`` run at tt from 168 to 110 s with the same figures.
-     - CPU time of ``.ci/run`` on clean clones, one after the other on this machine: «CPU».
+     - CPU time of ``.ci/run`` on clean clones, one after the other on this 8-core machine with ``/usr/bin/time``: 157.7 CPU-minutes (9463 s, 25 min 5 s) at commit 7c48eaa, then 164.3 CPU-minutes (9860 s, 25 min 18 s) at commit 8166d69, although 7c48eaa adds two configurations and ten ``settle`` seeds.
    * - M3
      - high
      - Splitting the parents breaks the strong hold switch's ramp, the noise estimate's probes and every configuration that lists one leaf.

@@ -128,7 +128,7 @@ also checks, extracts and runs the loop bench of each drawn cell in its own
 configuration (`lucidcolumn_ota`, `lc_feedback` and `lc_sample_switches`), with the
 planted layout faults of the OTA and the feedback network. For commit 7c48eaa the whole
 of CI took 25 min 5 s on 8 cores and 157.7 CPU-minutes, timed with `/usr/bin/time` on a
-clean clone, and one `cal` run, the one repeated most (33 times), took about 100 s.
+clean clone, against 164.3 CPU-minutes for commit 8166d69 on the same machine, and one `cal` run, the one repeated most (33 times), took about 100 s.
 
 You can run the model, logic and flow benches alone with `make model` (the model against
 the transistors at tt), `make logic` and `make flow`.
