@@ -58,6 +58,28 @@ class LayoutError(Exception):
     """A table, netlist or placement that cannot be drawn."""
 
 
+def read_instances(netlist):
+    """Nodes, model, W, L and m of every X instance of a netlist, with continuations joined."""
+    if not netlist.is_file():
+        raise LayoutError(f"no netlist at {netlist}")
+    instances = {}
+    text = netlist.read_text().replace("\n+", " ")
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line[:1].upper() == "X":
+            continue
+        words = line.split("$")[0].split()
+        try:
+            params = dict(w.split("=") for w in words if "=" in w)
+            nodes = [w for w in words[1:] if "=" not in w]
+            model = nodes.pop()
+            instances[words[0]] = {"nodes": nodes, "model": model,
+                                   "w": float(params.get("w", 0)), "l": float(params.get("l", 0)),
+                                   "m": int(params.get("m", 1))}
+        except (ValueError, IndexError):
+            raise LayoutError(f"cannot read line {number} of {netlist.name}: {line.strip()}") from None
+    return instances
+
+
 def snap(value):
     return round(value / 0.005) * 0.005
 

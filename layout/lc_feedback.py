@@ -6,7 +6,7 @@ import gdstk
 
 from drawing import (CAP_EXT, CAPM, DIFF, GATE_CONTACT, HEAD, ISLAND_GAP, LI, MET2_LABEL, MET2_PIN, MET3, MET4,
                      PLATE_SPACE, POLY, RES_CLEAR, SD, STRIP_GAP, STRIP_W, TAP_GAP, TAP_W, TRACK_W, VIA3, Canvas,
-                     LayoutError, channel_uses, island_nets, net_order, place_spines, render, snap, stack_rows,
+                     LayoutError, read_instances, channel_uses, island_nets, net_order, place_spines, render, snap, stack_rows,
                      stub_slots)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -68,28 +68,6 @@ NET_ORDER = ["vss", "vdd", "reset", "reset_fine", "resetb", "fineb", "closed", "
 
 order = net_order(NET_ORDER)
 canvas = Canvas(CELL)
-
-
-# netlist
-def read_netlist():
-    if not NETLIST.exists():
-        sys.exit(f"lc_feedback.py: no netlist at {NETLIST}")
-    instances = {}
-    text = NETLIST.read_text().replace("\n+", " ")
-    for line in text.splitlines():
-        if not line[:1].upper() == "X":
-            continue
-        words = line.split("$")[0].split()
-        try:
-            params = dict(w.split("=") for w in words if "=" in w)
-            nodes = [w for w in words[1:] if "=" not in w]
-            model = nodes.pop()
-            instances[words[0]] = {"nodes": nodes, "model": model,
-                                   "w": float(params.get("w", 0)), "l": float(params.get("l", 0)),
-                                   "m": int(params.get("m", 1))}
-        except (ValueError, IndexError):
-            sys.exit(f"lc_feedback.py: cannot read this line of {NETLIST.name}: {line}")
-    return instances
 
 
 def check_sizes(instances):
@@ -260,7 +238,7 @@ def check_matching(gates, sides):
 
 
 def main():
-    instances = read_netlist()
+    instances = read_instances(NETLIST)
     check_sizes(instances)
     print(f"lc_feedback.py: {len(DEVICES)} transistors, 1 capacitor, "
           f"{len(RESISTORS)} resistors in {len(RESISTORS) * PIECES} pieces, {len(ROWS)} rows")

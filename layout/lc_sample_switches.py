@@ -5,7 +5,7 @@ from pathlib import Path
 import gdstk
 
 from drawing import (CAPM, MET2, MET3, MET4, MET4_LABEL, MET4_PIN, PLATE_SPACE, RES_CLEAR, RES_PITCH, SD,
-                     TRACK_W, VIA3, Canvas, LayoutError, channel_uses, net_order, place_spines, plan_row,
+                     TRACK_W, VIA3, Canvas, LayoutError, read_instances, channel_uses, net_order, place_spines, plan_row,
                      plate_slots, render, size_problems, stack_rows, stub_slots)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -99,28 +99,6 @@ gate_areas = []
 island_spans = {}
 
 
-# netlist
-def read_netlist():
-    if not NETLIST.is_file():
-        sys.exit(f"lc_sample_switches.py: no netlist at {NETLIST}")
-    instances = {}
-    text = NETLIST.read_text().replace("\n+", " ")
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line[:1].upper() == "X":
-            continue
-        words = line.split("$")[0].split()
-        try:
-            params = dict(w.split("=") for w in words if "=" in w)
-            nodes = [w for w in words[1:] if "=" not in w]
-            model = nodes.pop()
-            instances[words[0]] = {"nodes": nodes, "model": model,
-                                   "w": float(params.get("w", 0)), "l": float(params.get("l", 0)),
-                                   "m": int(params.get("m", 1))}
-        except (ValueError, IndexError):
-            sys.exit(f"lc_sample_switches.py: cannot read line {number} of {NETLIST.name}: {line.strip()}")
-    return instances
-
-
 def check_sizes(instances):
     problems = size_problems(instances, DEVICES, CAPACITORS, RESISTORS, ROWS)
     if problems:
@@ -194,7 +172,7 @@ def record_gates(plan, x0, y0):
 
 
 def main():
-    instances = read_netlist()
+    instances = read_instances(NETLIST)
     check_sizes(instances)
     print(f"lc_sample_switches.py: {len(DEVICES)} transistors, {len(CAPACITORS)} capacitors, "
           f"{len(RESISTORS)} resistors, {len(ROWS)} rows")
