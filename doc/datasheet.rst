@@ -65,7 +65,7 @@ mirror, the tail and the class-AB pairs matched the same way, and its compensati
 decoupling capacitors as kit MIM beside the rows, so that no upper metal or MIM lies
 over a matched device. Before it writes the GDS the script prints every matched group's
 centroid and its coverage by met3, met4 and MIM, side by side, and stops when the sides
-differ. It takes 104.1 by 103.3 um (10752 um2). ``scripts/coupling.py`` prints the
+differ. It takes 107.2 by 103.3 um (11073 um2). ``scripts/coupling.py`` prints the
 extracted capacitance of each input, and of each folding node, to every other net.
 
 The feedback network of the charge amplifier (Cf, the wide reset switch with its two

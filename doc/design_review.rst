@@ -238,8 +238,8 @@ schematic, unless a result says otherwise.
    * - L1
      - high
      - The OTA's capacitor bank covered 0.87 of inn's gate area against 0.74 of inp's, and the folding sinks 0.58 against 0.41.
-     - The bank sits beside the rows. ``layout/lc_ota.py`` prints every matched group's centroid and coverage by met3, met4 and MIM and stops when the sides differ by 0.01 um or 0.01. The n-cascodes, one finger each, are checked on coverage only.
-     - ``tests/test_layout.py``: a copy with a swapped pair of input fingers stops the script, as do capacitors over the rows; every group of the drawn OTA has coverage 0.000 on both sides. ``lucidcolumn_ota``: DRC clean, LVS match, the planted fault caught by LVS, stability_charge_amp 77.6 (fast) to 92.9 degrees.
+     - The bank sits beside the rows. ``layout/lc_ota.py`` prints every matched group's centroid and coverage by met3, met4 and MIM and stops when the sides differ by 0.01 um or 0.01. The n-cascodes are two 2 um fingers each about one axis.
+     - ``tests/test_layout.py``: a copy with a swapped pair of input fingers stops the script, as do capacitors over the rows; every group of the drawn OTA has coverage 0.000 on both sides. ``lucidcolumn_ota``: DRC clean, LVS match, the planted fault caught by LVS, stability_charge_amp 77.6 (fast) to 92.9 degrees. The n-cascodes were split after that run; with them split, ``signoff run`` on ``lucidcolumn_ota`` passes, ``settle`` at slow gives 720 and 744 ns (797 ns over seeds) and ``loop_ca`` at fast 73.0 degrees over seeds (``signoff sim``, on the commit that splits them).
    * - L2
      - medium
      - inp's straps crossed the inn and tail tracks (1.61 fF to nbias against 0.09 fF), and gatep ran beside foldn for 38.6 um (3.60 fF against 0.18 fF).

@@ -474,7 +474,7 @@ Capacitor bank over the matched rows
    0.74 of inp's, and the folding sinks 0.58 against 0.41. The bank now sits left of the
    rows, over the spines and resistors, and the script stops when a matched group's sides
    differ in centroid or in coverage by met3, met4 and MIM. The cell grew from 7346 to
-   10752 um2.
+   11073 um2.
 
 Unequal input straps
    Each inp strap crossed the inn and tail tracks and each inn strap crossed nothing, for
@@ -483,11 +483,12 @@ Unequal input straps
    farther input track, and a decoupled bias lies between the output gates and the folding
    nodes, for 0.086 against 0.080 fF and 0.11 fF.
 
-n-cascodes left side by side
-   XMNC1 and XMNC2 are one 4 um finger each, so they cannot share a centroid. In 2 um
-   fingers they shared it but took 2 ns of the charge amplifier's settling at slow when it
-   had none to spare. They are checked for equal coverage only. Their mismatch reaches the
-   input divided by the folding stage's gain.
+n-cascodes split once settling had margin
+   XMNC1 and XMNC2 were first one 4 um finger each, side by side, because 2 um fingers
+   about one axis cost the charge amplifier 2 ns of settling at slow when it had none to
+   spare. Once the bias change had given settling its margin they were split: settling at
+   slow moved from 719 to 720 ns, and the worst seed of the loop at fast from 75.3 to 73.0
+   degrees (``signoff sim``).
 
 Matching check that caught the LVS fault first
    A coverage check over the input straps stopped the script on the planted fault's seven

@@ -33,8 +33,8 @@ DEVICES = {
     "XMP2D": (25, 1, 2),
     "XMN1": (24, 6, 4),
     "XMN2": (24, 6, 4),
-    "XMNC1": (4, 0.5, 1),
-    "XMNC2": (4, 0.5, 1),
+    "XMNC1": (4, 0.5, 2),
+    "XMNC2": (4, 0.5, 2),
     "XMP3": (16, 2, 4),
     "XMP4": (16, 2, 4),
     "XMPC3": (20, 0.5, 4),
@@ -90,14 +90,13 @@ RESISTORS = {
 # rows bottom to top, islands of shared diffusion, one name per finger
 # The input pair sits right under the folding sinks and the n-channel cascodes, which keeps the
 # folding nodes short, and the two rows of class-AB devices meet in the middle. Every matched
-# group but the n-cascodes is placed about one axis, and a device whose twin cannot share its
+# group is placed about one axis, and a device whose twin cannot share its
 # diffusion is split into islands on either side of it.
 # Keep each finger in the model bin of the device that the schematic simulates, because the kit's
 # models change with the finger's W. The tail and its diode stay 8 um fingers: 4 um fingers moved
 # the diode against the other ibias mirrors and slowed the sample-and-hold's settling at slow by
-# 180 ns. The n-cascodes stay one 4 um finger each: 2 um fingers cost the charge amplifier 2 ns of
-# settling at slow, which has no margin left. Their mismatch barely reaches the input, so only
-# their coverage is checked.
+# 180 ns. The n-cascodes are the exception, two 2 um fingers each about one axis, which moved
+# settling at slow by under 2 ns.
 # A dummy D takes its neighbour's diffusion net on all three terminals, so that LVS drops it.
 ROWS = [
     [["D", "XMPT1", "XMPT2"], ["XMPB"], ["XMPT3", "XMPT4", "D"], ["XMPR1", "XMPR1"], ["XMPR2"], ["XMPR3", "XMPR3"]],
@@ -106,7 +105,7 @@ ROWS = [
     [["D", "XMN2", "XMN2", "XMN1", "XMN1", "D"]],
     [["D", "XMN1", "XMN1", "XMN2", "XMN2", "D"]],
     [["XMNO", "XMNO"], ["XMNOD"], ["XMNCL"], ["XMNR"], ["XMNR2"], ["XMNR3"],
-     ["XMNC1"], ["XMNC2"], ["XMNAB"], ["XMNAD", "XMNAD"], ["XMNAB"],
+     ["XMNC1"], ["XMNC2", "XMNC2"], ["XMNC1"], ["XMNAB"], ["XMNAD", "XMNAD"], ["XMNAB"],
      ["XMNCB", "XMNCB"]],
     [["XMPOA", "XMPOA", "XMPOB", "XMPOB"], ["XMPOD"], ["XMPCL"], ["XMPCB"],
      ["XMPC3", "XMPC3"], ["XMPC4", "XMPC4", "XMPC4", "XMPC4"], ["XMPC3", "XMPC3"],
@@ -115,7 +114,6 @@ ROWS = [
 ]
 
 # matched groups, two sides each
-COVERAGE_ONLY = {"n-cascodes"}
 MATCHED = {
     "input pair": {"inn": ["XMP1A", "XMP1B", "XMP1C", "XMP1D"], "inp": ["XMP2A", "XMP2B", "XMP2C", "XMP2D"]},
     "folding sinks": {"XMN1": ["XMN1"], "XMN2": ["XMN2"]},
@@ -298,7 +296,7 @@ def check_matching(plans, input_tracks):
             place = f" {x:8.3f} {y:8.3f}" if group != "input tracks" else f" {'-':>8} {'-':>8}"
             print(f"  {group:<14} {side:<6}{place}" + "".join(f" {f:6.3f}" for f in fractions))
         (left, (x0, y0, f0)), (right, (x1, y1, f1)) = figures.items()
-        if group not in COVERAGE_ONLY | {"input tracks"} and max(abs(x1 - x0), abs(y1 - y0)) > CENTROID_TOLERANCE:
+        if group != "input tracks" and max(abs(x1 - x0), abs(y1 - y0)) > CENTROID_TOLERANCE:
             problems.append(f"{group}: the centroids of {left} and {right} are {x1 - x0:+.3f} um apart in x and "
                             f"{y1 - y0:+.3f} um in y, more than {CENTROID_TOLERANCE} um")
         for name, a, b in zip(covers, f0, f1):
