@@ -10,14 +10,14 @@ class RecordError(Exception):
     pass
 
 
-def run_log(argv):
-    """Return the log named on the command line, else run.log in $SIGNOFF_DIR."""
+def run_log(argv, name="run.log"):
+    """Return the file named on the command line, else the file name in $SIGNOFF_DIR."""
     if len(argv) > 1:
         return Path(argv[1])
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        raise RecordError("no log given and SIGNOFF_DIR is not set")
-    return Path(folder) / "run.log"
+        raise RecordError(f"no {name} given and SIGNOFF_DIR is not set")
+    return Path(folder) / name
 
 
 def read_records(path, tag, fields):

@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 """Smallest saturation margin of the charge amplifier's OTA from the loop bench's operating point."""
-import os
 import sys
-from pathlib import Path
 
-from readlog import RecordError, fail
+from readlog import RecordError, fail, run_log
 
 OPERATING_POINT = "operating_point.txt"
 PREFIX = "m.xca.xota."
@@ -14,12 +12,7 @@ DUMMY_VDS_V = 1e-3
 
 def operating_point(argv):
     """The table named on the command line, else the one the loop bench wrote in $SIGNOFF_DIR."""
-    if len(argv) > 1:
-        path = Path(argv[1])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / OPERATING_POINT
-    else:
-        raise RecordError("no table given and SIGNOFF_DIR is not set")
+    path = run_log(argv, OPERATING_POINT)
     if not path.is_file():
         raise RecordError(f"{path}: no such table")
     return path.read_text(errors="replace").splitlines()
