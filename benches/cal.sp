@@ -35,10 +35,11 @@ vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
 vreset_n reset_n_source 0 pwl(0 0 {release} 0 {release+1n} {vdd})
 
 * logic and channel
-xlogic clock_source reset_n_source decision reset reset_fine row_enable sample flip autozero strobe
-+ comparator_enable trim5 trim4 trim3 trim2 trim1 trim0 half calibration_done vdd_logic 0 tb_logic
+xlogic clock_source reset_n_source decision 0 0 0 0 reset reset_fine row_enable sample flip autozero
++ strobe comparator_enable trim5 trim4 trim3 trim2 trim1 trim0 half calibration_done power_down asleep
++ vdd_logic 0 tb_logic
 xchannel vdd 0 vref column_near out reset reset_fine sample flip autozero strobe comparator_enable
-+ trim5 trim4 trim3 trim2 trim1 trim0 half decision lc_channel
++ trim5 trim4 trim3 trim2 trim1 trim0 half decision power_down lc_channel
 
 * dark pixel, left at 0 V by its leakage
 xpixel pixel column_far row_enable 0 tb_pixel

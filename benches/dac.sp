@@ -12,7 +12,7 @@ vsupply vdd 0 {vdd}
 vref vref 0 0.3
 
 * bias from the real block, other outputs parked on the supply
-xbias vdd 0 vdd vdd vdd iunit lc_bias
+xbias vdd 0 vdd vdd vdd iunit 0 lc_bias
 
 * dac on its own supply branch
 vdacsupply vdd vdddac 0

@@ -30,19 +30,25 @@ c4 far vss 500f
 .ends tb_output_line
 
 * Control logic in Icarus, clock and reset through kit buffers, phases out through kit buffers
-.subckt tb_logic clock_source reset_n_source decision reset reset_fine row_enable sample flip
-+ autozero strobe comparator_enable trim5 trim4 trim3 trim2 trim1 trim0 half calibration_done
-+ vdd vss
+.subckt tb_logic clock_source reset_n_source decision sleep_source calibrate_source average1_source
++ average0_source reset reset_fine row_enable sample flip autozero strobe comparator_enable
++ trim5 trim4 trim3 trim2 trim1 trim0 half calibration_done power_down asleep vdd vss
 xclock clock_source vss vss vdd vdd clock sky130_fd_sc_hd__buf_2
 xreset_n reset_n_source vss vss vdd vdd reset_n sky130_fd_sc_hd__buf_2
-ainputs [clock reset_n decision] [clock_d reset_n_d decision_d] to_logic
-acontrol [clock_d reset_n_d decision_d] [reset_d reset_fine_d row_enable_d sample_d flip_d
-+ autozero_d strobe_d comparator_enable_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d half_d
-+ calibration_done_d] null control
+xsleep sleep_source vss vss vdd vdd sleep sky130_fd_sc_hd__buf_2
+xcalibrate calibrate_source vss vss vdd vdd calibrate sky130_fd_sc_hd__buf_2
+xaverage1 average1_source vss vss vdd vdd average1 sky130_fd_sc_hd__buf_2
+xaverage0 average0_source vss vss vdd vdd average0 sky130_fd_sc_hd__buf_2
+ainputs [clock reset_n decision sleep calibrate average1 average0]
++ [clock_d reset_n_d decision_d sleep_d calibrate_d average1_d average0_d] to_logic
+acontrol [clock_d reset_n_d decision_d sleep_d calibrate_d average1_d average0_d]
++ [reset_d reset_fine_d row_enable_d sample_d flip_d autozero_d strobe_d comparator_enable_d
++ trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d half_d calibration_done_d power_down_d asleep_d]
++ null control
 aoutputs [reset_d reset_fine_d row_enable_d sample_d flip_d autozero_d strobe_d comparator_enable_d
-+ trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d half_d calibration_done_d]
++ trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d half_d calibration_done_d power_down_d asleep_d]
 + [reset_a reset_fine_a row_enable_a sample_a flip_a autozero_a strobe_a comparator_enable_a
-+ trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a half_a calibration_done] from_logic
++ trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a half_a calibration_done power_down_a asleep] from_logic
 xbuf_reset reset_a vss vss vdd vdd reset sky130_fd_sc_hd__buf_2
 xbuf_reset_fine reset_fine_a vss vss vdd vdd reset_fine sky130_fd_sc_hd__buf_2
 xbuf_row_enable row_enable_a vss vss vdd vdd row_enable sky130_fd_sc_hd__buf_2
@@ -58,6 +64,7 @@ xbuf_trim2 trim2_a vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_2
 xbuf_trim1 trim1_a vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_2
 xbuf_trim0 trim0_a vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_2
 xbuf_half half_a vss vss vdd vdd half sky130_fd_sc_hd__buf_2
+xbuf_power_down power_down_a vss vss vdd vdd power_down sky130_fd_sc_hd__buf_2
 .model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lc_control.vvp"]
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=0.3n t_fall=0.3n

@@ -11,7 +11,7 @@ Vrefsh vrefsh 0 dc 0.3
 Vtrim vtrim 0 dc 0.3
 
 * bias from the channel's own block, its other outputs into consumer diodes
-xbias vdd 0 ibias_ca ibias_sh ibias_comparator ibias_dac lc_bias
+xbias vdd 0 ibias_ca ibias_sh ibias_comparator ibias_dac 0 lc_bias
 xload_comparator ibias_comparator ibias_comparator vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_dac ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -10,7 +10,7 @@ Vref vref 0 dc 0.3 ac 1
 Vtrim vtrim 0 dc 0.3 ac 1
 
 * bias from the channel's own block, its other outputs into consumer diodes
-xbias vdd 0 ibias_ca ibias ibias_comparator ibias_dac lc_bias
+xbias vdd 0 ibias_ca ibias ibias_comparator ibias_dac 0 lc_bias
 xload_ca ibias_ca ibias_ca vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_comparator ibias_comparator ibias_comparator vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58

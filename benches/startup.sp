@@ -7,7 +7,7 @@ vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 vreference reference 0 0.3
 rreference reference vref 20
 
-xbias vdd 0 ca sh comparator dac lc_bias
+xbias vdd 0 ca sh comparator dac 0 lc_bias
 
 * each output into the block it feeds, through an ammeter
 vca ca ca_load 0

@@ -24,7 +24,7 @@ vreference reference 0 0.3
 rreference reference vref 20
 
 * blocks: bias, charge amplifier, sample-and-hold parked at vref
-xbias vdd 0 ibias_ca ibias_sh ibias_comparator ibias_dac lc_bias
+xbias vdd 0 ibias_ca ibias_sh ibias_comparator ibias_dac 0 lc_bias
 xcharge_amp column_near ca_out vref reset reset_fine ibias_ca vdd 0 lc_charge_amp
 xsample_hold ca_out out vref vref sample flip ibias_sh vdd 0 lc_sample_hold
 cwire_ca_out ca_out 0 20f

@@ -1,5 +1,5 @@
 * beta multiplier bias
-.subckt lc_bias vdd vss ca sh comparator dac
+.subckt lc_bias vdd vss ca sh comparator dac power_down
 
 * core mirror, 8/8 for supply rejection and matching
 XPA nref pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58

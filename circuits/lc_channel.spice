@@ -1,9 +1,9 @@
 * Readout channel
 .subckt lc_channel vdd vss vref column out reset reset_fine sample flip autozero strobe comparator_enable
-+ trim5 trim4 trim3 trim2 trim1 trim0 half decision
++ trim5 trim4 trim3 trim2 trim1 trim0 half decision power_down
 
 * bias currents
-xbias vdd vss ibias_ca ibias_sh ibias_comparator ibias_dac lc_bias
+xbias vdd vss ibias_ca ibias_sh ibias_comparator ibias_dac power_down lc_bias
 
 * charge amplifier
 xcharge_amp column ca_out vref reset reset_fine ibias_ca vdd vss lc_charge_amp

@@ -4,6 +4,9 @@ module lc_control (
     input  logic       clock,
     input  logic       reset_n,
     input  logic       decision,
+    input  logic       sleep,
+    input  logic       calibrate,
+    input  logic [1:0] average,
     output logic       reset,
     output logic       reset_fine,
     output logic       row_enable,
@@ -14,7 +17,9 @@ module lc_control (
     output logic       comparator_enable,
     output logic [5:0] trim,
     output logic       half,
-    output logic       calibration_done
+    output logic       calibration_done,
+    output logic       power_down,
+    output logic       asleep
 );
     logic [1:0] release_stages;
     logic logic_reset_n;
@@ -26,6 +31,10 @@ module lc_control (
         else release_stages <= {release_stages[0], 1'b1};
     end
     assign logic_reset_n = release_stages[1];
+
+    // not yet built: sleep and recalibration
+    assign power_down = 1'b0;
+    assign asleep = 1'b0;
 
     lc_sequencer sequencer (
         .clock, .reset_n(logic_reset_n), .reset, .reset_fine, .row_enable, .sample, .flip,

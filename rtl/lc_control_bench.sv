@@ -47,8 +47,9 @@ module lc_control_bench;
     real ca_out, out;
 
     lc_control control (
-        .clock, .reset_n, .decision, .reset, .reset_fine, .row_enable, .sample, .flip,
-        .autozero, .strobe, .comparator_enable, .trim, .half, .calibration_done
+        .clock, .reset_n, .decision, .sleep(1'b0), .calibrate(1'b0), .average(2'd0), .reset,
+        .reset_fine, .row_enable, .sample, .flip, .autozero, .strobe, .comparator_enable, .trim, .half,
+        .calibration_done, .power_down(), .asleep()
     );
 
     lc_channel channel (

@@ -137,7 +137,7 @@ def bias(used):
         "ibias_comparator": "w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "ibias_dac": "w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
     }
-    lines = ["xbias vdd 0 ibias_ca ibias_sh ibias_comparator ibias_dac lc_bias"]
+    lines = ["xbias vdd 0 ibias_ca ibias_sh ibias_comparator ibias_dac 0 lc_bias"]
     lines += [f"xload_{net[6:]} {net} {net} vdd vdd sky130_fd_pr__pfet_01v8_lvt {size}"
               for net, size in loads.items() if net not in used]
     lines += [f"cwire_{net} {net} 0 15f" for net in loads]
@@ -195,7 +195,7 @@ xbuffer_low low 0 0 vdd vdd phase_low sky130_fd_sc_hd__buf_2
 xbuffer_high high 0 0 vdd vdd phase_high sky130_fd_sc_hd__buf_2
 
 * charge amplifier in the read, its sample-and-hold load sampling
-xbias_ca vdd 0 ibias_ca ibias_ca_load ibias_ca_comparator ibias_ca_dac lc_bias
+xbias_ca vdd 0 ibias_ca ibias_ca_load ibias_ca_comparator ibias_ca_dac 0 lc_bias
 xload_ca_comparator ibias_ca_comparator ibias_ca_comparator vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_ca_dac ibias_ca_dac ibias_ca_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -209,7 +209,7 @@ rhold_ca column_near ca_out 100meg
 ilevel_ca column_near 0 dc 0
 
 * sample-and-hold in the hold, its input from the charge amplifier's level through 1 kohm
-xbias_sh vdd 0 ibias_sh_ca ibias_sh ibias_sh_comparator ibias_sh_dac lc_bias
+xbias_sh vdd 0 ibias_sh_ca ibias_sh ibias_sh_comparator ibias_sh_dac 0 lc_bias
 xload_sh_ca ibias_sh_ca ibias_sh_ca vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_sh_comparator ibias_sh_comparator ibias_sh_comparator vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -464,7 +464,7 @@ xbuffer_comparator_enable comparator_off 0 0 vdd vdd comparator_enable sky130_fd
 vstrobe strobe_source 0 pwl(0 0 50n 0 51n {vdd:g} 100n {vdd:g} 101n 0)
 xbuffer_strobe strobe_source 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 xchannel vdd 0 vref column_near out reset reset_fine sample flip autozero strobe comparator_enable
-+ trim5 trim4 trim3 trim2 trim1 trim0 half decision lc_channel
++ trim5 trim4 trim3 trim2 trim1 trim0 half decision 0 lc_channel
 cdecision decision 0 5f
 xpixel pixel column_far row_enable 0 tb_pixel
 xcolumn column_near column_far 0 tb_column

@@ -310,7 +310,7 @@ vflip flip 0 {level['flip']}
 vmsb trim5 0 {vdd}
 vlow trim 0 0
 vhalf half 0 {vdd}
-xbias vdd 0 ibias_ca ibias_sh ibias_comparator ibias_dac lc_bias
+xbias vdd 0 ibias_ca ibias_sh ibias_comparator ibias_dac 0 lc_bias
 xload_comparator ibias_comparator ibias_comparator vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtrim_dac vref vtrim trim5 trim trim trim trim trim half ibias_dac vdd 0 lc_trim_dac
@@ -399,7 +399,7 @@ vreference vref 0 0.3
 vinput in 0 dc 0.8 ac 1
 vsample sample 0 {vdd}
 vflip flip 0 0
-xbias vdd 0 ibias_ca ibias_sh ibias_comparator ibias_dac lc_bias
+xbias vdd 0 ibias_ca ibias_sh ibias_comparator ibias_dac 0 lc_bias
 xload_ca ibias_ca ibias_ca vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_comparator ibias_comparator ibias_comparator vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
