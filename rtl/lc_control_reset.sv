@@ -3,27 +3,32 @@
 module lc_control_reset;
     localparam real Period = 100.0;
     localparam int ResetCycles = 5;
-    localparam int ReleasedCycles = 130;
-    localparam int Outputs = 16;
+    localparam int Outputs = 18;
+    localparam int CalibrateCycle = 100;
+    localparam int SleepCycle = 100;
+    localparam int AsleepCycles = 20;
+    localparam int AwakeCycles = 200;
     localparam logic [5:0] Decisions = 6'b101100;
 
     logic clock = 1'b0;
     logic running = 1'b0;
     logic reset_n;
     logic decision;
+    logic sleep, calibrate;
+    logic [1:0] average;
     logic reset, reset_fine, row_enable, sample, flip, autozero, strobe, comparator_enable;
     logic [5:0] trim;
-    logic half, calibration_done;
+    logic half, calibration_done, power_down, asleep;
 
     lc_control control (
-        .clock, .reset_n, .decision, .sleep(1'b0), .calibrate(1'b0), .average(2'd0), .reset,
-        .reset_fine, .row_enable, .sample, .flip, .autozero, .strobe, .comparator_enable, .trim, .half,
-        .calibration_done, .power_down(), .asleep()
+        .clock, .reset_n, .decision, .sleep, .calibrate, .average, .reset, .reset_fine, .row_enable,
+        .sample, .flip, .autozero, .strobe, .comparator_enable, .trim, .half, .calibration_done,
+        .power_down, .asleep
     );
 
     logic [Outputs-1:0] outputs;
     assign outputs = {reset, reset_fine, row_enable, sample, flip, autozero, strobe,
-                      comparator_enable, trim, half, calibration_done};
+                      comparator_enable, trim, half, calibration_done, power_down, asleep};
 
     logic [Outputs-1:0] unknown = '0;
     logic checking = 1'b0;
@@ -31,17 +36,19 @@ module lc_control_reset;
 
     function automatic string bit_name(input int i);
         case (i)
-            15: return "reset";
-            14: return "reset_fine";
-            13: return "row_enable";
-            12: return "sample";
-            11: return "flip";
-            10: return "autozero";
-            9: return "strobe";
-            8: return "comparator_enable";
-            1: return "half";
-            0: return "calibration_done";
-            default: return $sformatf("trim[%0d]", i - 2);
+            17: return "reset";
+            16: return "reset_fine";
+            15: return "row_enable";
+            14: return "sample";
+            13: return "flip";
+            12: return "autozero";
+            11: return "strobe";
+            10: return "comparator_enable";
+            3: return "half";
+            2: return "calibration_done";
+            1: return "power_down";
+            0: return "asleep";
+            default: return $sformatf("trim[%0d]", i - 4);
         endcase
     endfunction
 
@@ -78,16 +85,31 @@ module lc_control_reset;
         checking = 1'b1;
         #1 check("1 ns after reset_n fell, clock stopped");
 
-        // Clock the logic in reset, then release it between edges
+        // Clock the logic in reset with sleep, calibrate and average still unknown, then
+        // drive them and release reset_n between edges
         running = 1'b1;
+        repeat (ResetCycles) @(posedge clock);
+        {sleep, calibrate, average} = '0;
         repeat (ResetCycles) @(posedge clock);
         #(Period / 4.0) reset_n = 1'b1;
         $display("reset test: released at %0.1f ns", $realtime);
-        repeat (ReleasedCycles) @(posedge clock);
+
+        // Ask for a recalibration on four reads after the start-up calibration has passed a
+        // boundary, and for sleep in the recalibration, then wake
+        repeat (CalibrateCycle) @(posedge clock);
+        #(Period / 4.0) {calibrate, average} = 3'b101;
+        repeat (3) @(posedge clock);
+        #(Period / 4.0) calibrate = 1'b0;
+        repeat (SleepCycle) @(posedge clock);
+        #(Period / 4.0) sleep = 1'b1;
+        wait (asleep === 1'b1);
+        repeat (AsleepCycles) @(posedge clock);
+        #(Period / 4.0) sleep = 1'b0;
+        repeat (AwakeCycles) @(posedge clock);
         #(Period / 2.0);
 
-        $display("reset test: %0d strobes answered, calibration_done %b, trim %0d", strobes,
-                 calibration_done, trim);
+        $display("reset test: %0d strobes answered, calibration_done %b, trim %0d half %b, asleep %b",
+                 strobes, calibration_done, trim, half, asleep);
         $display("unknown_outputs = %0d", $countones(unknown));
         $finish;
     end
