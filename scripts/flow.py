@@ -3,6 +3,7 @@
 import os
 import re
 import shutil
+import statistics
 import subprocess
 import sys
 import time
@@ -21,6 +22,16 @@ TIMING_SECONDS = 300
 CORNERS = {"slow": "max", "fast": "min"}
 RCX_RULES = "sky130A/libs.tech/openlane/rules.openrcx.sky130A.{}.calibre"
 
+# Derate cell delays 5% each way. The kit's fast view stops short of the top of the
+# supply, so the fast corner's early cell derate also takes the cells' extra speed there.
+DERATE = 0.05
+TOP_SUPPLY_V = 1.98
+
+CELL = re.compile(r'^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)\s*\{', re.M)
+DELAY_TABLE = re.compile(r'\b(cell_rise|cell_fall)\s*\([^)]*\)\s*\{(.*?)\}', re.S)
+VALUES = re.compile(r'\bvalues\s*\((.*?)\)\s*;', re.S)
+NOMINAL_VOLTAGE = re.compile(r'^\s*nom_voltage\s*:\s*([-+0-9.eE]+)\s*;', re.M)
+NUMBER = re.compile(r'^-?\d+(\.\d*)?([eE][-+]?\d+)?$')
 SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
 PATH_TYPE = re.compile(r"^Path Type: (max|min)\s*$")
 ROUTER_SUMMARY = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
@@ -98,6 +109,86 @@ def worst(values):
     return min(values)
 
 
+# cell speed at the top of the supply
+
+def liberty_voltage(text):
+    """The nominal supply of a Liberty view."""
+    found = NOMINAL_VOLTAGE.findall(text)
+    if len(found) != 1:
+        raise FlowError(f"Liberty view gives nom_voltage {len(found)} times, not once")
+    return float(found[0])
+
+
+def liberty_cells(text):
+    """Each cell's text in a Liberty view, by name."""
+    starts = [(match.start(), match.group(1)) for match in CELL.finditer(text)]
+    cells = {}
+    for (start, name), (end, _) in zip(starts, starts[1:] + [(len(text), None)]):
+        if name in cells:
+            raise FlowError(f"Liberty view has cell {name} twice")
+        cells[name] = text[start:end]
+    return cells
+
+
+def delay_values(cells, cell, required=True):
+    """Every entry of a cell's cell_rise and cell_fall tables, in file order; None for a
+    cell that the view leaves out when it is not required."""
+    if cell not in cells:
+        if required:
+            raise FlowError(f"Liberty view has no cell {cell}")
+        return None
+    values = []
+    for table in DELAY_TABLE.finditer(cells[cell]):
+        found = VALUES.search(table.group(2))
+        if not found:
+            raise FlowError(f"a {table.group(1)} table of {cell} has no values")
+        for item in re.split(r'[",\\\s]+', found.group(1)):
+            if not item:
+                continue
+            if not NUMBER.match(item):
+                raise FlowError(f"a {table.group(1)} table of {cell} holds '{item[:20]}'")
+            values.append(float(item))
+    return values
+
+
+def cell_speedup(lower, upper, lower_v, upper_v, target_v):
+    """Fraction by which a cell's delays fall from the upper view's supply to target_v,
+    extrapolated in a straight line from the lower view: the median over the table
+    entries, since entries near zero delay give wild ratios."""
+    if len(lower) != len(upper) or not upper:
+        raise FlowError(f"the two views give {len(lower)} and {len(upper)} delay entries")
+    if not lower_v < upper_v <= target_v:
+        raise FlowError(f"cannot extrapolate from {lower_v} and {upper_v} V to {target_v} V")
+    ratios = [(low / high - 1) * (target_v - upper_v) / (upper_v - lower_v)
+              for low, high in zip(lower, upper) if low > 0 and high > 0]
+    if not ratios:
+        raise FlowError("no positive delay to compare")
+    return statistics.median(ratios)
+
+
+def netlist_cells(text, prefix):
+    """Names of the library's cells that a Verilog netlist instantiates."""
+    cells = set(re.findall(rf'^\s*({re.escape(prefix)}\w+)\s+[\\\w]', text, re.M))
+    if not cells:
+        raise FlowError(f"netlist instantiates no {prefix} cell")
+    return cells
+
+
+def supply_speedup(lower_text, upper_text, cells, target_v):
+    """Largest speed-up at target_v over the cells that have delay tables, and its cell.
+    Physical cells (taps, fill) are not in the timing views and are passed over."""
+    lower_v, upper_v = liberty_voltage(lower_text), liberty_voltage(upper_text)
+    lower_cells, upper_cells = liberty_cells(lower_text), liberty_cells(upper_text)
+    found = []
+    for cell in sorted(cells):
+        upper = delay_values(upper_cells, cell, required=False)
+        if upper:
+            found.append((cell_speedup(delay_values(lower_cells, cell), upper, lower_v, upper_v, target_v), cell))
+    if not found:
+        raise FlowError("no cell of the netlist has delay tables")
+    return max(found)
+
+
 def setup_problems(text):
     """check_setup's findings, one a line; a clean design gives none."""
     return [line.strip() for line in text.splitlines() if line.strip()]
@@ -171,7 +262,7 @@ def run_logged(command, log, cwd, seconds, what, env=None):
 
 def flow_tools(flow_home, work_home, cwd):
     names = ("OPENROAD_EXE", "YOSYS_EXE", "KLAYOUT_CMD", "SLOW_LIB_FILES", "FAST_LIB_FILES",
-             "RESULTS_DIR", "REPORTS_DIR", "LOG_DIR")
+             "FAST_LOW_SUPPLY_LIB", "RESULTS_DIR", "REPORTS_DIR", "LOG_DIR")
     command = make_command(flow_home, work_home, *(f"print-{name}" for name in names))
     result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=120)
     if result.returncode != 0:
@@ -186,10 +277,29 @@ def flow_tools(flow_home, work_home, cwd):
         libraries = values[f"{corner.upper()}_LIB_FILES"].split()
         if len(libraries) != 1 or not Path(libraries[0]).is_file():
             raise FlowError(f"{corner.upper()}_LIB_FILES names no single Liberty file")
+    if not Path(values["FAST_LOW_SUPPLY_LIB"]).is_file():
+        raise FlowError("FAST_LOW_SUPPLY_LIB names no Liberty file")
     return values
 
 
-def time_corner(values, pdk_root, corner, folder):
+def early_cell_derates(values):
+    """Early cell derate of each corner: 5% below one, and at the fast corner lower still by
+    the speed-up that the routed netlist's cells gain from the fast view's supply to the
+    top of the range."""
+    netlist = read_report(Path(values["RESULTS_DIR"]) / "6_final.v")
+    cells = netlist_cells(netlist, "sky130_fd_sc_hd__")
+    upper_text = read_report(values["FAST_LIB_FILES"])
+    lower_text = read_report(values["FAST_LOW_SUPPLY_LIB"])
+    speedup, cell = supply_speedup(lower_text, upper_text, cells, TOP_SUPPLY_V)
+    derates = {"slow": 1 - DERATE, "fast": (1 - DERATE) * (1 - max(speedup, 0.0))}
+    print(f"flow: the fast view stops at {liberty_voltage(upper_text):g} V; extrapolated from its "
+          f"{liberty_voltage(lower_text):g} V view, the routed cells are up to {100 * speedup:.2f}% faster at "
+          f"{TOP_SUPPLY_V:g} V ({cell}), so the fast corner is timed with an early cell derate of "
+          f"{derates['fast']:.4f} in place of {1 - DERATE:.2f}", flush=True)
+    return derates
+
+
+def time_corner(values, pdk_root, corner, folder, early_cell_derate):
     """Worst setup and hold slack of the final database at one corner."""
     library = values[f"{corner.upper()}_LIB_FILES"]
     rules = pdk_root / RCX_RULES.format(CORNERS[corner])
@@ -200,7 +310,7 @@ def time_corner(values, pdk_root, corner, folder):
     folder.mkdir(parents=True)
     env = dict(os.environ, TIMING_ODB=str(Path(values["RESULTS_DIR"]) / "6_final.odb"),
                TIMING_LIB=library, TIMING_SDC=str(SDC), TIMING_RCX_RULES=str(rules),
-               TIMING_REPORTS=str(folder))
+               TIMING_REPORTS=str(folder), TIMING_EARLY_CELL_DERATE=f"{early_cell_derate:.6f}")
     command = [values["OPENROAD_EXE"], "-no_init", "-exit", "-threads", "1", str(TIMING_SCRIPT)]
     seconds = run_logged(command, folder / "openroad.log", folder, TIMING_SECONDS, f"timing at {corner}", env)
     missed = setup_problems(read_report(folder / "unannotated.rpt"))
@@ -211,8 +321,8 @@ def time_corner(values, pdk_root, corner, folder):
         raise FlowError(f"check_setup at {corner} is not clean: {problems[0]}")
     setup = worst(slacks(read_report(folder / "setup.rpt"), "max"))
     hold = worst(slacks(read_report(folder / "hold.rpt"), "min"))
-    print(f"flow: {corner} corner timed in {seconds:.0f} s with {Path(library).name} and "
-          f"{CORNERS[corner]} RC", flush=True)
+    print(f"flow: {corner} corner timed in {seconds:.0f} s with {Path(library).name}, "
+          f"{CORNERS[corner]} RC and an early cell derate of {early_cell_derate:.4f}", flush=True)
     return setup, hold
 
 
@@ -242,7 +352,9 @@ def main():
             raise FlowError(f"DRC report lists {violations} violations where the router's log gives {summary}")
 
         # Time each corner in its own session
-        results = {corner: time_corner(values, pdk_root, corner, work / "timing" / corner) for corner in CORNERS}
+        derates = early_cell_derates(values)
+        results = {corner: time_corner(values, pdk_root, corner, work / "timing" / corner, derates[corner])
+                   for corner in CORNERS}
     except FlowError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

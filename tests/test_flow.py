@@ -10,8 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "flow"
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from flow import (FlowError, make_variables, read_report, route_violations, router_summary,  # noqa: E402
-                  setup_problems, slacks, worst)
+from flow import (FlowError, cell_speedup, liberty_voltage, make_variables, netlist_cells,  # noqa: E402
+                  read_report, route_violations, router_summary, setup_problems, slacks, supply_speedup,
+                  worst)
 
 
 def case(name):
@@ -174,3 +175,97 @@ def test_flow_that_does_not_load_fails(tmp_path):
     result = run_flow(tmp_path)
     assert result.returncode == 1
     assert result.stderr.strip().splitlines()[-1].startswith("error: the flow's configuration does not load")
+
+
+# cells' speed at the top of the supply
+
+def liberty(volts, cells):
+    """A Liberty view with one two-by-two cell_rise and cell_fall table for each cell."""
+    lines = [f'library ("test_{volts:g}") {{', f"    nom_voltage : {volts:.10f};"]
+    for name, delays in cells:
+        lines += [f'    cell ("{name}") {{', '        pin ("Y") {', "            timing () {"]
+        for table in ("cell_rise", "cell_fall"):
+            lines += [f'                {table} ("del_1_2_2") {{', '                    index_1("0.01, 0.1");',
+                      '                    index_2("0.001, 0.01");',
+                      f'                    values("{delays[0]:.10f}, {delays[1]:.10f}", \\',
+                      f'                        "{delays[2]:.10f}, {delays[3]:.10f}");', "                }"]
+        lines += ["            }", "        }", "    }"]
+    return "\n".join(lines + ["}"]) + "\n"
+
+
+FAST = [0.02, 0.04, 0.1, 0.2]
+
+
+def slower(delays, factor):
+    return [delay * factor for delay in delays]
+
+
+def test_speedup_extrapolates_in_a_straight_line():
+    # 19% slower at 1.76 V than at 1.95 V gives 3% from 1.95 to 1.98 V
+    assert cell_speedup(slower(FAST, 1.19), FAST, 1.76, 1.95, 1.98) == pytest.approx(0.03)
+    assert cell_speedup(FAST, FAST, 1.76, 1.95, 1.98) == pytest.approx(0.0)
+
+
+def test_speedup_takes_the_median_over_entries():
+    # one entry near zero delay is wild and does not move the median
+    lower = slower(FAST, 1.19) + [0.5e-3]
+    assert cell_speedup(lower, FAST + [1e-6], 1.76, 1.95, 1.98) == pytest.approx(0.03)
+
+
+@pytest.mark.parametrize("lower, upper, volts", [
+    (FAST[:3], FAST, (1.76, 1.95, 1.98)),
+    ([], [], (1.76, 1.95, 1.98)),
+    (FAST, FAST, (1.95, 1.76, 1.98)),
+    (FAST, FAST, (1.76, 1.95, 1.90)),
+    ([-1.0] * 4, FAST, (1.76, 1.95, 1.98)),
+])
+def test_speedup_refuses_what_it_cannot_compare(lower, upper, volts):
+    with pytest.raises(FlowError):
+        cell_speedup(lower, upper, *volts)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_supply_speedup_picks_the_fastest_gain_in_both_orders(order):
+    cells = [("lib__inv_1", 1.19), ("lib__dly_1", 1.38)][::order]
+    lower = liberty(1.76, [(name, slower(FAST, factor)) for name, factor in cells])
+    upper = liberty(1.95, [(name, FAST) for name, _ in cells])
+    speedup, cell = supply_speedup(lower, upper, {"lib__inv_1", "lib__dly_1", "lib__tap_1"}, 1.98)
+    assert cell == "lib__dly_1" and speedup == pytest.approx(0.06)
+
+
+def test_supply_speedup_of_the_netlist_cells_only():
+    lower = liberty(1.76, [("lib__inv_1", slower(FAST, 1.19)), ("lib__dly_1", slower(FAST, 1.38))])
+    upper = liberty(1.95, [("lib__inv_1", FAST), ("lib__dly_1", FAST)])
+    assert supply_speedup(lower, upper, {"lib__inv_1"}, 1.98) == (pytest.approx(0.03), "lib__inv_1")
+
+
+def test_supply_speedup_refuses_a_cell_missing_from_the_lower_view():
+    lower = liberty(1.76, [("lib__inv_1", slower(FAST, 1.19))])
+    upper = liberty(1.95, [("lib__inv_1", FAST), ("lib__dly_1", FAST)])
+    with pytest.raises(FlowError, match="lib__dly_1"):
+        supply_speedup(lower, upper, {"lib__inv_1", "lib__dly_1"}, 1.98)
+
+
+def test_supply_speedup_refuses_garbled_tables_and_voltages():
+    lower = liberty(1.76, [("lib__inv_1", slower(FAST, 1.19))])
+    upper = liberty(1.95, [("lib__inv_1", FAST)])
+    with pytest.raises(FlowError, match="holds"):
+        supply_speedup(lower.replace("0.0238000000", "0.02x8"), upper, {"lib__inv_1"}, 1.98)
+    with pytest.raises(FlowError, match="nom_voltage"):
+        supply_speedup(lower.replace("nom_voltage", "voltage"), upper, {"lib__inv_1"}, 1.98)
+    with pytest.raises(FlowError, match="twice"):
+        supply_speedup(lower, liberty(1.95, [("lib__inv_1", FAST)] * 2), {"lib__inv_1"}, 1.98)
+    with pytest.raises(FlowError, match="no cell of the netlist"):
+        supply_speedup(lower, upper, {"lib__tap_1"}, 1.98)
+
+
+def test_liberty_voltage():
+    assert liberty_voltage(liberty(1.95, [])) == pytest.approx(1.95)
+
+
+def test_netlist_cells():
+    text = ("module lc_control (clock);\n  sky130_fd_sc_hd__inv_2 _12_ (.A(x), .Y(y));\n"
+            "  sky130_fd_sc_hd__dfrtp_1 \\trim[1]$_DFF_ (.CLK(clock));\n  sky130_fd_sc_hd__inv_2 _13_ (.A(y));\n")
+    assert netlist_cells(text, "sky130_fd_sc_hd__") == {"sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__dfrtp_1"}
+    with pytest.raises(FlowError):
+        netlist_cells("module lc_control (clock);\nendmodule\n", "sky130_fd_sc_hd__")

@@ -1,7 +1,7 @@
 # Sign-off timing at one corner
 
 # Check the settings
-foreach name {TIMING_ODB TIMING_LIB TIMING_SDC TIMING_RCX_RULES TIMING_REPORTS} {
+foreach name {TIMING_ODB TIMING_LIB TIMING_SDC TIMING_RCX_RULES TIMING_REPORTS TIMING_EARLY_CELL_DERATE} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         puts stderr "timing.tcl: $name is not set"
         exit 1
@@ -21,8 +21,8 @@ extract_parasitics -ext_model_file $::env(TIMING_RCX_RULES)
 write_spef $reports/extracted.spef
 read_spef $reports/extracted.spef
 
-# Derate cell and net delays 5% each way
-set_timing_derate -early -cell_delay 0.95
+# Derate net delays 5% each way, and cell delays 5% late and by this corner's early derate
+set_timing_derate -early -cell_delay $::env(TIMING_EARLY_CELL_DERATE)
 set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -cell_delay 1.05
 set_timing_derate -late -net_delay 1.05
