@@ -40,7 +40,9 @@ module lc_control (
     assign logic_reset_n = release_stages[1];
 
     // Bring sleep and calibrate in through two registers each. A calibrate pulse is kept
-    // as a request from its rising edge until a read boundary takes it.
+    // as a request from its rising edge until a read boundary takes it, so it must span
+    // two edges of the running clock, and one pulse asks for one recalibration however
+    // long it stays high.
     always_ff @(posedge clock or negedge logic_reset_n) begin
         if (!logic_reset_n) begin
             sleep_stages     <= '0;

@@ -86,7 +86,10 @@ module lc_sequencer (
     assign taken = boundary && calibrate;
 
     // Advance mode and cycle. A calibration request goes before sleep, so a recalibration
-    // asked for with the LEDs off runs before the channel sleeps.
+    // asked for with the LEDs off runs before the channel sleeps. A wake always runs to
+    // its end and into one whole read, and sleep raised again during the wake is taken at
+    // that read's end. asleep stays high through the wake, so the system must see it fall
+    // before it stops the clock again.
     always_comb begin
         next_mode      = mode;
         next_cycle     = cycle + 7'd1;
