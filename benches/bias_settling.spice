@@ -1,17 +1,8 @@
-* Bias settling after the supply crosses 90%: the last excursion of any output current beyond 2%
+* Bias settling from tstart: the last excursion of any output current beyond 2% of its final value
 .control
-let ramp = v(rampvalue)[0]
-let tend = ramp + 39e-6
-meas tran vfinal find v(vdd) at=$&tend
-let v90 = 0.9 * vfinal
-* A supply present from the start crosses 90% at once.
-let t90 = 0
-if ramp > 0
-  meas tran t90 when v(vdd)=$&v90 rise=1
-end
 
 * find the last excursion of each output beyond 2%
-let tlast = t90
+let tlast = tstart
 let started = 1
 foreach out vca vsh vcomparator vdac
   meas tran ifinal find i($out) at=$&tend
@@ -32,11 +23,12 @@ echo "supply current: $&isupply A"
 * show the start-up injection is off at the end
 meas tran vkick find v(xbias.kick) at=$&tend
 echo "start-up gate: $&vkick V"
-* An output still near zero means the bias never started: charge the whole time observed.
+* An output still near zero means the bias never started: charge the whole time observed,
+* which every deck keeps above the 20 us limit.
 if started eq 0
   echo "startup: an output carries under 0.3 uA at the end, the bias did not start"
   let tlast = tend
 end
-let startup = (tlast - t90) * 1e6
+let startup = (tlast - tstart) * 1e6
 echo "startup_us = $&startup"
 .endc

@@ -22,13 +22,19 @@ vramp rampvalue 0 {ramp}
 * follow the ramp, coarse once the supply is flat
 * Use gear integration: trapezoidal steps ring point to point on the load currents once the
 * step grows to its maximum, by up to 4% after the bias has settled.
-.options method=gear
-.tran {ramp/500} {ramp+40u} 0 {max(ramp/500, 20n)}
+.options method=gear klu
+.tran {ramp/500} {ramp+23u} 0 {max(ramp/500, 20n)}
 .save v(vdd) v(rampvalue) v(xbias.kick) i(vca) i(vsh) i(vcomparator) i(vdac) i(vsupply)
 
 .control
 set num_threads=1
 run
+
+* measure from the supply crossing 90% of its final value
+let tend = v(rampvalue)[0] + 22e-6
+meas tran vfinal find v(vdd) at=$&tend
+let v90 = 0.9 * vfinal
+meas tran tstart when v(vdd)=$&v90 rise=1
 .endc
 .include bias_settling.spice
 .end

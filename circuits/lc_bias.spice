@@ -30,7 +30,9 @@ XPK3 kick nref kmid2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd
 XNK kick nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start-up injection, pulls the pmos gate down only while kick is high
-XNS pcore kick vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS pcore kick inject vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* series switch, opens the injection in power-down, regular for low leakage and twice XNS's width
+XNSS inject power_down_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascode gate, 0.25 uA into two long diodes in series
 XPC ncas pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -85,6 +87,35 @@ XMDA00 ddac nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=
 XMDA01 ddac nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCDA dac ncas ddac vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* power-down
+* Clamp the core at zero current and open the start-up injection, since an armed start-up
+* held against the clamped core would carry about 100 uA. Every switch that is off in normal
+* operation is regular and 1 um long, so that its leakage at ff, 85 C moves no bias current.
+
+* complement of power_down, minimum inverter on a static load
+XPDN power_down_b power_down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* minimum inverter, regular for low leakage in sleep
+XPDP power_down_b power_down vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* reference diode to vss, so the core mirrors and every output sink turn off
+XOFFNREF nref power_down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* cascode gate to vss, so every cascode turns off
+XOFFNCAS ncas power_down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* core pmos gate to vdd, so XPA, XPB and XPC turn off
+XOFFPCORE pcore power_down_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Pull every output to vdd as well. The bias diodes they feed (each OTA's diode, the DAC's
+* iunit with about 12 pF, the comparator's diode) then turn off at once instead of decaying
+* through their own subthreshold current for much of the sleep, and every sleep leaves the
+* same state to wake from.
+* pulls the OTA's 1 pF of decoupling to within 50 mV of vdd in 0.26 us at slow
+XOFFCA ca power_down_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pulls the OTA's 1 pF of decoupling to within 50 mV of vdd in 0.26 us at slow
+XOFFSH sh power_down_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* minimum width, the comparator's diode is small
+XOFFCO comparator power_down_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pulls the DAC's 12 pF to within 50 mV of vdd in 0.58 us at slow, well inside any sleep
+XOFFDA dac power_down_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * wire estimates, a block of about 60 x 60 um
 CWNREF nref vss 10f
 CWPCORE pcore vss 3f
@@ -99,4 +130,7 @@ CWDCA dca vss 3f
 CWDSH dsh vss 3f
 CWDCOMPARATOR dcomparator vss 2f
 CWDDAC ddac vss 1f
+CWPOWERDOWN power_down vss 2f
+CWPOWERDOWNB power_down_b vss 3f
+CWINJECT inject vss 0.5f
 .ends
