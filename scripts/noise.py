@@ -433,45 +433,58 @@ def output_terms(feedback_cap, pixel_cap, sampling_cap, pixel_flush_v, column_ch
     return terms, math.sqrt(sum(volts ** 2 for volts in terms.values()))
 
 
+def estimate(settings):
+    """Capacitances, frozen levels and output terms of a read at the corner of settings."""
+    # Measure the capacitances
+    feedback_cap, reset_gain = charge_gains(settings)
+    pixel_cap = pixel_capacitance(settings)
+    sampling_cap = sampling_capacitance(settings)
+    print(f"noise: Cf {feedback_cap * 1e15:.1f} fF, Cpd {pixel_cap * 1e15:.1f} fF, "
+          f"Cs {sampling_cap * 1e15:.1f} fF, reset-level gain (Ccol + Cin)/Cf {reset_gain:.2f}",
+          flush=True)
+    check_capacitances(feedback_cap, pixel_cap, sampling_cap, reset_gain)
+
+    # Estimate each frozen level
+    chain = ["column_near", "ca_out", "out"]
+    found = dict(
+        pixel_flush_v=voltage_rms(*state_noise(settings, "flush_end", "pixel", chain + ["pixel"]),
+                                  "pixel voltage at the end of the flush"),
+        column_charge=charge_rms(*state_noise(settings, "fine_reset", "column_probe", chain),
+                                 "charge through the fine reset switch"),
+        pixel_transfer_v=voltage_rms(*state_noise(settings, "transfer", "pixel", chain + ["pixel"]),
+                                     "pixel voltage when the row opens"),
+        sampling_charge=charge_rms(*state_noise(settings, "sampling", "top_probe", chain),
+                                   "charge through the top-plate switch"),
+        hold_v=voltage_rms(*state_noise(settings, "hold", "out_far", chain),
+                           "far end of the output line in hold"),
+        park_charge=charge_rms(*state_noise(settings, "sampling", "top_probe", chain, probe="park"),
+                               "charge into the amplifier's inverting input through the park switch"))
+    found["terms"], found["total"] = output_terms(feedback_cap, pixel_cap, sampling_cap, found["pixel_flush_v"],
+                                                  found["column_charge"], found["pixel_transfer_v"],
+                                                  found["sampling_charge"], found["hold_v"], found["park_charge"])
+    return found
+
+
+def report(found):
+    print(f"noise: frozen charge, column {found['column_charge'] * 1e18:.1f} aC, "
+          f"top plate {found['sampling_charge'] * 1e18:.1f} aC, "
+          f"inverting input {found['park_charge'] * 1e18:.1f} aC; "
+          f"pixel voltage, flush {found['pixel_flush_v'] * 1e6:.1f} uV, "
+          f"transfer {found['pixel_transfer_v'] * 1e6:.1f} uV")
+    for name, volts in found["terms"].items():
+        print(f"noise: {name}: {volts * 1e6:.1f} uV rms")
+
+
 def main():
     try:
         settings = environment()
         print(f"noise: {settings['temp']:g} C, {settings['vdd']:g} V", flush=True)
-
-        # Measure the capacitances
-        feedback_cap, reset_gain = charge_gains(settings)
-        pixel_cap = pixel_capacitance(settings)
-        sampling_cap = sampling_capacitance(settings)
-        print(f"noise: Cf {feedback_cap * 1e15:.1f} fF, Cpd {pixel_cap * 1e15:.1f} fF, "
-              f"Cs {sampling_cap * 1e15:.1f} fF, reset-level gain (Ccol + Cin)/Cf {reset_gain:.2f}",
-              flush=True)
-        check_capacitances(feedback_cap, pixel_cap, sampling_cap, reset_gain)
-
-        # Estimate each frozen level
-        chain = ["column_near", "ca_out", "out"]
-        pixel_flush_v = voltage_rms(*state_noise(settings, "flush_end", "pixel", chain + ["pixel"]),
-                                    "pixel voltage at the end of the flush")
-        column_charge = charge_rms(*state_noise(settings, "fine_reset", "column_probe", chain),
-                                   "charge through the fine reset switch")
-        pixel_transfer_v = voltage_rms(*state_noise(settings, "transfer", "pixel", chain + ["pixel"]),
-                                       "pixel voltage when the row opens")
-        sampling_charge = charge_rms(*state_noise(settings, "sampling", "top_probe", chain),
-                                     "charge through the top-plate switch")
-        hold_v = voltage_rms(*state_noise(settings, "hold", "out_far", chain),
-                             "far end of the output line in hold")
-        park_charge = charge_rms(*state_noise(settings, "sampling", "top_probe", chain, probe="park"),
-                                 "charge into the amplifier's inverting input through the park switch")
-        terms, total = output_terms(feedback_cap, pixel_cap, sampling_cap, pixel_flush_v,
-                                    column_charge, pixel_transfer_v, sampling_charge, hold_v, park_charge)
+        found = estimate(settings)
     except NoiseError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
-    print(f"noise: frozen charge, column {column_charge * 1e18:.1f} aC, top plate {sampling_charge * 1e18:.1f} aC, "
-          f"inverting input {park_charge * 1e18:.1f} aC; "
-          f"pixel voltage, flush {pixel_flush_v * 1e6:.1f} uV, transfer {pixel_transfer_v * 1e6:.1f} uV")
-    for name, volts in terms.items():
-        print(f"noise: {name}: {volts * 1e6:.1f} uV rms")
-    print(f"output_uv = {total * 1e6:.1f}")
+    report(found)
+    print(f"output_uv = {found['total'] * 1e6:.1f}")
 
 
 if __name__ == "__main__":
