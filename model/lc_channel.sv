@@ -14,15 +14,20 @@ module lc_channel (
     input  real        photocurrent,
     output real        ca_out,
     output real        out,
-    output logic       decision
+    output logic       decision,
+    input  logic       power_down = 1'b0
 );
     localparam int Codes = 64;
     localparam int MaxPoints = 32;
     localparam int Bisections = 60;
+    localparam int Iterations = 12;
+    localparam real Tolerance = 1.0e-12;
 
     // parameters, each from the file named by +parameters=FILE
     real vref;
     real cf;
+    real cf_coefficient;
+    real cf_level;
     real ca_offset;
     real ca_feedback;
     real ca_low;
@@ -39,17 +44,24 @@ module lc_channel (
     real pixel_leakage;
     real trim_settle_ns;
     real hold_settle_ns;
+    real wake_ns;
     int  gain_points;
     real dac_shift [Codes];
     real gain_level [MaxPoints];
     real ca_gain_db [MaxPoints];
     real sh_gain_db [MaxPoints];
 
-    localparam int Scalars = 19;
+    localparam int Scalars = 22;
     logic [Scalars-1:0] scalar_read = '0;
     logic [Codes-1:0] dac_read = '0;
     logic [MaxPoints-1:0] level_read = '0, ca_gain_read = '0, sh_gain_read = '0;
     logic ready = 1'b0;
+
+    // temporal noise, off unless +read_noise or +comparator_noise is given with +seed
+    real read_noise = 0.0;
+    real comparator_noise = 0.0;
+    integer seed = 0;
+    logic noisy = 1'b1;
 
     // state
     real pixel_charge = 0.0;
@@ -61,12 +73,26 @@ module lc_channel (
     real settled_from = 0.0;
     real settle_ns = 0.0;
     logic [6:0] held_code = '0;
+    real tracked;
+    logic last_sample = 1'b0;
+
+    // Amplifiers and comparator work only while awake, from wake_ns after power_down falls.
+    // A read whose integration on Cf began before then is spoiled.
+    logic awake = 1'b1;
+    logic spoiled = 1'b0;
+    real wakes_at = 0.0;
 
     // Read the parameters, then settle the state on the inputs present, since an input
     // event before the file was read was ignored.
     initial begin
-        read_parameters();
+        string path;
+        if (!$value$plusargs("parameters=%s", path))
+            $fatal(1, "lc_channel: no parameter file, give +parameters=FILE");
+        load_parameters(path);
+        read_noise_settings();
+        awake = power_down !== 1'b1;
         sampled = vref;
+        tracked = vref;
         ca_out = vref;
         out = vref;
         decision = 1'b0;
@@ -76,14 +102,36 @@ module lc_channel (
         update_sample_hold();
     end
 
-    // Read "name value" and "name[index] value" lines, and refuse a file that leaves one out
-    task automatic read_parameters();
-        string path, line, key, extra;
+    // Take the noise amplitudes and their seed
+    task automatic read_noise_settings();
+        logic given;
+        given = $value$plusargs("read_noise=%f", read_noise);
+        given = $value$plusargs("comparator_noise=%f", comparator_noise) || given;
+        if (read_noise < 0.0 || comparator_noise < 0.0)
+            $fatal(1, "lc_channel: noise amplitudes must not be negative");
+        if (given && !$value$plusargs("seed=%d", seed))
+            $fatal(1, "lc_channel: noise needs a seed, give +seed=N");
+    endtask
+
+    // Draw in millionths of sigma, since $dist_normal returns an integer
+    function automatic real normal(input real sigma);
+        if (sigma == 0.0 || !noisy) return 0.0;
+        return sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    endfunction
+
+    // Read "name value" and "name[index] value" lines, and refuse a file that leaves one out.
+    // A bench may call it again to go on with other parameters.
+    task automatic load_parameters(input string path);
+        string line, key, extra;
         int fd, index, fields;
         real value;
-        string seen [$];
-        if (!$value$plusargs("parameters=%s", path))
-            $fatal(1, "lc_channel: no parameter file, give +parameters=FILE");
+        string name;
+        int known;
+        scalar_read = '0;
+        dac_read = '0;
+        level_read = '0;
+        ca_gain_read = '0;
+        sh_gain_read = '0;
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "lc_channel: cannot open parameters %s", path);
         while ($fgets(line, fd)) begin
@@ -91,9 +139,7 @@ module lc_channel (
             fields = $sscanf(line, "%s %f %s", key, value, extra);
             if (fields != 2)
                 $fatal(1, "lc_channel: unparsed parameter line in %s: %s", path, line);
-            foreach (seen[i])
-                if (seen[i] == key) $fatal(1, "lc_channel: %s given twice in %s", key, path);
-            seen.push_back(key);
+            name = key;
             index = -1;
             for (int i = 0; i < key.len(); i++)
                 if (key[i] == "[") begin
@@ -103,7 +149,10 @@ module lc_channel (
                     key = key.substr(0, i - 1);
                     break;
                 end
+            // A line that sets no new read bit gives its parameter a second time.
+            known = read_count();
             set_parameter(key, index, value);
+            if (read_count() == known) $fatal(1, "lc_channel: %s given twice in %s", name, path);
         end
         $fclose(fd);
         if (!(&scalar_read) || !(&dac_read))
@@ -119,7 +168,13 @@ module lc_channel (
                 $fatal(1, "lc_channel: gain levels must rise");
         if (cf <= 0.0 || ca_feedback <= 0.0 || sh_feedback <= 0.0)
             $fatal(1, "lc_channel: cf, ca_feedback and sh_feedback must be positive");
+        if (wake_ns < 0.0)
+            $fatal(1, "lc_channel: wake_ns must not be negative");
     endtask
+
+    function automatic int read_count();
+        return $countones({scalar_read, dac_read, level_read, ca_gain_read, sh_gain_read});
+    endfunction
 
     task automatic set_parameter(input string key, input int index, input real value);
         if (index >= 0) begin
@@ -217,20 +272,34 @@ module lc_channel (
             pixel_leakage = value;
             scalar_read[18] = 1'b1;
         end
+        else if (key == "cf_coefficient") begin
+            cf_coefficient = value;
+            scalar_read[19] = 1'b1;
+        end
+        else if (key == "cf_level") begin
+            cf_level = value;
+            scalar_read[20] = 1'b1;
+        end
+        else if (key == "wake_ns") begin
+            wake_ns = value;
+            scalar_read[21] = 1'b1;
+        end
         else $fatal(1, "lc_channel: unknown parameter %s", key);
     endtask
 
-    // Open-loop gain in dB at an output level, linear between table points and flat beyond them
+    // Open-loop gain in dB at an output level, linear between table points and flat below them.
+    // Above the table the last segment goes on where it falls, toward the rail, and stays
+    // flat where it rises.
     function automatic real gain_db_at(input real level, input logic sample_hold);
         real low_db, high_db, share;
         int i;
         if (level <= gain_level[0])
             return sample_hold ? sh_gain_db[0] : ca_gain_db[0];
         for (i = 1; i < gain_points - 1 && level > gain_level[i]; i++);
-        if (level >= gain_level[i])
-            return sample_hold ? sh_gain_db[i] : ca_gain_db[i];
         low_db = sample_hold ? sh_gain_db[i - 1] : ca_gain_db[i - 1];
         high_db = sample_hold ? sh_gain_db[i] : ca_gain_db[i];
+        if (level >= gain_level[i] && high_db >= low_db)
+            return high_db;
         share = (level - gain_level[i - 1]) / (gain_level[i] - gain_level[i - 1]);
         return low_db + share * (high_db - low_db);
     endfunction
@@ -262,10 +331,18 @@ module lc_channel (
         return level < low ? low : (level > high ? high : level);
     endfunction
 
-    // Output level v with v + (1/beta) * integral of dv/A(v) from start = ideal, by bisection
+    // Output level v with v + (1/beta) * integral of dv/A(v) from start = ideal. Iterate on the
+    // input error, which converges in a few steps while A beta is large, and bisect where it
+    // does not, near the rails.
     function automatic real closed_loop(input real start, input real ideal, input real feedback,
                                         input logic sample_hold);
-        real low, high, middle;
+        real low, high, middle, level, next;
+        level = ideal;
+        for (int i = 0; i < Iterations; i++) begin
+            next = ideal - input_error(start, level, sample_hold) / feedback;
+            if ((next > level ? next - level : level - next) < Tolerance) return next;
+            level = next;
+        end
         low = ideal < start ? ideal : start;
         high = ideal < start ? start : ideal;
         repeat (Bisections) begin
@@ -276,11 +353,22 @@ module lc_channel (
         return (low + high) / 2.0;
     endfunction
 
-    // vout = vref + Vos + Q/Cf - (1/beta) * integral of dv/A(v) from the reset level
+    // Level at which Cf holds a charge from start, with Cf = cf (1 + cf_coefficient (v - cf_level)).
+    // The root is taken in the form that stays exact as the coefficient goes to zero.
+    function automatic real charged_level(input real start, input real charge);
+        real slope, ratio, root;
+        slope = 1.0 + cf_coefficient * (start - cf_level);
+        ratio = charge / cf;
+        root = slope * slope + 2.0 * cf_coefficient * ratio;
+        return start + 2.0 * ratio / (slope + $sqrt(root > 0.0 ? root : 0.0));
+    endfunction
+
+    // vout = the level that holds Q on Cf from the reset level vref + Vos, less
+    // (1/beta) * integral of dv/A(v) from there
     function automatic real charge_amp_level(input real charge);
         real start;
         start = vref + ca_offset;
-        return clip(closed_loop(start, start + charge / cf, ca_feedback, 1'b0), ca_low, ca_high);
+        return clip(closed_loop(start, charged_level(start, charge), ca_feedback, 1'b0), ca_low, ca_high);
     endfunction
 
     function automatic real trim_shift(input logic [5:0] code, input logic half_on);
@@ -319,22 +407,32 @@ module lc_channel (
             cf_charge += pixel_charge;
             pixel_charge = 0.0;
         end
-        ca_out = reset ? vref + ca_offset : charge_amp_level(cf_charge);
+        if (!awake) begin
+            cf_charge = 0.0;
+            spoiled = 1'b1;
+        end
+        else if (reset) spoiled = 1'b0;
+        ca_out = !awake ? 0.0 : reset ? vref + ca_offset : charge_amp_level(cf_charge);
         {last_reset, last_fine, last_row} = {reset, reset_fine, row_enable};
     endtask
 
     always @(reset or reset_fine or row_enable or photocurrent)
         if (ready) update_charge_amp();
 
-    // Sample-and-hold onto the output line, which is cleared to vref while it neither samples nor holds
+    // Sample-and-hold onto the output line, which is cleared to vref while it neither samples nor
+    // holds. The sample is frozen with one draw of the read noise, and a spoiled read
+    // freezes the unpowered level, 0 V.
     task automatic update_sample_hold();
         real level;
-        if (sample) begin
-            sampled = ca_out;
+        if (sample)
+            tracked = ca_out;
+        else if (last_sample)
+            sampled = spoiled ? 0.0 : tracked + normal(read_noise);
+        last_sample = sample;
+        if (sample)
             level = ca_out;
-        end
         else if (flip)
-            level = held_level(sampled, trim, half);
+            level = awake ? held_level(sampled, trim, half) : 0.0;
         else
             level = vref;
         if (level != out) begin
@@ -348,14 +446,34 @@ module lc_channel (
     always @(sample or flip or ca_out or trim or half)
         if (ready) update_sample_hold();
 
-    // Comparator, unsettled when strobed too soon after the output moved. Its offset adds
-    // to the input, so it trips where out - vref = -comparator_offset.
+    // Power down at once, and wake once power_down has stayed low for wake_ns
+    always @(power_down)
+        if (ready) begin
+            if (power_down === 1'b1) awake = 1'b0;
+            else wakes_at = $realtime + wake_ns;
+            update_charge_amp();
+            update_sample_hold();
+        end
+
+    always @(negedge power_down) begin
+        #(wake_ns);
+        while (power_down === 1'b0 && $realtime < wakes_at) #(wakes_at - $realtime);
+        if (ready && power_down === 1'b0 && !awake) begin
+            awake = 1'b1;
+            update_charge_amp();
+            update_sample_hold();
+        end
+    end
+
+    // Comparator, unsettled when strobed too soon after the output moved, and unknown while
+    // powered down or waking. Its offset and noise add to the input, so it trips where
+    // out - vref = -comparator_offset.
     always @(posedge strobe) begin
-        if (!ready || !comparator_enable || autozero)
+        if (!ready || !comparator_enable || autozero || !awake)
             decision <= 1'bx;
         else if ($realtime - settled_from < settle_ns)
             decision <= 1'bx;
         else
-            decision <= out - vref + comparator_offset > 0.0;
+            decision <= out - vref + comparator_offset + normal(comparator_noise) > 0.0;
     end
 endmodule

@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import model_decks as decks  # noqa: E402
 from model_measure import (FULL_SCALE_FC, MeasureError, agreement, at, check_table,  # noqa: E402
-                           feedback_capacitance, inl, read_waves, settle_time, value)
+                           feedback_capacitance, inl, read_waves, settle_time, value, voltage_coefficient,
+                           wake_time)
 from readlog import RecordError, read_records  # noqa: E402
 
 ROOT = decks.ROOT
@@ -32,6 +33,11 @@ RAMP_STEP_FC = 10.0
 # The pixel leaks onto Cf from the row's opening at the end of the last flush, cycle 37,
 # to its opening after the transfer, cycle 19.
 LEAKAGE_CYCLES = 20
+HOLD_SETTLE_END = 30.9
+# The bias is awake once every output current stays within 0.2% of its final value, where
+# the first read is as good as in continuous readout.
+WAKE_SHARE = 0.002
+WAKE_STOP_US = 30
 
 
 class ModelError(Exception):
@@ -164,12 +170,16 @@ def feedback(settings, gains, pixel_cap):
              for low, high in zip(levels[:CHARGE_STEPS], levels[1:CHARGE_STEPS + 1])]
     cf = feedback_capacitance(decks.FULL_SCALE_C, levels[0], levels[CHARGE_STEPS], open_feedback, *table)
     read_feedback = 1 / (noise_gain + pixel_cap / cf)
+    coefficient, middle = voltage_coefficient(levels[:CHARGE_STEPS + 1], steps)
     print(f"model: Cf {cf * 1e15:.2f} fF from {levels[0]:.4f} to {levels[CHARGE_STEPS]:.4f} V, steps "
-          + ", ".join(f"{c * 1e15:.2f}" for c in steps) + f" fF; noise gain {noise_gain:.3f} with the row open, "
-          f"feedback factor {read_feedback:.4f} in a read", flush=True)
+          + ", ".join(f"{c * 1e15:.2f}" for c in steps) + f" fF, {coefficient * 1e6:+.1f} ppm/V about "
+          f"{middle:.3f} V; noise gain {noise_gain:.3f} with the row open, feedback factor {read_feedback:.4f} "
+          "in a read", flush=True)
     if not 100e-15 < cf < 1e-12:
         raise ModelError(f"Cf of {cf:.3g} F is not plausible")
-    return dict(cf=cf, ca_feedback=read_feedback)
+    if abs(coefficient) > 0.05:
+        raise ModelError(f"Cf's voltage coefficient of {coefficient:.3g}/V is not plausible")
+    return dict(cf=cf, cf_coefficient=coefficient, cf_level=middle, ca_feedback=read_feedback)
 
 
 def dac(settings):
@@ -193,6 +203,22 @@ def comparator(settings):
     print(f"model: comparator trips at {trip * 1e6:.2f} uV above vref", flush=True)
     # The model adds its offset to the input, so a trip above vref is a negative offset.
     return dict(comparator_offset=-trip)
+
+
+def wake(settings):
+    """Time for the bias to come within WAKE_SHARE of its final currents from the zero-current state."""
+    output_waves = Path(settings["SIGNOFF_DIR"]) / "wake_waves.txt"
+    output_waves.unlink(missing_ok=True)
+    run(settings, "model_wake", decks.wake_deck(settings, WAKE_STOP_US))
+    waves = read_waves(output_waves, list(decks.WAKE_CURRENTS))
+    if waves["time"][-1] < WAKE_STOP_US * 1e-6 * 0.999:
+        raise ModelError(f"the wake deck stopped at {waves['time'][-1] * 1e6:.3g} us")
+    found = wake_time(waves, decks.WAKE_CURRENTS, WAKE_SHARE)
+    print(f"model: the bias wakes to {WAKE_SHARE * 100:g}% of its final currents in {found * 1e6:.2f} us", flush=True)
+    # Refuse a wake that leaves less than a third of the deck to judge the final currents by.
+    if found > WAKE_STOP_US * 1e-6 * 2 / 3:
+        raise ModelError(f"the bias wakes in {found * 1e6:.3g} us, too late in a {WAKE_STOP_US} us deck")
+    return dict(wake_ns=found * 1e9)
 
 
 def read_chain(settings, cf, leakage):
@@ -230,8 +256,9 @@ def read_chain(settings, cf, leakage):
     line_settle = [settle_time(waves, "out", t0, t1, SETTLE_BAND_V) for t0, t1 in zip(changes, ends)]
     trim_settle = [settle_time(waves, "vtrim", t0, t1, SETTLE_BAND_V) for t0, t1 in zip(changes, ends)]
 
-    # settling of the line after the flip, dark and 1 V
-    hold_settle = [settle_time(waves, "out", time(name, 24), time(name, 37.5), SETTLE_BAND_V)
+    # Settle the line after the flip, dark and 1 V, up to the flush's opening of the wide reset,
+    # whose kick through vref's source impedance the search never sees, as its reset stays closed.
+    hold_settle = [settle_time(waves, "out", time(name, 24), time(name, HOLD_SETTLE_END), SETTLE_BAND_V)
                    for name in ("dark", "read")]
 
     read_normal = held["read"] - held["dark"]
@@ -264,6 +291,7 @@ def block_parameters(settings):
     parameters.update(dac(settings))
     parameters.update(comparator(settings))
     parameters.update(read_chain(settings, parameters["cf"], found["pixel_leakage"]))
+    parameters.update(wake(settings))
     return parameters
 
 
@@ -339,6 +367,8 @@ def main():
         ramp = run_model(settings, "model_ramp_reads", ramp_charges)
         worst, differences = agreement(model, sweep)
         nonlinearity, _ = inl(ramp)
+        transistor_bow, transistor_deviations = inl(sweep)
+        model_bow, _ = inl(model)
     except (ModelError, MeasureError, RecordError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
@@ -347,8 +377,12 @@ def main():
         model_out = next(m["out_v"] for m in model if m["charge_fc"] == charge)
         print(f"model: {charge:.1f} fC, transistors {read['out_v']:.5f} V, model {model_out:.5f} V, "
               f"{differences[charge]:+.4f} % of full scale")
+    print("model: five-point INL, transistors "
+          + ", ".join(f"{transistor_deviations[read['charge_fc']]:+.4f}" for read in sweep)
+          + f" % of full scale, model {model_bow:.4f} % at the same charges")
     print(f"agreement_pct = {worst:.4f}")
     print(f"inl_pct = {nonlinearity:.4f}")
+    print(f"transistor_inl_pct = {transistor_bow:.4f}")
 
 
 if __name__ == "__main__":

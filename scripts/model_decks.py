@@ -15,6 +15,10 @@ CODE_BITS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
 PARENTS = ("lc_charge_amp", "lc_sample_hold", "lc_comparator")
 # first charge step, 700 ns after the weak reset opens
 CHARGE_START_NS = 1500
+# Solve the decks whose levels the model takes to reltol 1e-5. At the default the read chain's
+# dark read lies 0.75 mV above the same deck at 1e-5, which moves less than 0.03 mV more at a
+# 1 ns step.
+TIGHT = "reltol=1e-5"
 
 
 # read phases, cycle by cycle
@@ -144,10 +148,10 @@ def bias(used):
     return "\n".join(lines) + "\n"
 
 
-def control(body):
+def control(body, options=""):
     # Solve with KLU, about a third faster than the default sparse solver on these transients.
     return f"""
-.options klu
+.options klu {options}
 .control
 set num_threads=1
 {body}
@@ -157,7 +161,7 @@ set num_threads=1
 
 
 def waves(name, signals):
-    vectors = " ".join(f"v({signal})" for signal in signals)
+    vectors = " ".join(signal if "(" in signal else f"v({signal})" for signal in signals)
     return f"""set wr_singlescale
 set wr_vecnames
 set wr_precision=9
@@ -312,7 +316,7 @@ icharge column_near 0 pwl({" ".join(points)})
 """
     return circuit + control(f"""save ca_out vref
 tran 1n {sequence.stop_ns:g}n 0 5n
-{waves("charge_waves.txt", ["ca_out", "vref"])}""")
+{waves("charge_waves.txt", ["ca_out", "vref"])}""", TIGHT)
 
 
 def dac_deck(settings):
@@ -430,7 +434,7 @@ ilight pixel 0 pwl({light_pwl(sequence.lights)})
 """
     return circuit + control(f"""save out ca_out vtrim vref
 tran 2n {sequence.stop_ns:g}n 0 5n
-{waves("chain_waves.txt", ["out", "ca_out", "vtrim", "vref"])}""")
+{waves("chain_waves.txt", ["out", "ca_out", "vtrim", "vref"])}""", TIGHT)
 
 
 # whole channel
@@ -480,3 +484,88 @@ echo "sweep read {index} charge_fc {charge * 1e15:.4f} out_v $&out_{index} vref_
     return circuit + control(f"""save out vref
 tran 2n {sequence.stop_ns:g}n 0 5n
 """ + "\n".join(measures))
+
+
+# wake from power_down
+
+WAKE_CURRENTS = ("i(vca)", "i(vsh)", "i(vcomparator)", "i(vdac)")
+
+
+def wake_deck(settings, stop_us):
+    """The bias block from the zero-current state with the supply present, each output into the block it feeds.
+
+    power_down leaves every branch of the bias without current, so the wake starts where
+    the restart bench starts.
+    """
+    vdd = settings["vdd"]
+    circuit = head(settings, "bias wake", parents=("lc_comparator",)) + f"""
+vsupply vdd 0 {vdd:g}
+vreference reference 0 {REFERENCE_V:g}
+rreference reference vref 20
+xbias vdd 0 ca sh comparator dac 0 lc_bias
+vca ca ca_load 0
+vsh sh sh_load 0
+vcomparator comparator comparator_load 0
+vdac dac dac_load 0
+xloads vref ca_load sh_load comparator_load dac_load vdd 0 tb_bias_loads
+
+* core and cascode gates off, start-up sense discharged, every load's bias input at the supply
+.ic v(xbias.nref)=0 v(xbias.pcore)={vdd:g} v(xbias.ncas)=0 v(xbias.nstack)=0 v(xbias.kick)=0
++ v(xbias.dca)=0 v(xbias.dsh)=0 v(xbias.dcomparator)=0 v(xbias.ddac)=0
++ v(ca)={vdd:g} v(sh)={vdd:g} v(comparator)={vdd:g} v(dac)={vdd:g}
++ v(ca_load)={vdd:g} v(sh_load)={vdd:g} v(comparator_load)={vdd:g} v(dac_load)={vdd:g}
+.options method=gear
+"""
+    return circuit + f"""
+.control
+set num_threads=1
+save {" ".join(WAKE_CURRENTS)}
+tran 2n {stop_us:g}u 0 20n uic
+{waves("wake_waves.txt", WAKE_CURRENTS)}
+.endc
+.end
+"""
+
+
+# comparator noise
+
+PREAMP_STAGES = ("stage2_p", "stage2_n", "stage3_p", "stage3_n", "stage4_p", "stage4_n")
+
+
+def preamp_noise_deck(settings, dc_path_siemens, points_per_decade, low_hz, high_hz):
+    """The comparator's preamplifier amplifying after auto-zero, into the latch held in reset.
+
+    The storage capacitors leave each later stage's input without a DC path once the clamps
+    open, so a noiseless conductance to the clamps' reference, which exists only in the
+    estimate, sets the operating point that .noise solves. The gain comes from an ac
+    analysis of the same circuit.
+    """
+    vdd = settings["vdd"]
+    paths = "\n".join(f"gestimate_{node} xpreamp.{node} vref xpreamp.{node} vref {dc_path_siemens:.6g}"
+                      for node in PREAMP_STAGES)
+    circuit = head(settings, "comparator preamplifier noise", parents=()) + f"""
+vsupply vdd 0 {vdd:g}
+vreference vref 0 {REFERENCE_V:g}
+vinput input 0 dc {REFERENCE_V:g} ac 1
+""" + bias(["ibias_comparator"]) + f"""xpreamp input vref outp outn 0 vdd ibias_comparator vdd 0 lc_preamp
+xlatch outp outn 0 decision vdd 0 lc_latch
+cdecision decision 0 5f
+{paths}
+"""
+    levels = ("outp", "outn", "xpreamp.stage2_p", "xpreamp.stage4_p")
+    prints = "\n".join(f"let level_{index} = v({node})\nprint level_{index}" for index, node in enumerate(levels))
+    return circuit + f"""
+.control
+set num_threads=1
+op
+{prints}
+ac dec {points_per_decade} {low_hz:g} {high_hz:g}
+let preamp_gain = vecmax(abs(v(outp) - v(outn)))
+print preamp_gain
+destroy all
+noise v(outp,outn) vinput dec {points_per_decade} {low_hz:g} {high_hz:g}
+setplot noise1
+wrdata preamp_spectrum.txt onoise_spectrum
+.endc
+.end
+""", levels

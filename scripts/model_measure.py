@@ -1,5 +1,6 @@
 """Measures of the model bench"""
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -21,7 +22,11 @@ def value(output, name):
 
 
 def read_waves(path, names):
-    """Columns of a wrdata file with one time scale and vector names, each row checked."""
+    """Columns of a wrdata file with one time scale and vector names, each row checked.
+
+    A plain name is a node voltage, v(name); a name with parentheses, such as i(vca), is
+    taken as written.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no waveforms written")
@@ -29,7 +34,7 @@ def read_waves(path, names):
     if not lines:
         raise MeasureError(f"{path.name} is empty")
     header = lines[0].split()
-    wanted = ["time", *(f"v({name})" for name in names)]
+    wanted = ["time", *(name if "(" in name else f"v({name})" for name in names)]
     if [word.lower() for word in header] != wanted:
         raise MeasureError(f"{path.name} holds {' '.join(header)}, not {' '.join(wanted)}")
     columns = {name: [] for name in ["time", *names]}
@@ -92,14 +97,17 @@ def settle_time(waves, name, start, end, tolerance):
 # model's gain equation
 
 def gain_at(level, levels, gains_db):
-    """Open-loop gain at a level, linear in dB between table points and flat beyond them."""
+    """Open-loop gain at a level, linear in dB between table points and flat below them.
+
+    Above the table the last segment goes on where it falls and stays flat where it rises.
+    """
     if level <= levels[0]:
         return 10 ** (gains_db[0] / 20)
-    for index in range(1, len(levels)):
-        if level <= levels[index]:
-            share = (level - levels[index - 1]) / (levels[index] - levels[index - 1])
-            return 10 ** ((gains_db[index - 1] + share * (gains_db[index] - gains_db[index - 1])) / 20)
-    return 10 ** (gains_db[-1] / 20)
+    index = next((i for i in range(1, len(levels)) if level <= levels[i]), len(levels) - 1)
+    if level > levels[-1] and gains_db[-1] >= gains_db[-2]:
+        return 10 ** (gains_db[-1] / 20)
+    share = (level - levels[index - 1]) / (levels[index] - levels[index - 1])
+    return 10 ** ((gains_db[index - 1] + share * (gains_db[index] - gains_db[index - 1])) / 20)
 
 
 def input_error(start, end, levels, gains_db):
@@ -142,6 +150,40 @@ def feedback_capacitance(charge, start, end, feedback, levels, gains_db):
     if charge <= 0 or swing <= 0:
         raise MeasureError(f"charge {charge:.4g} C moved the output by {end - start:.4g} V")
     return charge / swing
+
+
+def voltage_coefficient(levels, capacitances):
+    """Linear voltage coefficient of a capacitance from its values over consecutive level intervals.
+
+    Each value belongs to the middle of its interval. Returns the coefficient in 1/V and the
+    middle of the whole span, where the fitted line equals the mean of the values.
+    """
+    if len(capacitances) < 2 or len(levels) != len(capacitances) + 1:
+        raise MeasureError("a voltage coefficient needs two intervals or more, each between two levels")
+    if any(high <= low for low, high in zip(levels, levels[1:])):
+        raise MeasureError(f"the levels of a voltage coefficient do not rise: {levels}")
+    middles = [(low + high) / 2 for low, high in zip(levels, levels[1:])]
+    weights = [high - low for low, high in zip(levels, levels[1:])]
+    centre = sum(w * m for w, m in zip(weights, middles)) / sum(weights)
+    mean = sum(w * c for w, c in zip(weights, capacitances)) / sum(weights)
+    slope = (sum(w * (m - centre) * (c - mean) for w, m, c in zip(weights, middles, capacitances))
+             / sum(w * (m - centre) ** 2 for w, m in zip(weights, middles)))
+    return slope / mean, centre
+
+
+def wake_time(waves, names, share, least=0.1e-6):
+    """Last time that any of the named currents lies outside share of its final value.
+
+    A current that ends below least means that the bias never started.
+    """
+    end = waves["time"][-1]
+    times = []
+    for name in names:
+        final = at(waves, name, end)
+        if abs(final) < least:
+            raise MeasureError(f"{name} ends at {final:.3g} A, so the bias never started")
+        times.append(settle_time(waves, name, waves["time"][0], end, share * abs(final)))
+    return max(times)
 
 
 # figures
@@ -188,3 +230,51 @@ def inl(reads, full_scale_fc=FULL_SCALE_FC, full_scale_v=FULL_SCALE_V):
             deviations[charge] = 100.0 * (out - line) / full_scale_v
     worst = max(deviations.values(), key=abs)
     return abs(worst), deviations
+
+
+# calibrations
+
+CALIBRATION = re.compile(r"^calibration draw (\d+) setting (startup|1|4|16) code (\d+) half ([01]) cycles (\d+) "
+                         r"unknown (\d+) residual_mv (\S+)$")
+
+
+def calibration_results(output):
+    """Results that the model's calibration bench printed, one dict a line.
+
+    Every line that starts with 'calibration' must parse, and one at least must be there.
+    """
+    results = []
+    for line in output.splitlines():
+        if not line.startswith("calibration"):
+            continue
+        match = CALIBRATION.match(line.strip())
+        if not match:
+            raise MeasureError(f"cannot parse '{line.strip()}'")
+        draw, setting, code, half, cycles, unknown, residual = match.groups()
+        try:
+            residual_mv = float(residual)
+        except ValueError:
+            raise MeasureError(f"residual {residual} is not a number") from None
+        if not math.isfinite(residual_mv):
+            raise MeasureError(f"residual is {residual_mv}")
+        results.append(dict(draw=int(draw), setting=setting, code=int(code), half=int(half), cycles=int(cycles),
+                            unknown=int(unknown), residual_mv=residual_mv))
+    if not results:
+        raise MeasureError("the calibration bench printed no result")
+    return results
+
+
+def three_sigma(values):
+    """Residual at three sigma about zero: |mean| plus three sample standard deviations."""
+    if len(values) < 2:
+        raise MeasureError("three sigma needs two values or more")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((item - mean) ** 2 for item in values) / (len(values) - 1))
+    return abs(mean) + 3 * sigma
+
+
+def share_beyond(values, limit):
+    """Percentage of the values whose magnitude exceeds limit."""
+    if not values:
+        raise MeasureError("a share needs one value or more")
+    return 100.0 * sum(abs(item) > limit for item in values) / len(values)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Residual dark offset of the start-up calibration over offset and mismatch draws"""
+"""Residual dark offset of the start-up calibration and each recalibration over offset, mismatch and noise draws"""
 import argparse
 import math
 import random
@@ -11,7 +11,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import noise  # noqa: E402
 from model import PARAMETERS, ModelError, compile_model  # noqa: E402
+from model_calibration import (LOGIC_SOURCES, MODEL_SOURCES, SETTINGS, CalibrationError,  # noqa: E402
+                               check_draws, preamp_noise)
+from model_measure import MeasureError, calibration_results, share_beyond, three_sigma  # noqa: E402
 from model_records import commit, write_record  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,7 +29,9 @@ SCALARS = ("ca_offset", "sh_offset", "comparator_offset", "trim_gain", "pixel_le
 DAC = ("dac_shift", "dac_half")
 BIN_MV, BINS_EACH_WAY = 0.1, 25
 LIMIT_MV = 2.0
-RESULT = re.compile(r"^calibration code (\d+) half ([01]) cycles (\d+) unknown (\d+) residual_mv (\S+)$", re.M)
+# residual budget of a recalibration of 16 reads at three sigma about zero
+SIXTEEN_READS_MV = 1.2
+NOISE_SEED = 1
 
 
 class StatisticsError(Exception):
@@ -127,18 +133,20 @@ def worst(residuals_mv):
     return max(residuals_mv, key=abs)
 
 
-def parse_result(output):
-    found = RESULT.findall(output)
-    if len(found) != 1:
-        raise StatisticsError(f"the calibration bench printed {len(found)} results")
-    code, half, cycles, unknown, residual = found[0]
+def corner_of_header(path):
+    """Supply and temperature of a run from the header that signoff wrote for it."""
+    path = Path(path)
+    if not path.is_file():
+        raise StatisticsError(f"{path}: no header")
+    text = path.read_text()
+    vdd = re.findall(r"^\.param vdd=(\S+)$", text, re.M)
+    temp = re.findall(r"^\.temp (\S+)$", text, re.M)
+    if len(vdd) != 1 or len(temp) != 1:
+        raise StatisticsError(f"{path.name} does not give the supply and the temperature once each")
     try:
-        residual_mv = float(residual)
+        return float(vdd[0]), float(temp[0])
     except ValueError:
-        raise StatisticsError(f"residual {residual} is not a number") from None
-    if not math.isfinite(residual_mv):
-        raise StatisticsError(f"residual is {residual_mv}")
-    return dict(code=int(code), half=int(half), cycles=int(cycles), unknown=int(unknown), residual_mv=residual_mv)
+        raise StatisticsError(f"{path.name} gives a supply or temperature that is not a number") from None
 
 
 # runs
@@ -165,13 +173,30 @@ def corner_folders(corner, samples):
     return nominal[0], found
 
 
-def calibrate(program, folder, index, parameters, comment):
-    path = folder / f"draw_{index}.parameters"
-    path.write_text(format_parameters(parameters, comment))
-    result = subprocess.run(["vvp", "-n", str(program), f"+parameters={path}"], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise StatisticsError(f"the calibration bench failed on {path.name}: {result.stdout.strip()[-300:]}")
-    return parse_result(result.stdout)
+def corner_noise(corner, folder, work):
+    """Read noise and comparator noise at a corner, from the noise estimates on its nominal run's netlist."""
+    vdd, temp = corner_of_header(folder / "header.spice")
+    work.mkdir(parents=True, exist_ok=True)
+    settings = dict(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
+                    SIGNOFF_DIR=str(work), SIGNOFF_CORNER=corner, vdd=vdd, temp=temp)
+    print(f"statistics: {corner}, noise estimates at {vdd:g} V, {temp:g} C", flush=True)
+    return noise.estimate(settings)["total"], preamp_noise(settings)
+
+
+def calibrate(program, folder, draws, read_noise, comparator_noise):
+    """Every setting of every draw in one run of the calibration bench."""
+    listing = folder / "draws.txt"
+    listing.write_text("".join(f"{path} 0\n" for path in draws))
+    result = subprocess.run(["vvp", "-n", str(program), f"+parameters={draws[0]}", f"+draws={listing}",
+                             "+recalibrate1", "+recalibrate4", "+recalibrate16", f"+read_noise={read_noise:.6g}",
+                             f"+comparator_noise={comparator_noise:.6g}", f"+seed={NOISE_SEED}"],
+                            capture_output=True, text=True)
+    (folder / "calibrations.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise StatisticsError(f"the calibration bench failed, see {folder / 'calibrations.log'}")
+    results = calibration_results(result.stdout)
+    check_draws(results, len(draws))
+    return results
 
 
 def corner_statistics(corner, samples, draws, seed, program):
@@ -182,29 +207,45 @@ def corner_statistics(corner, samples, draws, seed, program):
     dac_deviations = deviations(found, DAC)
     folder = WORK / corner
     folder.mkdir(parents=True, exist_ok=True)
+    read_noise, comparator_noise = corner_noise(corner, nominal_folder, folder / "noise")
     generator = random.Random(f"{seed}-{corner}")
-    results = []
+    paths = []
     for index in range(draws):
-        parameters = draw(nominal, spreads, dac_deviations, generator)
-        results.append(calibrate(program, folder, index, parameters, f"draw {index} at {corner}, seed {seed}"))
-        if (index + 1) % 200 == 0:
-            print(f"statistics: {corner}, {index + 1} of {draws} draws", flush=True)
+        path = folder / f"draw_{index}.parameters"
+        path.write_text(format_parameters(draw(nominal, spreads, dac_deviations, generator),
+                                          f"draw {index} at {corner}, seed {seed}"))
+        paths.append(path)
+    print(f"statistics: {corner}, {draws} draws, read noise {read_noise * 1e3:.3f} mV rms, comparator noise "
+          f"{comparator_noise * 1e6:.1f} uV rms", flush=True)
+    results = calibrate(program, folder, paths, read_noise, comparator_noise)
     step_spread = spread([(s["dac_shift"][63] - s["dac_shift"][0]) / 63 for s in found])
-    return dict(nominal=nominal, spreads=spreads, step_spread=step_spread,
-                code32_spread=spread([s["dac_shift"][32] for s in found]), results=results)
+    return dict(nominal=nominal, spreads=spreads, step_spread=step_spread, read_noise=read_noise,
+                comparator_noise=comparator_noise, code32_spread=spread([s["dac_shift"][32] for s in found]),
+                results=results)
+
+
+def residuals_of(results, setting):
+    return [result["residual_mv"] for result in results if result["setting"] == setting]
+
+
+def setting_line(setting, results):
+    residuals = residuals_of(results, setting)
+    mean = sum(residuals) / len(residuals)
+    outside = sum(abs(residual) > LIMIT_MV for residual in residuals)
+    codes = [result["code"] for result in results if result["setting"] == setting]
+    name = "start-up calibration" if setting == "startup" else f"recalibration of {setting} reads"
+    return (f"  {name}: worst {worst(residuals):+.3f} mV, mean {mean:+.3f} mV, sigma {spread(residuals):.3f} mV, "
+            f"|mean| + 3 sigma {three_sigma(residuals):.3f} mV; {outside} of {len(residuals)} draws "
+            f"({share_beyond(residuals, LIMIT_MV):.2f}%) beyond {LIMIT_MV:g} mV; codes {min(codes)} to {max(codes)}")
 
 
 def summary_lines(corner, statistics, samples):
     nominal, spreads, results = statistics["nominal"], statistics["spreads"], statistics["results"]
-    residuals = [result["residual_mv"] for result in results]
-    mean = sum(residuals) / len(residuals)
-    outside = sum(abs(residual) > LIMIT_MV for residual in residuals)
     unknown = sum(result["unknown"] > 0 for result in results)
-    codes = [result["code"] for result in results]
-    lines = [f"{corner}: worst residual {worst(residuals):+.3f} mV, mean {mean:+.3f} mV, sigma "
-             f"{spread(residuals):.3f} mV, from {min(residuals):+.3f} to {max(residuals):+.3f} mV; "
-             f"{outside} of {len(results)} draws beyond {LIMIT_MV:g} mV; codes {min(codes)} to {max(codes)}; "
-             f"{unknown} draws strobed an unsettled comparator",
+    lines = [f"{corner}: read noise {statistics['read_noise'] * 1e3:.3f} mV rms, comparator noise "
+             f"{statistics['comparator_noise'] * 1e6:.1f} uV rms; {unknown} calibrations strobed an unsettled "
+             "comparator",
+             *(setting_line(setting, results) for setting in SETTINGS),
              f"  nominal and spread over {samples} mismatch samples:"]
     units = dict(ca_offset=("mV", 1e3), sh_offset=("mV", 1e3), comparator_offset=("uV", 1e6), trim_gain=("", 1),
                  pixel_leakage=("pA", 1e12), settle_error=("%", 100), hold_settle_ns=("ns", 1),
@@ -232,10 +273,7 @@ def main():
     command, status, minutes = run_samples(arguments.samples)
     try:
         WORK.mkdir(parents=True, exist_ok=True)
-        program = compile_model(WORK, "lc_channel_calibration",
-                                [ROOT / "rtl" / name for name in ("lc_sequencer.sv", "lc_calibration.sv",
-                                                                  "lc_control.sv")]
-                                + [ROOT / "model" / "lc_channel.sv", ROOT / "model" / "lc_channel_calibration.sv"])
+        program = compile_model(WORK, "lc_channel_calibration", LOGIC_SOURCES + MODEL_SOURCES)
     except (ModelError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
@@ -246,44 +284,59 @@ def main():
     for corner in CORNERS:
         try:
             statistics = corner_statistics(corner, arguments.samples, arguments.draws, arguments.seed, program)
-        except (StatisticsError, OSError) as error:
+        except (StatisticsError, CalibrationError, MeasureError, ModelError, noise.NoiseError, OSError) as error:
             failed = True
             lines.append(f"{corner}: failed, {error}")
             print(f"statistics: {corner} failed: {error}", file=sys.stderr)
             continue
-        counts[corner] = histogram([result["residual_mv"] for result in statistics["results"]])
-        lines += summary_lines(corner, statistics, arguments.samples)
-        print("statistics: " + lines[-len(SCALARS) - 3], flush=True)
-        if any(abs(result["residual_mv"]) > LIMIT_MV for result in statistics["results"]):
+        results = statistics["results"]
+        for setting in SETTINGS:
+            column = corner if setting == "startup" else f"{corner}_reads{setting}"
+            counts[column] = histogram(residuals_of(results, setting))
+        corner_lines = summary_lines(corner, statistics, arguments.samples)
+        lines += corner_lines
+        for line in corner_lines[:len(SETTINGS) + 1]:
+            print("statistics: " + line.strip(), flush=True)
+        sixteen = residuals_of(results, "16")
+        if three_sigma(sixteen) > SIXTEEN_READS_MV or share_beyond(sixteen, LIMIT_MV) > 0:
             failed = True
 
     text = [f"Command: make calibration-statistics, which ran {' '.join(command)} and then "
-            f"{arguments.draws} calibrations of the model at each corner, draw seed {arguments.seed}",
+            f"{arguments.draws} calibrations of the model at each corner, draw seed {arguments.seed}, "
+            f"noise seed {NOISE_SEED}",
             f"Commit: {commit()}",
             "",
-            "Residual dark offset after the start-up calibration: the held output of the dark reference read, the",
-            "first normal read after calibration_done, less vref. The control logic is rtl/lc_control.sv with",
-            "its sequencer and search, in Icarus around the real-number model lc_channel. Each draw takes the",
-            "nominal parameters of its corner from the model bench's parameter stage without mismatch. The",
-            "charge amplifier's and the sample-and-hold's offsets, the comparator's offset, the trim gain, the",
-            "pixel's leakage, the settled error and the settling times are each drawn alone from a normal",
-            "distribution with the standard deviation of that parameter over the mismatch samples of the same",
-            "stage. The 64 DAC codes and the half cell are drawn together, with the covariance of those samples.",
-            "The block simulations are schematics with both OTAs extracted. The parameters of one mismatch",
-            "sample come from separate decks, each with its own draw of the kit's mismatch, so the spreads hold",
-            "and the correlations between blocks do not. The model has no temporal noise.",
+            "Residual dark offset after the start-up calibration and after a recalibration of 1, 4 and 16 dark",
+            "reads: the held output of the dark reference read, the first normal read after the setting is",
+            "complete, less vref. The control logic is rtl/lc_control.sv with its sequencer and search, in",
+            "Icarus around the real-number model lc_channel, and each draw runs the start-up calibration and",
+            "then the three recalibrations in turn. Each draw takes the nominal parameters of its corner from",
+            "the model bench's parameter stage without mismatch. The charge amplifier's and the",
+            "sample-and-hold's offsets, the comparator's offset, the trim gain, the pixel's leakage, the",
+            "settled error and the settling times are each drawn alone from a normal distribution with the",
+            "standard deviation of that parameter over the mismatch samples of the same stage. The 64 DAC codes",
+            "and the half cell are drawn together, with the covariance of those samples. The block simulations",
+            "are schematics with both OTAs extracted. The parameters of one mismatch sample come from separate",
+            "decks, each with its own draw of the kit's mismatch, so the spreads hold and the correlations",
+            "between blocks do not.",
+            "Every sampled read gets a normal draw of the output noise of its corner, from the noise estimate",
+            "(.noise plus the frozen terms) on the nominal run's netlist, and every comparator decision a draw",
+            "of the preamplifier's input noise from a .noise of the preamplifier. The dark reference read is",
+            "taken without noise, so each residual is that of the setting. The noise estimates are estimates,",
+            "not transient noise. |mean| + 3 sigma is the residual at three sigma about zero.",
             f"signoff sim took {minutes:.1f} min and exited {status}; it reports the model's rows as not",
             "measured, because the parameter stage prints no agreement_pct or inl_pct.",
             "", *lines]
     if failed:
-        text.append("The run failed, or a draw lay beyond the specification's 2 mV, as listed above.")
+        text.append(f"The run failed, or a recalibration of 16 reads missed its {SIXTEEN_READS_MV:g} mV at three "
+                    f"sigma or lay beyond {LIMIT_MV:g} mV, as listed above.")
     write_record(arguments.out / "calibration_statistics.txt", text)
     header = "bin_low_mv,bin_high_mv," + ",".join(counts)
     rows = []
     for index in range(2 * BINS_EACH_WAY + 2):
         low = "" if index == 0 else f"{(index - BINS_EACH_WAY - 1) * BIN_MV:.1f}"
         high = "" if index == 2 * BINS_EACH_WAY + 1 else f"{(index - BINS_EACH_WAY) * BIN_MV:.1f}"
-        rows.append(f"{low},{high}," + ",".join(str(counts[corner][index]) for corner in counts))
+        rows.append(f"{low},{high}," + ",".join(str(counts[column][index]) for column in counts))
     write_record(arguments.out / "calibration_statistics.csv", [header] + rows,
                  comment=f"# make calibration-statistics, commit {commit()}")
     print(f"statistics: wrote {arguments.out / 'calibration_statistics.txt'} and calibration_statistics.csv",

@@ -14,9 +14,11 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import model_decks  # noqa: E402
 from model import ModelError, resample  # noqa: E402
-from model_measure import (MeasureError, agreement, at, feedback_capacitance, input_error, inl,  # noqa: E402
-                           read_waves, settle_time, value)
-from model_statistics import (StatisticsError, draw, histogram, parse_result, read_parameters,  # noqa: E402
+from model_measure import (MeasureError, agreement, at, feedback_capacitance, gain_at, input_error, inl,  # noqa: E402
+                           read_waves, settle_time, value, voltage_coefficient, wake_time)
+from model_calibration import CalibrationError, bench_deck, check_draws, offsets  # noqa: E402
+from model_measure import calibration_results, share_beyond, three_sigma  # noqa: E402
+from model_statistics import (StatisticsError, corner_of_header, draw, histogram, read_parameters,  # noqa: E402
                               spread, worst)
 from readlog import RecordError, read_records  # noqa: E402
 
@@ -115,8 +117,19 @@ def test_input_error_of_a_falling_gain():
     width = 1.0 / steps
     numeric = sum(width / 10 ** ((80.0 - 40.0 * (index + 0.5) * width) / 20) for index in range(steps))
     assert input_error(0.3, 1.3, levels, gains) == pytest.approx(numeric, rel=1e-6)
-    # flat beyond the table
-    assert input_error(1.3, 1.5, levels, gains) == pytest.approx(0.2 / 100)
+    # flat below the table
+    assert input_error(0.1, 0.3, levels, gains) == pytest.approx(0.2 / 1e4)
+
+
+def test_gain_falls_on_above_the_table_and_never_rises():
+    # 40 dB at 1.3 V falling 40 dB/V goes on to 32 dB at 1.5 V
+    assert gain_at(1.5, [0.3, 1.3], [80.0, 40.0]) == pytest.approx(10 ** (32 / 20))
+    steps = 100000
+    width = 0.2 / steps
+    numeric = sum(width / 10 ** ((40.0 - 40.0 * (index + 0.5) * width) / 20) for index in range(steps))
+    assert input_error(1.3, 1.5, [0.3, 1.3], [80.0, 40.0]) == pytest.approx(numeric, rel=1e-6)
+    # a rising last segment stays flat above the table
+    assert gain_at(1.5, [0.3, 1.3], [40.0, 80.0]) == pytest.approx(1e4)
 
 
 def test_feedback_capacitance_takes_out_the_gain_error():
@@ -126,6 +139,55 @@ def test_feedback_capacitance_takes_out_the_gain_error():
     assert feedback_capacitance(300e-15, 0.3, 1.3, 0.5, [0.3, 1.5], [200.0, 200.0]) == pytest.approx(300e-15)
     with pytest.raises(MeasureError):
         feedback_capacitance(300e-15, 1.3, 0.3, 0.5, [0.3, 1.5], [40.0, 40.0])
+
+
+def test_voltage_coefficient_of_a_linear_capacitance():
+    levels = [0.3, 0.55, 0.8, 1.05, 1.3]
+    steps = [300e-15 * (1 + 0.02 * ((low + high) / 2 - 0.8)) for low, high in zip(levels, levels[1:])]
+    assert voltage_coefficient(levels, steps) == pytest.approx((0.02, 0.8))
+    assert voltage_coefficient(levels, list(reversed(steps)))[0] == pytest.approx(-0.02)
+    assert voltage_coefficient(levels, [300e-15] * 4)[0] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("levels, steps", [([0.3, 0.8], [3e-13]), ([0.3, 0.8, 0.8], [3e-13, 3e-13]),
+                                           ([0.3, 0.8, 1.3], [3e-13])])
+def test_voltage_coefficient_refuses_bad_input(levels, steps):
+    with pytest.raises(MeasureError):
+        voltage_coefficient(levels, steps)
+
+
+def currents(order):
+    """Two bias currents rising to -6.5 and -2 uA with 1 and 2 us time constants, in the given order."""
+    shapes = {"i(vca)": (-6.5e-6, 1e-6), "i(vdac)": (-2e-6, 2e-6)}
+    names = list(order)
+    times = [index * 10e-9 for index in range(3001)]
+    waves = {"time": times}
+    for name in names:
+        final, tau = shapes[name]
+        waves[name] = [final * (1 - math.exp(-t / tau)) for t in times]
+    return waves, names
+
+
+@pytest.mark.parametrize("order", [("i(vca)", "i(vdac)"), ("i(vdac)", "i(vca)")])
+def test_wake_time_takes_the_slowest_current(order):
+    waves, names = currents(order)
+    # within 0.2% after ln(500) time constants of the slower, 2 us
+    assert wake_time(waves, names, 0.002) == pytest.approx(2e-6 * math.log(500), rel=0.01)
+    assert wake_time(waves, names, 0.02) == pytest.approx(2e-6 * math.log(50), rel=0.01)
+
+
+def test_wake_time_refuses_a_bias_that_never_started():
+    waves, names = currents(("i(vca)",))
+    waves["i(vca)"] = [1e-9 for _ in waves["time"]]
+    with pytest.raises(MeasureError):
+        wake_time(waves, names, 0.002)
+
+
+def test_current_waves_keep_their_names(tmp_path):
+    path = write_waves(tmp_path / "w.txt", [(0, -1e-6, -2e-6), (1e-9, -1.5e-6, -2e-6)], "time i(vca) i(vsh)")
+    assert read_waves(path, ["i(vca)", "i(vsh)"])["i(vca)"][1] == pytest.approx(-1.5e-6)
+    with pytest.raises(MeasureError):
+        read_waves(path, ["vca", "vsh"])
 
 
 # agreement and INL
@@ -172,6 +234,17 @@ def test_inl_known_answer(case):
     assert deviations[0.0] == pytest.approx(0.0) and deviations[330.0] == pytest.approx(0.0)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_five_point_inl_of_a_known_bow(sign):
+    # the sweep's five reads, the middle three bowed by 0.33, 0.44 and 0.33 mV
+    bow = {82.5: 0.33e-3, 165.0: 0.44e-3, 247.5: 0.33e-3}
+    reads = [dict(index=index, charge_fc=charge, out_v=0.3 + 1.1 * charge / 330 + sign * bow.get(charge, 0.0))
+             for index, charge in enumerate([0.0, 82.5, 165.0, 247.5, 330.0])]
+    worst, deviations = inl(reads)
+    assert worst == pytest.approx(0.04, abs=1e-6)
+    assert deviations[165.0] == pytest.approx(sign * 0.04, abs=1e-6)
+
+
 def test_inl_takes_reads_in_charge_order():
     reads = model_reads("ramp_bow.log")
     assert inl(list(reversed(reads)))[0] == pytest.approx(inl(reads)[0])
@@ -205,12 +278,15 @@ def run_reads(program, folder, parameters, charges):
     return result, log
 
 
-def held(charge_fc, leakage_fc=0.0):
-    """Held output with the round parameters, from the model's equations worked by hand."""
-    sampled = 0.301 + (charge_fc + leakage_fc) * 1e-15 / 300e-15 / (1 + 1 / (1e4 * 0.1))
+def held_from(sampled):
+    """Held output of a sample with the round parameters, from the model's equations worked by hand."""
     ideal = sampled + 1.25 * 0.0005 - 0.002 - 0.0005 * (sampled - 0.3)
     k = 1 / (1e4 * 0.8)
     return (ideal + 0.3 * k) / (1 + k)
+
+
+def held(charge_fc, leakage_fc=0.0):
+    return held_from(0.301 + (charge_fc + leakage_fc) * 1e-15 / 300e-15 / (1 + 1 / (1e4 * 0.1)))
 
 
 def test_model_known_answers(reads_program, tmp_path):
@@ -228,6 +304,51 @@ def test_model_integrates_the_pixel_leakage(reads_program, tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     # from the row opening at the end of the last flush to its opening after the transfer, 2 us
     assert read_records(log, "model", MODEL_FIELDS)[0]["out_v"] == pytest.approx(held(0, 2.0), abs=1e-6)
+
+
+def test_model_takes_cf_voltage_coefficient(reads_program, tmp_path):
+    # Cf = 300 fF (1 + 0.1 (v - 0.8)): from 0.301 V the charge Q reaches
+    # 2q/(b + sqrt(b^2 + 0.2 q)) with q = Q/Cf and b = 1 + 0.1 (0.301 - 0.8)
+    parameters = tmp_path / "bowed.parameters"
+    parameters.write_text((CASES / "round.parameters").read_text().replace("cf_coefficient 0", "cf_coefficient 0.1"))
+    result, log = run_reads(reads_program, tmp_path, parameters, [0, 165, 330])
+    assert result.returncode == 0, result.stdout + result.stderr
+    for read in read_records(log, "model", MODEL_FIELDS):
+        q = read["charge_fc"] * 1e-15 / 300e-15
+        slope = 1 + 0.1 * (0.301 - 0.8)
+        swing = 2 * q / (slope + math.sqrt(slope * slope + 0.2 * q))
+        assert read["out_v"] == pytest.approx(held_from(0.301 + swing / (1 + 1 / (1e4 * 0.1))), abs=1e-6)
+
+
+def closed_loop(start, ideal, feedback, levels, gains_db):
+    low, high = sorted((start, ideal))
+    for _ in range(200):
+        middle = (low + high) / 2
+        if middle + input_error(start, middle, levels, gains_db) / feedback < ideal:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def test_model_gain_falls_on_above_its_table(reads_program, tmp_path):
+    # 80 dB to 0.9 V, falling to 40 dB at 1.5 V and on at the same slope above: a read of 1.7 V
+    # against the same equations worked in Python
+    levels, gains = [0.3, 0.9, 1.5], [80.0, 80.0, 40.0]
+    text = (CASES / "round.parameters").read_text()
+    text = text.replace("ca_gain_db[2] 80", "ca_gain_db[2] 40").replace("sh_gain_db[2] 80", "sh_gain_db[2] 40")
+    parameters = tmp_path / "falling.parameters"
+    parameters.write_text(text)
+    result, log = run_reads(reads_program, tmp_path, parameters, [0, 420])
+    assert result.returncode == 0, result.stdout + result.stderr
+    sampled = closed_loop(0.301, 0.301 + 420e-15 / 300e-15, 0.1, levels, gains)
+    ideal = sampled + 1.25 * 0.0005 - 0.002 - 0.0005 * (sampled - 0.3)
+    expected = closed_loop(0.3, ideal, 0.8, levels, gains)
+    out = read_records(log, "model", MODEL_FIELDS)[1]["out_v"]
+    assert out == pytest.approx(expected, abs=1e-6)
+    # the sample-and-hold's gain held flat above 1.5 V would leave the output 1.6 mV higher
+    flat = closed_loop(0.3, ideal, 0.8, levels + [3.0], gains + [40.0])
+    assert flat - out > 0.001
 
 
 @pytest.mark.parametrize("change", [
@@ -316,16 +437,64 @@ def test_draw_takes_the_dac_covariance():
     assert spread([s[6] for s in shifts]) == pytest.approx(0.0, abs=1e-12)
 
 
-@pytest.mark.parametrize("output", ["", "calibration code 31 half 1 cycles 85 unknown 0 residual_mv abc\n",
-                                    "calibration code 31 half 1 cycles 85 unknown 0 residual_mv 0.1\n" * 2])
-def test_bad_calibration_result_fails(output):
-    with pytest.raises(StatisticsError):
-        parse_result(output)
+RESULT_LINE = "calibration draw 3 setting 16 code 31 half 1 cycles 1187 unknown 0 residual_mv -0.165139"
 
 
 def test_calibration_result_known_answer():
-    result = parse_result("calibration code 31 half 1 cycles 85 unknown 0 residual_mv -0.165139\n")
-    assert result == dict(code=31, half=1, cycles=85, unknown=0, residual_mv=-0.165139)
+    assert calibration_results(RESULT_LINE + "\nother text\n") == [
+        dict(draw=3, setting="16", code=31, half=1, cycles=1187, unknown=0, residual_mv=-0.165139)]
+
+
+@pytest.mark.parametrize("output", ["", "no results here\n", RESULT_LINE.replace("-0.165139", "abc"),
+                                    RESULT_LINE.replace("-0.165139", "nan"), RESULT_LINE.replace("16", "8", 1),
+                                    RESULT_LINE.replace(" half 1", "")])
+def test_bad_calibration_result_fails(output):
+    with pytest.raises(MeasureError):
+        calibration_results(output)
+
+
+def test_three_sigma_known_answer_either_sign():
+    # mean 1, sample sigma 1 for 0, 1, 2
+    assert three_sigma([0.0, 1.0, 2.0]) == pytest.approx(4.0)
+    assert three_sigma([0.0, -1.0, -2.0]) == pytest.approx(4.0)
+    assert three_sigma([-1.0, 1.0]) == pytest.approx(3 * math.sqrt(2))
+    with pytest.raises(MeasureError):
+        three_sigma([1.0])
+
+
+def test_share_beyond_counts_both_sides():
+    assert share_beyond([-2.5, -1.0, 0.0, 1.9, 2.1], 2.0) == pytest.approx(40.0)
+    assert share_beyond([2.0, -2.0], 2.0) == 0.0
+    with pytest.raises(MeasureError):
+        share_beyond([], 2.0)
+
+
+def test_check_draws_needs_each_setting_of_each_draw_once():
+    results = [dict(draw=draw, setting=setting) for draw in range(2) for setting in ("startup", "4")]
+    check_draws(results, 2, ("startup", "4"))
+    with pytest.raises(CalibrationError):
+        check_draws(results[:-1], 2, ("startup", "4"))
+    with pytest.raises(CalibrationError):
+        check_draws(results + results[:1], 2, ("startup", "4"))
+
+
+def test_offsets_spread_uniformly_over_the_steps():
+    drawn = offsets(20000, 1.0e-3, 4, random.Random(5))
+    assert min(drawn) >= -4e-3 and max(drawn) <= 4e-3
+    assert sum(drawn) / len(drawn) == pytest.approx(0.0, abs=5e-5)
+    # a uniform spread over 8 mV has a sigma of 8/sqrt(12) mV
+    assert spread(drawn) == pytest.approx(8e-3 / math.sqrt(12), rel=0.02)
+
+
+def test_corner_of_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* slow\n.include models.spice\n.temp -20\n.param vdd=1.62\n")
+    assert corner_of_header(header) == (1.62, -20.0)
+    header.write_text("* slow\n.temp -20\n")
+    with pytest.raises(StatisticsError):
+        corner_of_header(header)
+    with pytest.raises(StatisticsError):
+        corner_of_header(tmp_path / "none.spice")
 
 
 @pytest.fixture(scope="module")
@@ -338,19 +507,114 @@ def calibration_program(tmp_path_factory):
     return target
 
 
+def calibrate_model(program, folder, parameters, *plusargs):
+    result = subprocess.run(["vvp", "-n", str(program), f"+parameters={parameters}", *plusargs],
+                            capture_output=True, text=True, cwd=folder)
+    (folder / "calibration.log").write_text(result.stdout + result.stderr)
+    return result
+
+
+def offset_parameters(folder, offset_mv):
+    parameters = folder / "offset.parameters"
+    parameters.write_text((CASES / "round.parameters").read_text().replace(
+        "sh_offset -0.002", f"sh_offset {-0.002 + offset_mv * 1e-3:.6g}"))
+    return parameters
+
+
 @pytest.mark.parametrize("offset_mv, code", [(0.0, 32), (-7.6, 38), (9.1, 25)])
 def test_calibration_of_the_model_trims_to_half_a_step(calibration_program, tmp_path, offset_mv, code):
     # With the round parameters the output at code c is 1.25 mV a step from -1 mV at code 32.
-    parameters = tmp_path / "offset.parameters"
-    parameters.write_text((CASES / "round.parameters").read_text().replace(
-        "sh_offset -0.002", f"sh_offset {-0.002 + offset_mv * 1e-3:.6g}"))
-    result = subprocess.run(["vvp", "-n", str(calibration_program), f"+parameters={parameters}"],
-                            capture_output=True, text=True)
-    found = parse_result(result.stdout)
-    assert found["code"] == code and found["half"] == 1 and found["cycles"] == 87 and found["unknown"] == 0
+    # Without noise every recalibration repeats the start-up result.
+    result = calibrate_model(calibration_program, tmp_path, offset_parameters(tmp_path, offset_mv),
+                             "+recalibrate1", "+recalibrate4", "+recalibrate16")
+    found = {item["setting"]: item for item in calibration_results(result.stdout)}
+    assert sorted(found) == ["1", "16", "4", "startup"]
+    assert [found[s]["cycles"] for s in ("startup", "1", "4", "16")] == [87, 92, 311, 1187]
     untrimmed = -1.0005 + offset_mv + 1.25 * (code - 32)
-    assert found["residual_mv"] == pytest.approx(untrimmed + 0.625, abs=0.01)
-    assert abs(found["residual_mv"]) <= 0.625 + 0.01
+    for item in found.values():
+        assert item["code"] == code and item["half"] == 1 and item["unknown"] == 0
+        assert item["residual_mv"] == pytest.approx(untrimmed + 0.625, abs=0.01)
+        assert abs(item["residual_mv"]) <= 0.625 + 0.01
+
+
+def test_calibration_draws_in_one_run(calibration_program, tmp_path):
+    # one parameter file, three offsets added to the held output, as the single runs above
+    parameters = offset_parameters(tmp_path, 0.0)
+    draws = tmp_path / "draws.txt"
+    draws.write_text("".join(f"{parameters} {offset:g}\n" for offset in (0.0, -7.6e-3, 9.1e-3)))
+    result = calibrate_model(calibration_program, tmp_path, parameters, f"+draws={draws}")
+    found = calibration_results(result.stdout)
+    assert [(item["draw"], item["setting"], item["code"]) for item in found] == [
+        (0, "startup", 32), (1, "startup", 38), (2, "startup", 25)]
+
+
+@pytest.mark.parametrize("plusargs", [["+draws=none.txt"], ["+read_noise=1e-3"], ["+read_noise=-1e-3", "+seed=1"]])
+def test_calibration_refuses_a_bad_run(calibration_program, tmp_path, plusargs):
+    result = calibrate_model(calibration_program, tmp_path, CASES / "round.parameters", *plusargs)
+    assert "calibration draw" not in result.stdout
+    assert "lc_channel" in result.stdout + result.stderr
+
+
+def noisy_residuals(program, folder, seed, count, *plusargs):
+    parameters = offset_parameters(folder, 0.0)
+    draws = folder / "draws.txt"
+    generator = random.Random(3)
+    draws.write_text("".join(f"{parameters} {generator.uniform(-5e-3, 5e-3):.6g}\n" for _ in range(count)))
+    result = calibrate_model(program, folder, parameters, f"+draws={draws}", "+recalibrate16",
+                             "+read_noise=1.5e-3", "+comparator_noise=1e-4", f"+seed={seed}")
+    found = calibration_results(result.stdout)
+    return ([item["residual_mv"] for item in found if item["setting"] == "startup"],
+            [item["residual_mv"] for item in found if item["setting"] == "16"])
+
+
+def test_calibration_noise_follows_its_seed_and_averages_out(calibration_program, tmp_path):
+    first, sixteen = noisy_residuals(calibration_program, tmp_path, 7, 60)
+    again, _ = noisy_residuals(calibration_program, tmp_path, 7, 60)
+    other, _ = noisy_residuals(calibration_program, tmp_path, 8, 60)
+    assert first == again and first != other
+    # 1.5 mV of read noise against a 1.25 mV step: one read spreads the residual well past
+    # the half step, and 16 reads bring it back inside
+    assert spread(first) > 1.0 and max(map(abs, first)) > 0.625 + 0.01
+    assert spread(sixteen) < 0.6 * spread(first)
+
+
+def test_read_noise_has_its_sigma(reads_program, tmp_path):
+    # 400 dark reads, each sample with 1 mV rms, held through a gain of 0.99937
+    charges = tmp_path / "charges.txt"
+    charges.write_text("0\n" * 400)
+    result = subprocess.run(["vvp", "-n", str(reads_program), f"+parameters={CASES / 'round.parameters'}",
+                             f"+charges={charges}", "+read_noise=1e-3", "+seed=11"], capture_output=True, text=True)
+    log = tmp_path / "noisy.log"
+    log.write_text(result.stdout)
+    outs = [read["out_v"] for read in read_records(log, "model", MODEL_FIELDS)]
+    assert spread(outs) == pytest.approx(0.99937e-3, rel=0.1)
+    assert sum(outs) / len(outs) == pytest.approx(held(0), abs=0.2e-3)
+
+
+@pytest.fixture(scope="module")
+def power_program(tmp_path_factory):
+    target = tmp_path_factory.mktemp("power") / "lc_channel_power.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "lc_channel_power", "-o", str(target),
+                    str(ROOT / "model" / "lc_channel.sv"), str(CASES / "lc_channel_power.sv")],
+                   check=True, capture_output=True, text=True)
+    return target
+
+
+@pytest.mark.parametrize("wake_ns, first_good", [(8000, 5), (3000, 3)])
+def test_reads_after_power_down_are_wrong_until_the_wake(power_program, tmp_path, wake_ns, first_good):
+    # Powered down through read 1, 3.8 to 7.6 us. A read is good once its reset opens, 200 ns
+    # into it, after the wake: 15.6 us for 8 us, 10.6 us for 3 us.
+    parameters = tmp_path / "wake.parameters"
+    parameters.write_text((CASES / "round.parameters").read_text().replace("wake_ns 8000", f"wake_ns {wake_ns}"))
+    result = subprocess.run(["vvp", "-n", str(power_program), f"+parameters={parameters}", "+down_at=3800",
+                             "+up_at=7600"], capture_output=True, text=True)
+    outs = [float(line.split()[-1]) for line in result.stdout.splitlines() if line.startswith("power read")]
+    decisions = [line.split()[-1] for line in result.stdout.splitlines() if line.startswith("power strobe")]
+    assert len(outs) == 8 and len(decisions) == 8
+    for index, out in enumerate(outs):
+        assert out == pytest.approx(held(0) if index == 0 or index >= first_good else 0.0, abs=1e-6)
+    # The strobe at 7.05 us falls in the power-down, and the one at 10.85 us in the wake of 8 us only.
+    assert decisions[:3] == ["0", "x", "x" if wake_ns == 8000 else "0"]
 
 
 # bench pieces
@@ -408,3 +672,31 @@ def test_bench_refuses_a_bad_environment(tmp_path, environment):
                             env={"PATH": "/usr/bin:/bin", **settings, **environment})
     assert result.returncode != 0
     assert "error:" in result.stderr and "agreement_pct" not in result.stdout
+
+
+def test_bench_deck_resolves_includes_and_the_root(tmp_path):
+    benches = tmp_path / "benches"
+    run = tmp_path / "run"
+    benches.mkdir()
+    run.mkdir()
+    (benches / "fixture.spice").write_text('.model control d_cosim sim_args=["$ROOT/build/rtl/lc_control.vvp"]\n')
+    (benches / "plain.spice").write_text("* no root here\n")
+    deck = benches / "cal.sp"
+    deck.write_text("* title\n.include fixture.spice\n.include plain.spice\nvsupply vdd 0 {vdd}\n.end\n")
+    settings = {"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": "/h/header.spice", "SIGNOFF_NETLIST": "/h/cells.spice"}
+    lines = bench_deck(settings, deck).splitlines()
+    assert lines[:3] == ["* title", ".include /h/header.spice", ".include /h/cells.spice"]
+    assert lines[3] == f".include {run / 'fixture.spice'}"
+    assert lines[4] == f".include {(benches / 'plain.spice').resolve()}"
+    assert (run / "fixture.spice").read_text() == f'.model control d_cosim sim_args=["{ROOT}/build/rtl/lc_control.vvp"]\n'
+
+
+@pytest.mark.parametrize("text", ["* title\n.include missing.spice\n", "vsupply vdd 0 1.8\n", ""])
+def test_bench_deck_refuses_a_bad_deck(tmp_path, text):
+    deck = tmp_path / "cal.sp"
+    deck.write_text(text)
+    settings = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
+    with pytest.raises(CalibrationError):
+        bench_deck(settings, deck)
+    with pytest.raises(CalibrationError):
+        bench_deck(settings, tmp_path / "none.sp")

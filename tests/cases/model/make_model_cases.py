@@ -35,7 +35,7 @@ def parameters():
              "sh_offset -0.002", "sh_feedback 0.8", "trim_gain 1.25", "settle_error 0.0005",
              "out_low 0.0", "out_high 1.8", "dac_half 0.0005", "comparator_offset 0.0",
              "pixel_full 1e-12", "pixel_leakage 0", "trim_settle_ns 300", "hold_settle_ns 400",
-             "gain_points 3"]
+             "cf_coefficient 0", "cf_level 0.8", "wake_ns 8000", "gain_points 3"]
     lines += [f"dac_shift[{code}] {(code - 32) * 1e-3:.6g}" for code in range(64)]
     for index, level in enumerate((0.3, 0.9, 1.5)):
         lines += [f"gain_level[{index}] {level:g}", f"ca_gain_db[{index}] 80", f"sh_gain_db[{index}] 80"]
