@@ -96,15 +96,20 @@ datasheet:
 	    --calibration doc/records/calibration_statistics.csv --out doc
 
 # channel model against the transistors at tt
-.PHONY: model linearity calibration-statistics
+.PHONY: model model-calibration linearity calibration-statistics
 model: rtl layout
 	signoff sim signoff/lucidcolumn.toml model --corner tt -j 1
+
+# channel model's calibration against the transistors at tt, and its statistics with noise
+model-calibration: rtl layout
+	signoff sim signoff/lucidcolumn.toml model_calibration --corner tt -j 1
 
 # model's transfer curve and INL at each corner, recorded in doc/records, failures too
 linearity: rtl layout
 	$(PYTHON) scripts/model_linearity.py
 
-# residual dark offset of the model's calibration over 1000 draws a corner, recorded in doc/records
+# residual dark offset of the model's calibration and recalibrations over 1000 draws a corner with
+# mismatch and noise, recorded in doc/records
 calibration-statistics: rtl layout
 	$(PYTHON) scripts/model_statistics.py --samples 10 --draws 1000 --seed 1
 
