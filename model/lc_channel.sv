@@ -455,9 +455,10 @@ module lc_channel (
             update_sample_hold();
         end
 
+    // A wait shorter than the 1 ps precision rounds to zero, so the loop stops short of it.
     always @(negedge power_down) begin
         #(wake_ns);
-        while (power_down === 1'b0 && $realtime < wakes_at) #(wakes_at - $realtime);
+        while (power_down === 1'b0 && wakes_at - $realtime >= 1.0e-3) #(wakes_at - $realtime);
         if (ready && power_down === 1'b0 && !awake) begin
             awake = 1'b1;
             update_charge_amp();

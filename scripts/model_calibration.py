@@ -29,8 +29,14 @@ OFFSET_STEPS = 4
 SEED = 1
 SETTINGS = ("startup", "1", "4", "16")
 LIMIT_MV = 2.0
-# Integrate the preamplifier's noise over the band of the noise estimate, with its DC paths.
 PREAMP_RAIL_MARGIN_V = 0.05
+# Solve the transistor calibrations to reltol 1e-5, as the model's decks are. At the default
+# the cal deck's residual at slow sat 0.1 mV from the same deck at 1e-5, where the nominal
+# offset lies 0.03 mV from a code's threshold, and took code 32 where the converged deck and
+# the model take 33.
+TRANSISTOR_OPTIONS = decks.TIGHT
+# Stop a model run that hangs, long after the minute that the statistics take.
+MODEL_SECONDS = 900
 
 
 class CalibrationError(Exception):
@@ -39,11 +45,12 @@ class CalibrationError(Exception):
 
 # transistors
 
-def bench_deck(settings, path):
+def bench_deck(settings, path, options=""):
     """A bench deck made to run from the run folder on the configuration's header and netlist.
 
     Its includes are resolved from the deck's own folder, and a file that names $ROOT, as
-    the logic's d_cosim model does, is copied with the project's root put in.
+    the logic's d_cosim model does, is copied with the project's root put in. Options, if
+    given, follow the includes.
     """
     path = Path(path)
     if not path.is_file():
@@ -70,13 +77,15 @@ def bench_deck(settings, path):
             included = copy
         body.append(f".include {included}")
     head = [lines[0], f".include {settings['SIGNOFF_HEADER']}", f".include {settings['SIGNOFF_NETLIST']}"]
+    if options:
+        head.append(f".options {options}")
     return "\n".join(head + body) + "\n"
 
 
 def transistor_calibration(settings, path, recalibrate):
     if not (ROOT / "build" / "rtl" / "lc_control.vvp").is_file():
         raise CalibrationError("build/rtl/lc_control.vvp is missing, run make rtl")
-    output = model.run(settings, path.stem, bench_deck(settings, path))
+    output = model.run(settings, path.stem, bench_deck(settings, path, TRANSISTOR_OPTIONS))
     found = dict(code=value(output, "trim_code"), residual_mv=value(output, "residual_mv"),
                  cycles=value(output, "cycles"))
     if recalibrate:
@@ -91,7 +100,11 @@ def transistor_calibration(settings, path, recalibrate):
 
 def run_model(settings, program, name, plusargs):
     folder = Path(settings["SIGNOFF_DIR"])
-    result = subprocess.run(["vvp", "-n", str(program), *plusargs], cwd=folder, capture_output=True, text=True)
+    try:
+        result = subprocess.run(["vvp", "-n", str(program), *plusargs], cwd=folder, capture_output=True, text=True,
+                                timeout=MODEL_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise CalibrationError(f"the model ran past {MODEL_SECONDS} s on {name}") from None
     log = folder / f"{name}.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:

@@ -600,21 +600,22 @@ def power_program(tmp_path_factory):
     return target
 
 
-@pytest.mark.parametrize("wake_ns, first_good", [(8000, 5), (3000, 3)])
+@pytest.mark.parametrize("wake_ns, first_good", [(8000, 5), (3000, 3), (8000.00011, 5)])
 def test_reads_after_power_down_are_wrong_until_the_wake(power_program, tmp_path, wake_ns, first_good):
     # Powered down through read 1, 3.8 to 7.6 us. A read is good once its reset opens, 200 ns
     # into it, after the wake: 15.6 us for 8 us, 10.6 us for 3 us.
     parameters = tmp_path / "wake.parameters"
     parameters.write_text((CASES / "round.parameters").read_text().replace("wake_ns 8000", f"wake_ns {wake_ns}"))
+    # A wake time finer than the time precision must not hang the model.
     result = subprocess.run(["vvp", "-n", str(power_program), f"+parameters={parameters}", "+down_at=3800",
-                             "+up_at=7600"], capture_output=True, text=True)
+                             "+up_at=7600"], capture_output=True, text=True, timeout=60)
     outs = [float(line.split()[-1]) for line in result.stdout.splitlines() if line.startswith("power read")]
     decisions = [line.split()[-1] for line in result.stdout.splitlines() if line.startswith("power strobe")]
     assert len(outs) == 8 and len(decisions) == 8
     for index, out in enumerate(outs):
         assert out == pytest.approx(held(0) if index == 0 or index >= first_good else 0.0, abs=1e-6)
     # The strobe at 7.05 us falls in the power-down, and the one at 10.85 us in the wake of 8 us only.
-    assert decisions[:3] == ["0", "x", "x" if wake_ns == 8000 else "0"]
+    assert decisions[:3] == ["0", "x", "x" if wake_ns > 5000 else "0"]
 
 
 # bench pieces
@@ -684,10 +685,11 @@ def test_bench_deck_resolves_includes_and_the_root(tmp_path):
     deck = benches / "cal.sp"
     deck.write_text("* title\n.include fixture.spice\n.include plain.spice\nvsupply vdd 0 {vdd}\n.end\n")
     settings = {"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": "/h/header.spice", "SIGNOFF_NETLIST": "/h/cells.spice"}
-    lines = bench_deck(settings, deck).splitlines()
-    assert lines[:3] == ["* title", ".include /h/header.spice", ".include /h/cells.spice"]
-    assert lines[3] == f".include {run / 'fixture.spice'}"
-    assert lines[4] == f".include {(benches / 'plain.spice').resolve()}"
+    lines = bench_deck(settings, deck, "reltol=1e-5").splitlines()
+    assert lines[:4] == ["* title", ".include /h/header.spice", ".include /h/cells.spice", ".options reltol=1e-5"]
+    assert lines[4] == f".include {run / 'fixture.spice'}"
+    assert lines[5] == f".include {(benches / 'plain.spice').resolve()}"
+    assert bench_deck(settings, deck).splitlines()[3] == lines[4]
     assert (run / "fixture.spice").read_text() == f'.model control d_cosim sim_args=["{ROOT}/build/rtl/lc_control.vvp"]\n'
 
 
