@@ -50,6 +50,9 @@ control logic is ``lc_control`` in ``rtl/``.
    * - ``decision``
      - logic output
      - comparator result, high when ``out`` is above ``vref``
+   * - ``power_down``
+     - logic input
+     - from ``lc_control``; high turns every current of the channel off
 
 .. list-table:: ``lc_control``
    :header-rows: 1
@@ -66,6 +69,16 @@ control logic is ``lc_control`` in ``rtl/``.
    * - ``decision``
      - input
      - from the channel
+   * - ``sleep``
+     - input, asynchronous
+     - high asks for sleep at the next read boundary; low wakes the channel
+   * - ``calibrate``
+     - input, asynchronous
+     - a pulse of at least two clock cycles asks for one recalibration at the next read boundary
+   * - ``average[1:0]``
+     - input
+     - dark reads of a recalibration: 0 for one, 1 for four, 2 or 3 for sixteen; steady
+       from before ``calibrate`` rises until three cycles after it
    * - ``reset``, ``reset_fine``, ``row_enable``, ``sample``, ``flip``
      - output
      - read phases; ``row_enable`` drives the selected row's switch
@@ -77,7 +90,13 @@ control logic is ``lc_control`` in ``rtl/``.
      - trim code, held after calibration
    * - ``calibration_done``
      - output
-     - high from the end of the search until the next reset
+     - high from the end of the search until the next reset, through sleep and recalibration
+   * - ``power_down``
+     - output
+     - to the channel, high while asleep
+   * - ``asleep``
+     - output
+     - high from the sleep's read boundary until the first normal read after the wake
 
 Power-up
 --------
@@ -220,6 +239,66 @@ needs about four cycles to return from its upper rail at ss, -20 C.
 A dark reference read is the first read after calibration. It sees the same interval
 since its flush as the calibration's own dark read, so the dark pixel's leakage is
 trimmed with the rest.
+
+Sleep and wake
+--------------
+
+A capsule imager reads its frame in about 1.2 ms and then waits for the next flash, so
+the channel sleeps between frames. Raise ``sleep`` after the last row of a frame. At the
+next read boundary (the end of a normal read, of the start-up calibration or of a
+recalibration) the logic asserts ``power_down`` and ``asleep`` and parks the channel with
+``reset`` and ``reset_fine`` closed and every other phase low. The bias then clamps its
+core, opens its start-up injection and pulls its outputs to the supply, so every
+amplifier, the trim DAC and the comparator carry no current. The trim code, the half cell
+and ``calibration_done`` are kept.
+
+Stop the clock only while ``asleep`` is high. The logic's registers draw several
+microamps at 10 MHz, and a clock stopped before ``asleep`` rises can freeze the logic
+with the bias on. To wake the channel, restart the clock and then lower ``sleep``. The
+logic takes ``sleep`` through two registers, lowers ``power_down`` on the third rising edge
+after it falls, waits 100 cycles for the bias and the amplifiers' bias nodes, flushes Cf
+for 12 more with ``row_enable`` low, lowers ``asleep`` and starts a normal read on the
+114th rising edge after ``sleep`` falls. That first read is as good as any in continuous
+readout, and its held output is valid 15.15 us after the first edge. If ``sleep`` rises
+again during the wake, the wake completes, one normal read runs, and the channel sleeps at
+its end, so wait for ``asleep`` to fall before you raise ``sleep`` again.
+
+Recalibration
+-------------
+
+The start-up calibration trims on one dark read, so that read's temporal noise stays in
+the code. A recalibration averages several searches. Set ``average``, turn the LEDs off,
+and pulse ``calibrate``. At the next read boundary the logic runs a flush and then, for
+each dark read, the read up to its hold, the six-step search in the stretched hold and the
+end of the flush, as the start-up calibration does:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``average``
+     - dark reads
+     - cycles
+     - time at 10 MHz
+   * - 0
+     - 1
+     - 92
+     - 9.2 us
+   * - 1
+     - 4
+     - 311
+     - 31.1 us
+   * - 2 or 3
+     - 16
+     - 1187
+     - 118.7 us
+
+Each search truncates, so its code lies half a step below the threshold on average. For
+N searches whose codes sum to S the logic takes the setting in half steps as
+h = floor((2S + 1.5N)/N), sets the code to h >> 1 and the half cell to bit 0 of h. One
+search gives the start-up result exactly. The old setting stays in use until the last
+search is done. The pixel must stay dark for the whole recalibration. A request made
+during sleep or during the start-up calibration is kept and served at the next
+boundary, and a recalibration goes before a pending sleep.
 
 Noise
 -----

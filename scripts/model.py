@@ -258,6 +258,7 @@ def read_chain(settings, cf, leakage):
 
     # Settle the line after the flip, dark and 1 V, up to the flush's opening of the wide reset,
     # whose kick through vref's source impedance the search never sees, as its reset stays closed.
+    # The comparator is strobed on dark reads only, so the model takes the dark read's time.
     hold_settle = [settle_time(waves, "out", time(name, 24), time(name, HOLD_SETTLE_END), SETTLE_BAND_V)
                    for name in ("dark", "read")]
 
@@ -278,7 +279,7 @@ def read_chain(settings, cf, leakage):
     if not 0.5 < read_long < 1.5:
         raise ModelError(f"the stretched 1 V read moved the output by {read_long:.3g} V")
     return dict(ca_offset=ca_offset, sh_offset=sh_offset, trim_gain=trim_gain, sh_feedback=1 / trim_gain,
-                settle_error=1 - read_normal / read_long, hold_settle_ns=max(hold_settle) * 1e9,
+                settle_error=1 - read_normal / read_long, hold_settle_ns=hold_settle[0] * 1e9,
                 trim_settle_ns=max(line_settle + trim_settle) * 1e9)
 
 
