@@ -186,16 +186,12 @@ echo "wake_dark_mv = $&wake_dark_mv"
 echo "wake_read_pct = $&wake_read_pct"
 echo "wake_us = $&wake_us"
 
-* supply current of the channel asleep with the clock stopped, over the last microsecond,
-* and over the one before it to show that it has settled
+* Show the supply current at the end of the short sleep. The sleep bench takes the figure
+* after milliseconds, since the OTAs' bias nodes are still discharging here.
 let t_late = clock_restart - 1u
-let t_early = clock_restart - 2u
-meas tran sleep_early avg i(vsupply) from=$&t_early to=$&t_late
 meas tran sleep_late avg i(vsupply) from=$&t_late to=$&clock_restart
-let sleep_current_na = -sleep_late*1e9
-let sleep_before_na = -sleep_early*1e9
-echo "frame: supply current asleep $&sleep_before_na nA a microsecond before the figure"
-echo "sleep_current_na = $&sleep_current_na"
+let short_sleep_na = -sleep_late*1e9
+echo "frame: supply current $&short_sleep_na nA in the last microsecond of the sleep"
 
 * lowest level of Cs's top plate from reset release on, which must never forward-bias its junctions
 meas tran top_min min v(xchannel.xsample_hold.top) from=$&release to=$&stop_time

@@ -648,3 +648,35 @@ Integration error in the whole-channel sweep
    full-scale read at tt from 0.11% above the model to 0.04% below it, for about 25% more
    time. Most of ``agreement_pct`` is therefore the sweep's own integration error, and the
    sweep keeps its 5 ns step.
+
+Sleep and recalibration
+-----------------------
+
+Placement of the larger control logic failed
+   With the sleep synchronizer, the calibration request and the sum of sixteen codes the
+   logic grew to 62 registers, and the flow stopped in detailed placement (DPL-0036) at 86%
+   utilization of the 70 um core. The die is now 100 um on a side.
+
+Model's comparator unsettled at the first search step
+   The logic bench failed at every corner once it ran on the parameters of the model
+   bench. The model's hold settling time was measured over the whole hold, so it caught a
+   0.1 mV kick when the flush opens the wide reset at cycle 31, 701 ns after the flip,
+   and the first search step strobes 600 ns after the flip. The settling is now measured
+   up to cycle 30.9. At slow the 1 V read still settled in 686 ns, while the dark read,
+   the only read that the comparator judges, settled in 372 ns, so the model now takes
+   the dark read's time for its comparator.
+
+Rounding fault not caught
+   The bench's first dither pattern for the sixteen searches, j(j + 5), gave the same sum
+   of codes every time, so a recalibration that rounded without the half step gave the
+   right setting. The searches' thresholds now follow a hash of the read's number.
+
+Stale outputs in the reset sweep
+   The bench's monitor kept the outputs it had seen before a reset and reported reads cut
+   short that the logic never started. The monitor is cleared at reset.
+
+Sleep current still falling after a short sleep
+   The frame bench first measured 907 nA at tt after 5 us of sleep, falling by about a
+   fifth in a microsecond. The bias outputs reach the supply at once, but the n-side bias
+   nodes of both OTAs are decoupled with about 1 pF each and discharge through their own
+   diodes, so every device gated by them keeps drawing from the supply for a long time.
