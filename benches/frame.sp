@@ -71,7 +71,9 @@ xchannel vdd 0 vref column_near out reset reset_fine sample flip autozero strobe
 + trim5 trim4 trim3 trim2 trim1 trim0 half decision power_down lc_channel
 
 * pixel, column and output line
-xpixel pixel column_far row_enable 0 tb_pixel
+xpixel pixel pixel_column row_enable 0 tb_pixel
+* ammeter for the charge that each read takes from the pixel
+vpixel_charge column_far pixel_column 0
 xcolumn column_near column_far 0 tb_column
 xline out out_far 0 tb_output_line
 
@@ -100,7 +102,7 @@ ilight pixel 0 pwl(0 0
 .control
 set num_threads=1
 save v(out) v(vref) v(calibration_done) i(vsupply) v(supply) v(xchannel.ca_out) v(xchannel.xsample_hold.top)
-+ v(asleep) v(power_down)
++ v(asleep) v(power_down) i(vpixel_charge)
 tran 2n $&stop_time 0 10n
 compose charges values $&q0 $&q1 $&q2 $&q3 $&q4 $&q5 $&q6 $&q7 $&q8 $&q9
 
@@ -145,7 +147,13 @@ while k < reads
   meas tran pp_k pp v(out) from=$&t_window to=$&t_end
   let charge_fc = charges[k]*1e15
   let held_pp_mv = pp_k*1000
-  echo "frame read $&k charge_fc $&charge_fc out_v $&out_k vref_v $&vref_k"
+  * The reads after the wake find the pixel's dark charge of the whole sleep and wake, so
+  * the wake rows judge them, and the line through the frame leaves them out.
+  if k lt awake_reads
+    echo "frame read $&k charge_fc $&charge_fc out_v $&out_k vref_v $&vref_k"
+  else
+    echo "frame: read $&k after the wake, $&charge_fc fC, out $&out_k V"
+  end
   * Judge the hold of reads up to full scale, whose output the ADC takes.
   if charges[k] le full_scale_charge*1.001
     echo "held_pp_mv = $&held_pp_mv"
@@ -179,7 +187,23 @@ meas tran half_out find v(out) at=$&t_half
 meas tran full_out find v(out) at=$&t_full
 meas tran wake_dark_out find v(out) at=$&t_wake_dark
 meas tran wake_half_out find v(out) at=$&t_wake_half
-let wake_dark_mv = (wake_dark_out - dark_out)*1000
+* Take out the dark charge that the pixel gathered over the sleep and the wake. Each
+* read's charge is the integral of the pixel's current over its transfer, cycles 9 to 19,
+* and the full-scale read gives the output per coulomb.
+let t_transfer = first_read + 9*period
+let t_transfer_end = first_read + 19.5*period
+meas tran pixel_dark integ i(vpixel_charge) from=$&t_transfer to=$&t_transfer_end
+let t_transfer = first_read + 4*read_length + 9*period
+let t_transfer_end = first_read + 4*read_length + 19.5*period
+meas tran pixel_full integ i(vpixel_charge) from=$&t_transfer to=$&t_transfer_end
+let t_transfer = wake_read + 9*period
+let t_transfer_end = wake_read + 19.5*period
+meas tran pixel_wake integ i(vpixel_charge) from=$&t_transfer to=$&t_transfer_end
+let volts_per_coulomb = (full_out - dark_out)/(pixel_full - pixel_dark)
+let pixel_extra_mv = (pixel_wake - pixel_dark)*volts_per_coulomb*1000
+let wake_raw_mv = (wake_dark_out - dark_out)*1000
+let wake_dark_mv = wake_raw_mv - pixel_extra_mv
+echo "frame: first read after the wake $&wake_raw_mv mV from the dark reference read, $&pixel_extra_mv mV of it the pixel's dark charge"
 let wake_read_pct = 100*(wake_half_out - half_out)/(full_out - dark_out)
 let wake_us = (t_wake_dark - wake_edge)*1e6
 echo "wake_dark_mv = $&wake_dark_mv"

@@ -5,11 +5,12 @@
 .include ../circuits/lc_comparator.spice
 .include ../circuits/lc_channel.spice
 
-* The channel reads until sleep_start and then sleeps for sleep_time. The n-side bias
-* nodes of the OTAs discharge through their own diodes for milliseconds, so the current
-* is taken over the last tenth of a sleep far longer than the bias's microseconds.
+* The channel runs until sleep_start and then sleeps for sleep_time, a capsule's frame
+* period. The OTAs' n-side bias nodes discharge through their own diodes for tens of
+* milliseconds, and their output stages conduct on the way, so the figure is the largest
+* current after the first millisecond of the sleep.
 .param sleep_start=5u
-.param sleep_time=5m
+.param sleep_time=100m
 .param stop_time={sleep_start + sleep_time}
 .csparam sleep_start={sleep_start}
 .csparam sleep_time={sleep_time}
@@ -65,14 +66,14 @@ meas tran awake_current find i(vsupply) at=$&t_awake
 let awake_ua = -awake_current*1e6
 echo "sleep: supply current awake $&awake_ua uA"
 
-* current over the last tenth of the sleep and over the tenth before it
-let t_late = stop_time - 0.1*sleep_time
-let t_early = stop_time - 0.2*sleep_time
-meas tran early_current avg i(vsupply) from=$&t_early to=$&t_late
-meas tran late_current avg i(vsupply) from=$&t_late to=$&stop_time
-let early_na = -early_current*1e9
-let sleep_current_na = -late_current*1e9
-echo "sleep: supply current $&early_na nA a tenth of the sleep earlier"
+* largest current after the first millisecond, where it peaks, and at the end
+let t_settled = sleep_start + 1m
+meas tran peak_current min i(vsupply) from=$&t_settled to=$&stop_time
+let t_last = stop_time - 1u
+meas tran end_current find i(vsupply) at=$&t_last
+let end_na = -end_current*1e9
+let sleep_current_na = -peak_current*1e9
+echo "sleep: supply current $&end_na nA at the end of the sleep"
 echo "sleep_current_na = $&sleep_current_na"
 
 * charge drawn over the whole sleep, as an average current

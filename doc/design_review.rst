@@ -276,6 +276,65 @@ schematic, unless a result says otherwise.
      - A latch set by the track phase and cleared by the hold phase keeps the top-plate switch closed whenever the sample-and-hold neither samples nor holds.
      - ``frame``, own row top_plate_low (-0.3 V): -0.085 (fast) to 0.065 V (slow).
 
-The findings G1 to G4, N1, M1, M2, M4 and M5 of the same reviews concern the model, the
-flow's fast corner and the sleep and recalibration modes, which are not built yet; no
-test covers them in this landing.
+Review of the model and the modes
+---------------------------------
+
+The findings below concern the model, the flow's fast corner and the sleep and
+recalibration modes. Results are from ``signoff sim`` runs on this machine at the commit
+each names, with both OTAs, ``lc_feedback`` and ``lc_sample_switches`` extracted and every
+other block as its schematic, and the logic and the model in Icarus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by, and its result
+   * - G1
+     - high
+     - ``model_agreement`` compared the model with the transistors at trim code 32 only, so a model whose trim shift had the wrong sign passed.
+     - A command bench ``model_calibration`` runs the ``cal`` deck through the same netlists at each corner and the model's start-up calibration on the parameters of the same run, and compares code and residual.
+     - Own rows model_calibration_code (same code) and model_calibration_residual (0.2 mV) at every corner: @G1@ The planted fault ``trim_shift_sign_flipped`` (the trim shift's sign flipped in the model) is aimed at the code row at fast; @G1FAULT@
+   * - G2
+     - medium
+     - The logic bench ran on a typed-in parameter file with an ideal trim path.
+     - ``logic`` is a corner bench that runs the model bench's parameter stage at its corner and every case on those parameters; the typed-in file is deleted.
+     - Own row logic_bench_corners: 0 failures at tt and slow (``signoff sim`` at commit 8920e70, 205 and 203 s of CPU each, 130 to 146 s of it the parameter stage). Fast: @G2FAST@
+   * - G3
+     - medium
+     - The model's INL followed from its equations alone, while the transistors' five sweep points bow.
+     - The parameter stage takes Cf's voltage coefficient from the charge steps, and the gain table falls on with its last segment's slope above the highest simulated level instead of staying flat. The transistors' five-point INL is printed beside ``inl``.
+     - Stretch row transistor_inl beside inl, ``model`` at tt (commit 8920e70): transistors 0.0307% of full scale, model 0.0002%, model_agreement 0.140%. The model still does not reproduce the transistors' bow, whose cause was not isolated; Cf's coefficient came out -14.6 ppm/V at tt.
+   * - G4
+     - low
+     - The kit's fastest timing view is 1.95 V, 30 mV short of 1.98 V.
+     - The flow derives the cells' speed-up at 1.98 V from the kit's Liberty views, 3.43% at worst (``dlygate4sd3_1``), and times the fast corner with an early derate of 0.9175 instead of 0.95.
+     - ``flow`` at the logic's commit ad8af16: routed with no violation, setup slack 37.77 ns (slow) and 46.68 ns (fast), hold slack 0.890 ns (slow) and 0.185 ns (fast).
+   * - N1
+     - high
+     - The start-up calibration's one dark read carries its temporal noise into the code, which no noise-free transient shows.
+     - The model draws each read's noise and each decision's noise from the noise estimate of the same corner in the same run (the output noise, and the comparator's input noise from a ``.noise`` of its preamplifier), over 1000 draws of an offset spread over several steps.
+     - ``model_calibration``: @N1@
+   * - M1
+     - high
+     - An armed start-up held against a clamped core would carry about 100 uA in sleep.
+     - ``power_down`` clamps ``nref`` and ``ncas`` to vss and ``pcore`` to vdd, opens the start-up injection's source with a series switch, and pulls every bias output to vdd, with regular-threshold switches 1 um long.
+     - Own row sleep_current (20 nA at tt), bench ``sleep`` (5 ms asleep, clock stopped, commit d03408a): 16.7 nA at tt, 1.2 nA at slow, 2.59 uA at fast (printed). ``restart`` starts the bias from ``power_down`` falling: @M1@
+   * - M2
+     - high
+     - Averaging truncated searches and rounding to half a step leaves the setting half a step low.
+     - h = floor((2S + 1.5N)/N) in half steps, the code h >> 1 and the half cell bit 0 of h; one search gives the start-up result.
+     - ``logic`` checks h against the formula for every N from the codes the searches ended on; the planted fault ``rounded_mean_without_half_step`` fails it with 155384 failures (scratch copy, ``scripts/logic.py`` at tt). ``model_calibration`` at tt: the transistors' four-read recalibration gives the model's setting, @M2@
+   * - M4
+     - medium
+     - A wake within 10 us cannot hold at slow, and the first read is good only once the bias has settled to about 0.2%.
+     - The logic waits 100 cycles after ``power_down`` falls and flushes for 12, so the first read's hold ends 15.15 us after the first edge. The frame bench sleeps and wakes the whole channel.
+     - Own rows wake (20 us), wake_dark (0.3 mV) and wake_read (0.1% of full scale), ``frame``: @M4@ The model's wake deck puts the bias within 0.2% of its final currents 10.2 us after a start from the zero-current state at tt. The aim of 10 us is not met.
+   * - M5
+     - medium
+     - The system cannot know when ``power_down`` has arrived, and a clock stopped early freezes the logic with the bias on.
+     - The output ``asleep`` is high from the sleep's read boundary until the first read after the wake; the system stops the clock only while it is high.
+     - ``logic``: sleep raised at every cycle of a read, of the start-up calibration and of a recalibration, 0 failures; ``frame`` stops the clock three cycles after ``asleep`` rises and checks that it rose where read 7 ends.

@@ -30,10 +30,12 @@ SEED = 1
 SETTINGS = ("startup", "1", "4", "16")
 LIMIT_MV = 2.0
 PREAMP_RAIL_MARGIN_V = 0.05
-# Run the transistor calibrations with the cal bench's own options. At reltol 1e-5 the cal
-# deck's residual at slow moved by 0.1 mV and its code from 32 to 33, the model's, but the
-# recalibration deck then took about 25 minutes at tt.
-TRANSISTOR_OPTIONS = ""
+# Solve the cal deck to reltol 1e-5, as the model's decks are. At the default its residual at
+# slow sat 0.1 mV from the same deck at 1e-5, where the nominal offset lies 0.03 mV from a
+# code's threshold, and took code 32 where the converged deck and the model take 33. The
+# recalibration deck at tt keeps the default, because at 1e-5 it took about 25 minutes.
+CALIBRATION_OPTIONS = decks.TIGHT
+RECALIBRATION_OPTIONS = ""
 # Stop a model run that hangs, long after the minute that the statistics take.
 MODEL_SECONDS = 900
 
@@ -84,7 +86,8 @@ def bench_deck(settings, path, options=""):
 def transistor_calibration(settings, path, recalibrate):
     if not (ROOT / "build" / "rtl" / "lc_control.vvp").is_file():
         raise CalibrationError("build/rtl/lc_control.vvp is missing, run make rtl")
-    output = model.run(settings, path.stem, bench_deck(settings, path, TRANSISTOR_OPTIONS))
+    options = RECALIBRATION_OPTIONS if recalibrate else CALIBRATION_OPTIONS
+    output = model.run(settings, path.stem, bench_deck(settings, path, options))
     found = dict(code=value(output, "trim_code"), residual_mv=value(output, "residual_mv"),
                  cycles=value(output, "cycles"))
     if recalibrate:
