@@ -36,6 +36,74 @@ extracted OTA.
 
 .. include:: datasheet_figures.rst
 
+Sleep, wake and recalibration
+-----------------------------
+
+These figures are from ``signoff sim`` runs of single benches on this machine, with both
+OTAs and the two drawn leaves extracted, every other block as its schematic and the logic
+and the model in Icarus. The table of the sign-off run above predates the modes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+     - source
+   * - supply current asleep, largest from 1 ms into a 100 ms sleep, clock stopped
+     - 29.8 nA
+     - 98.9 nA
+     - 2.59 uA
+     - ``sleep`` bench, schematic with extracted cells, commit ee1d122 (slow and fast with a 200 us step at the same commit's predecessor)
+   * - supply current averaged over the 100 ms sleep
+     - 21.7 nA
+     - 3.1 nA
+     - 2.59 uA
+     - as above
+   * - first clock edge after ``sleep`` falls to the end of the first read's hold
+     - 15.15 us
+     - 15.15 us
+     - 15.15 us
+     - ``frame`` at commit 8920e70 (tt) and ee1d122's predecessor (slow, fast)
+   * - residual after the start-up calibration, noise included, \|mean\| + 3 sigma
+     - 2.09 mV
+     - 1.67 mV
+     - 2.46 mV
+     - model, ``model_calibration`` at commit 19235b8
+   * - the same after a recalibration of 4 reads
+     - 1.30 mV
+     - 1.10 mV
+     - 1.53 mV
+     - model, as above
+   * - the same after a recalibration of 16 reads
+     - 0.81 mV
+     - 0.65 mV
+     - 0.97 mV
+     - model, as above
+   * - share of draws beyond 2 mV after the start-up calibration
+     - 0.2%
+     - 0%
+     - 0.9%
+     - model, 1000 draws, as above
+   * - output noise and comparator input noise drawn for each read
+     - 517 and 94 uV
+     - 442 and 86 uV
+     - 604 and 118 uV
+     - noise estimate of the same run, as above
+
+The sleep current does not meet its budget of 20 nA at tt. The bias turns off within a
+microsecond, but each OTA's n-side bias nodes discharge through their own diodes for tens
+of milliseconds, and the output stage conducts as its lower gate drifts. It is listed in
+``signoff/pending``.
+
+A capsule that reads 320 rows twice a second spends 1.216 ms a frame reading, at 296 uW
+at tt (``frame``, commit 8920e70), which is 361 nJ. The wake takes 11.4 us of bias
+current before its first read, at most 3.4 nJ at the same power. Over the remaining
+0.499 s the channel draws 21.7 nA on average at 1.8 V, 19.5 nJ. A frame therefore costs
+about 384 nJ and the channel averages about 0.77 uW at tt, of which about 0.04 uW is
+sleep.
+
 Channel model
 -------------
 
@@ -53,8 +121,11 @@ Control logic
 
 The control logic is checked by its own bench around the model, by a reset test in
 Icarus, and by the kit's stock OpenROAD flow on sky130hd, timed at the slow corner (ss,
-1.60 V, -40 C) and the fast corner (ff, 1.95 V, -40 C) with a 5% derate. Their rows are in
-the table above, and the user guide lists what each bench checks.
+1.60 V, -40 C) and the fast corner (ff, 1.95 V, -40 C) with a 5% derate. The kit has no
+view at 1.98 V, so the fast corner's early derate is 0.9175, which adds the 3.43% by which
+the fastest cell speeds up from 1.95 to 1.98 V as the kit's views give it. The logic bench
+runs at tt, slow and fast on the model bench's parameters of each corner. Their rows are
+in the table above, and the user guide lists what each bench checks.
 
 Drawn cells
 -----------

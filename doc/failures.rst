@@ -678,5 +678,47 @@ Stale outputs in the reset sweep
 Sleep current still falling after a short sleep
    The frame bench first measured 907 nA at tt after 5 us of sleep, falling by about a
    fifth in a microsecond. The bias outputs reach the supply at once, but the n-side bias
-   nodes of both OTAs are decoupled with about 1 pF each and discharge through their own
-   diodes, so every device gated by them keeps drawing from the supply for a long time.
+   nodes of both OTAs (``nbias``, ``vcn``, ``vabn``) are decoupled with about 1 pF each and
+   discharge through their own diodes, so every device gated by them keeps drawing from
+   the supply for a long time. Over a longer sleep ``gaten`` drifts from 0.32 V toward
+   1.75 V while ``gatep`` sits about 0.15 V below the supply, so the output stage conducts
+   on the way: 16.7 nA at 5 ms, a peak near 30 nA around 33 ms at tt, and about 99 nA still
+   rising at 100 ms at slow. The sleep current is now taken by its own bench over a 100 ms
+   sleep. The fix, a power-down clamp of the output gates in ``lc_ota``, needs a port and
+   the drawn OTA's layout, and the row stays in ``signoff/pending``.
+
+Latch metastable at the restart bench's operating point
+   Once ``restart`` started from ``power_down`` high without ``uic``, the comparator's hold
+   latch among the bias loads settled at mid-supply and drew about 49 uA. A ``.nodeset``
+   did not hold it, and an ``.ic`` on the two latch nodes does. The sleep bench sets the
+   same latch.
+
+Start-up overshoot sets the wake
+   When ``power_down`` falls the start-up device pulls ``pcore`` to about 0.1 V within
+   nanoseconds, ``nref`` reaches 0.62 V against 0.50 V, and the outputs peak at about 4.6
+   times their current. The excess decays through the beta multiplier's slow mode with a
+   time constant of about 1.5 us, so every bias output is within 0.2% only 9.5 to 10.8 us
+   after the fall. A start-up device of 0.42/8 cut that to 4.4 to 7.5 us, but raised
+   ``startup`` at the 10 us ramp from about 4 to 7.8 us, and was left out.
+
+Mismatch draws reshuffled by new devices
+   The power-down devices of ``lc_bias`` come before every other block in the netlist, so
+   every later device takes a different mismatch draw at the same seed. Nominal figures
+   do not move, but per-seed figures do (``loop_ca`` at tt sample 3 moved its saturation
+   margin from 46.3 to 58.8 mV with no change to the OTA).
+
+First read after the wake charged with the pixel's dark current
+   ``wake_dark`` read 29.7 mV at fast. The charge amplifier took 36 mV of charge in the
+   transfer of the first read after the wake, because the dark pixel had collected its
+   leakage, about 0.5 nA at 85 C, over the whole sleep and wake since its last flush. The
+   frame bench now measures each read's charge through an ammeter at the pixel and takes
+   the pixel's extra dark charge out of that read, and leaves the reads after the wake out
+   of the frame's line.
+
+Transient decks not converged at the default tolerance
+   The read chain's dark read in the model's parameter stage lay 0.75 mV above the same
+   deck at ``reltol=1e-5``, and the ``cal`` deck's residual at slow 0.1 mV from it, with
+   code 32 where the converged deck and the model take 33. The model's charge and read
+   chain decks and the model calibration bench's ``cal`` deck now solve at 1e-5. The
+   ``cal`` bench itself still runs at the default, and its figures near a code's
+   threshold carry that error.

@@ -384,10 +384,10 @@ prints ``failures`` and ``unknown_outputs`` for the rows ``logic_bench`` and
 ``logic_reset``.
 
 The self-checking bench, ``rtl/lc_control_bench.sv``, runs ``lc_control`` around the
-real-number channel model ``model/lc_channel.sv``. The model's parameters for the bench
-are in ``rtl/lc_control_bench.parameters``: Cf of 300 fF, ``vref`` of 0.30 V, a 1 mV DAC
-step with code 32 at zero, a half cell of 0.5 mV and a trim gain (1 + Cp/Cs) of 1.06. The
-script writes one parameter file for each of 70 cases. In 64 of them the untrimmed
+real-number channel model ``model/lc_channel.sv``. The ``logic`` bench runs at tt, slow and
+fast, and at each corner ``scripts/logic.py`` first runs the model bench's parameter stage
+through the same netlists, so the bench sees that corner's DAC table, trim gain, half cell
+and settling times. The script writes one parameter file for each of 70 cases. In 64 of them the untrimmed
 offset, split unevenly between the two amplifiers, puts the comparator's threshold at a
 quarter, a half or three quarters of the step of one code, so that each code from 0 to
 63 is the answer once. The other six lie past the DAC's range at both ends (-150, -60,
@@ -463,10 +463,26 @@ expected.
      - ``calibration_done`` at cycle 85, 87 cycles after the release, against the
        specification's 100 cycles
 
+Twelve more runs change the mode on one condition, a threshold in the middle of code 40's
+step. They raise ``sleep`` at every cycle of a normal read, of the start-up calibration
+and of a recalibration of each setting (for sixteen reads, at the first cycle of every
+dark read and every cycle of the last), lower it at several points, pulse ``calibrate`` at
+every cycle of a read, during sleep and during the start-up calibration, and pull
+``reset_n`` low at every cycle of a four-read recalibration and during sleep with the
+clock running and stopped. A run fails on a read cut short, a phase that moves while
+``asleep`` is high, ``power_down`` rising anywhere but at a read boundary, a setting lost
+or changed except by a whole calibration, a first read after a wake before the wait and
+flush have passed, and a setting h that differs from the formula, which the bench works
+out from the codes that the searches it watched ended on.
+
 The bench ends with ``failures = N``. The bench's own plusarg ``+selftest_wrong_code``
 makes it expect the code one above the right one, and the script fails unless that run
 gives failures. The planted fault ``half_cell_on_last_trial`` in ``signoff/faults``
-turns the half cell on with the last trial code, one step before ``calibration_done``.
+turns the half cell on with the last trial code, one step before ``calibration_done``,
+and ``rounded_mean_without_half_step`` rounds a recalibration's mean without the half
+step that each search loses. Three more self-tests (the half step left out of the
+expected setting, a wake expected one cycle long, sleep expected through three
+registers) must each give failures.
 
 The reset test, ``rtl/lc_control_reset.sv``, starts ``lc_control`` with every register
 and input unknown, as Icarus starts them, and asserts ``reset_n`` with the clock
@@ -697,6 +713,24 @@ bits in reverse order. The DAC decks drive ``lc_trim_dac`` directly and give the
 parameters, while the sweep's dark read falls by 43 mV at tt, and ``agreement_pct`` reads
 3.94, 3.24 and 4.85 at tt, slow and fast (the faulted copy of ``signoff run --only faults``
 at commit ea65f07).
+
+The ``model_calibration`` bench compares the model's calibration with the transistors'.
+At each corner it runs the parameter stage, the ``cal`` deck through the same netlists at
+reltol 1e-5 (at tt the deck ``benches/recal.sp`` at the default tolerance, which adds a
+recalibration of four dark reads after the start-up calibration), and the real control
+logic around the model on those parameters. It prints the difference in code and in
+residual for the rows ``model_calibration_code`` and ``model_calibration_residual``, and at
+tt the same for the recalibration. The model also gives each read a normal draw of the
+output noise and each decision one of the comparator's input noise, both from the noise
+estimate of the same corner in the same run (``scripts/noise.py``'s steps, and a
+``.noise`` of the preamplifier), and the bench runs 1000 draws of an offset spread over
+four steps through the start-up calibration and recalibrations of 1, 4 and 16 reads,
+printing the share of draws beyond 2 mV and |mean| + 3 sigma of the residual. The model's
+``power_down`` input turns its amplifiers and comparator off, and a read or a decision
+before its wake time, from the bias's start from the zero-current state in the parameter
+stage, comes out wrong. The planted fault ``trim_shift_sign_flipped`` flips the sign of
+the model's trim shift, which ``model_agreement`` at code 32 does not see, and fails
+``model_calibration_code_fast``.
 
 Two records too long for CI are made on the model. ``make linearity`` runs the model bench
 at each corner, then the model over a ramp from dark to 130% of full scale in 1 fC steps,

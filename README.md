@@ -42,7 +42,9 @@ printed first at the slow corner and then at the fast one, both under signoff's 
 range gives the least and the greatest figure over corners, mismatch samples (ten fixed
 seeds a corner, with the nominal run) and configurations. Rows below the line are the
 design's own budgets. The stretch row `inl` gates nothing. `signoff/pending` lists the
-one row that is not met, saturation_margin, with its figure and the attempts made.
+rows that are not met, with their figures and the attempts made. The table predates the
+sleep and recalibration modes; their figures are in the datasheet's section on them and
+in the design review.
 
 <!-- results table, written by scripts/results_table.py -->
 | row | limit | result | bench | status |
@@ -122,8 +124,12 @@ make test
 ```
 
 `make test` runs every bench of `signoff/lucidcolumn.toml` at the three corners, with
-ten mismatch samples a corner for the dark offset and both loop benches and ten at slow
-for settling, and the model, logic and flow benches with their three planted faults. It
+ten mismatch samples a corner for the dark offset, both loop benches and the bias's wake
+from `power_down`, and ten at slow for settling. The frame bench sleeps and wakes the
+channel, the sleep bench takes its current over a 100 ms sleep, the logic bench runs on
+the model bench's parameters of each corner, and the model calibration bench compares
+the model's start-up calibration and a four-read recalibration with the transistors and
+runs the model's calibration statistics with noise. Five planted faults run with them. It
 also checks, extracts and runs the loop bench of each drawn cell in its own
 configuration (`lucidcolumn_ota`, `lc_feedback` and `lc_sample_switches`), with the
 planted layout faults of the OTA and the feedback network. For commit 7c48eaa the whole
