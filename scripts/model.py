@@ -221,12 +221,32 @@ def wake(settings):
     return dict(wake_ns=found * 1e9)
 
 
-def read_chain(settings, cf, leakage):
-    """Offsets, trim gain, settled error and settling times from the read chain's reads.
+def dark_offsets(settings, cf, leakage, trim_gain):
+    """Both amplifiers' offsets from a dark read of the read chain, solved to reltol 1e-5.
 
     The model adds the pixel's leakage over a read to Cf itself, so the charge amplifier's
     offset is its dark sample less that charge.
     """
+    sequence = decks.dark_sequence()
+    output_waves = Path(settings["SIGNOFF_DIR"]) / "dark_waves.txt"
+    output_waves.unlink(missing_ok=True)
+    run(settings, "model_dark_read", decks.read_chain_deck(settings, sequence, output_waves.name, decks.TIGHT))
+    waves = read_waves(output_waves, ["out", "ca_out", "vtrim", "vref"])
+    # Take the sample where sampling ends, before the switches that open then kick ca_out.
+    sample_time, held_time = [sequence.time_ns("dark", cycle) * 1e-9 for cycle in (24, 37.5)]
+    sampled = at(waves, "ca_out", sample_time)
+    reference = at(waves, "vref", sample_time)
+    shift = at(waves, "vtrim", held_time) - at(waves, "vref", held_time)
+    ca_offset = sampled - reference - leakage * LEAKAGE_CYCLES * decks.PERIOD_NS * 1e-9 / cf
+    sh_offset = at(waves, "out", held_time) - sampled - trim_gain * shift
+    print(f"model: charge amplifier samples {(sampled - reference) * 1e3:.3f} mV from vref in a dark read, "
+          f"{ca_offset * 1e3:.3f} mV without the pixel's leakage; the held output is {sh_offset * 1e3:.3f} mV "
+          f"from the sample less the trim shift", flush=True)
+    return dict(ca_offset=ca_offset, sh_offset=sh_offset)
+
+
+def read_chain(settings):
+    """Trim gain, settled error and settling times from the read chain's reads."""
     sequence = decks.read_chain_sequence()
     output_waves = Path(settings["SIGNOFF_DIR"]) / "chain_waves.txt"
     output_waves.unlink(missing_ok=True)
@@ -239,12 +259,9 @@ def read_chain(settings, cf, leakage):
     def shift(t):
         return at(waves, "vtrim", t) - at(waves, "vref", t)
 
-    # Take each sample where sampling ends, before the switches that open then kick ca_out,
-    # and each held level at the end of the hold.
-    sampled = {name: at(waves, "ca_out", time(name, 24)) for name in ("dark", "read")}
+    # Take each held level at the end of the hold
     held = {name: at(waves, "out", time(name, cycle)) for name, cycle in
             (("dark", 37.5), ("read", 37.5), ("dark_long", 79.5), ("read_long", 79.5))}
-    reference = at(waves, "vref", time("dark", 24))
 
     # trim gain and settling after each code change in the stretched dark read's hold
     ends = [time("dark_long", cycle + 6.9) for cycle, _ in decks.READ_CHAIN_CHANGES]
@@ -263,11 +280,6 @@ def read_chain(settings, cf, leakage):
 
     read_normal = held["read"] - held["dark"]
     read_long = held["read_long"] - held["dark_long"]
-    ca_offset = sampled["dark"] - reference - leakage * LEAKAGE_CYCLES * decks.PERIOD_NS * 1e-9 / cf
-    sh_offset = held["dark"] - sampled["dark"] - trim_gain * shift(time("dark", 37.5))
-    print(f"model: charge amplifier samples {(sampled['dark'] - reference) * 1e3:.3f} mV from vref in a dark read, "
-          f"{ca_offset * 1e3:.3f} mV without the pixel's leakage; the held output is {sh_offset * 1e3:.3f} mV "
-          f"from the sample less the trim shift", flush=True)
     print(f"model: trim gain {trim_gain:.4f} from code 31 to 47; the line settles to {SETTLE_BAND_V * 1e3:g} mV in "
           + ", ".join(f"{t * 1e9:.0f}" for t in line_settle) + " ns and vtrim in "
           + ", ".join(f"{t * 1e9:.0f}" for t in trim_settle) + " ns after codes 31, 47 and 48; after the flip in "
@@ -277,7 +289,7 @@ def read_chain(settings, cf, leakage):
         raise ModelError(f"trim gain {trim_gain:.3g} is not plausible")
     if not 0.5 < read_long < 1.5:
         raise ModelError(f"the stretched 1 V read moved the output by {read_long:.3g} V")
-    return dict(ca_offset=ca_offset, sh_offset=sh_offset, trim_gain=trim_gain, sh_feedback=1 / trim_gain,
+    return dict(trim_gain=trim_gain, sh_feedback=1 / trim_gain,
                 settle_error=1 - read_normal / read_long, hold_settle_ns=max(hold_settle) * 1e9,
                 trim_settle_ns=max(line_settle + trim_settle) * 1e9)
 
@@ -290,7 +302,8 @@ def block_parameters(settings):
     parameters.update(feedback(settings, gains, found["pixel_cap"]))
     parameters.update(dac(settings))
     parameters.update(comparator(settings))
-    parameters.update(read_chain(settings, parameters["cf"], found["pixel_leakage"]))
+    parameters.update(read_chain(settings))
+    parameters.update(dark_offsets(settings, parameters["cf"], found["pixel_leakage"], parameters["trim_gain"]))
     parameters.update(wake(settings))
     return parameters
 

@@ -30,10 +30,10 @@ SEED = 1
 SETTINGS = ("startup", "1", "4", "16")
 LIMIT_MV = 2.0
 PREAMP_RAIL_MARGIN_V = 0.05
-# Solve the transistor calibrations to reltol 1e-5, as the model's decks are. At the default
-# the cal deck's residual at slow sat 0.1 mV from the same deck at 1e-5, where the nominal
-# offset lies 0.03 mV from a code's threshold, and took code 32 where the converged deck and
-# the model take 33.
+# Solve the transistor calibrations to reltol 1e-5, as the model's dark read is. At the default
+# the cal deck's untrimmed offset at slow lay 0.09 mV above the same deck at 1e-5, where the
+# nominal offset sits 0.03 mV from a code's threshold, so it took code 32 where the converged
+# deck and the model take 33.
 TRANSISTOR_OPTIONS = decks.TIGHT
 # Stop a model run that hangs, long after the minute that the statistics take.
 MODEL_SECONDS = 900

@@ -15,9 +15,8 @@ CODE_BITS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
 PARENTS = ("lc_charge_amp", "lc_sample_hold", "lc_comparator")
 # first charge step, 700 ns after the weak reset opens
 CHARGE_START_NS = 1500
-# Solve the decks whose levels the model takes to reltol 1e-5. At the default the read chain's
-# dark read lies 0.75 mV above the same deck at 1e-5, which moves less than 0.03 mV more at a
-# 1 ns step.
+# Solve the dark read that gives the offsets to reltol 1e-5. At the default it lies 0.75 mV above
+# the same deck at 1e-5 at tt, which moves less than 0.03 mV more at a 1 ns step.
 TIGHT = "reltol=1e-5"
 
 
@@ -316,7 +315,7 @@ icharge column_near 0 pwl({" ".join(points)})
 """
     return circuit + control(f"""save ca_out vref
 tran 1n {sequence.stop_ns:g}n 0 5n
-{waves("charge_waves.txt", ["ca_out", "vref"])}""", TIGHT)
+{waves("charge_waves.txt", ["ca_out", "vref"])}""")
 
 
 def dac_deck(settings):
@@ -423,8 +422,16 @@ def read_chain_sequence():
 
 
 
-def read_chain_deck(settings, sequence):
-    """Charge amplifier, sample-and-hold and trim DAC over the reads of read_chain_sequence."""
+def dark_sequence():
+    """A flush, then one normal dark read."""
+    sequence = Sequence()
+    sequence.add(flush_cycles())
+    sequence.add(read_cycles(), "dark")
+    return sequence
+
+
+def read_chain_deck(settings, sequence, waves_name="chain_waves.txt", options=""):
+    """Charge amplifier, sample-and-hold and trim DAC over the reads of a sequence."""
     vdd = settings["vdd"]
     circuit = head(settings, "read chain") + supplies(vdd) + bias(["ibias_ca", "ibias_sh", "ibias_dac"]) + \
         READ_CHAIN + f"""xtrim_dac vref vtrim trim5 trim4 trim3 trim2 trim1 trim0 half ibias_dac vdd 0 lc_trim_dac
@@ -434,7 +441,7 @@ ilight pixel 0 pwl({light_pwl(sequence.lights)})
 """
     return circuit + control(f"""save out ca_out vtrim vref
 tran 2n {sequence.stop_ns:g}n 0 5n
-{waves("chain_waves.txt", ["out", "ca_out", "vtrim", "vref"])}""", TIGHT)
+{waves(waves_name, ["out", "ca_out", "vtrim", "vref"])}""", options)
 
 
 # whole channel
