@@ -30,7 +30,7 @@ SEED = 1
 SETTINGS = ("startup", "1", "4", "16")
 LIMIT_MV = 2.0
 PREAMP_RAIL_MARGIN_V = 0.05
-# Solve the cal deck to reltol 1e-5, as the model's decks are. At the default its residual at
+# Solve the cal deck to reltol 1e-5, as the model's dark read is. At the default its residual at
 # slow sat 0.1 mV from the same deck at 1e-5, where the nominal offset lies 0.03 mV from a
 # code's threshold, and took code 32 where the converged deck and the model take 33. The
 # recalibration deck at tt keeps the default, because at 1e-5 it took about 25 minutes.
