@@ -718,7 +718,9 @@ First read after the wake charged with the pixel's dark current
 Transient decks not converged at the default tolerance
    The read chain's dark read in the model's parameter stage lay 0.75 mV above the same
    deck at ``reltol=1e-5``, and the ``cal`` deck's residual at slow 0.1 mV from it, with
-   code 32 where the converged deck and the model take 33. The model's charge and read
-   chain decks and the model calibration bench's ``cal`` deck now solve at 1e-5. The
+   code 32 where the converged deck and the model take 33. The model takes its offsets
+   from a short dark read at 1e-5, and the model calibration bench's ``cal`` deck solves
+   at 1e-5 too, while the rest of the read chain and the charge steps, whose figures do
+   not move, stay at the default. The
    ``cal`` bench itself still runs at the default, and its figures near a code's
    threshold carry that error.
