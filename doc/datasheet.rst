@@ -70,7 +70,7 @@ and the model in Icarus. The table of the sign-off run above predates the modes.
      - 2.09 mV
      - 1.67 mV
      - 2.46 mV
-     - model, ``model_calibration`` at commit 19235b8
+     - model, ``model_calibration`` at commit 36c9d12
    * - the same after a recalibration of 4 reads
      - 1.30 mV
      - 1.10 mV
@@ -79,12 +79,12 @@ and the model in Icarus. The table of the sign-off run above predates the modes.
    * - the same after a recalibration of 16 reads
      - 0.81 mV
      - 0.65 mV
-     - 0.97 mV
+     - 0.98 mV
      - model, as above
    * - share of draws beyond 2 mV after the start-up calibration
      - 0.2%
      - 0%
-     - 0.9%
+     - 1.0%
      - model, 1000 draws, as above
    * - output noise and comparator input noise drawn for each read
      - 517 and 94 uV

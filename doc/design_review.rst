@@ -297,12 +297,12 @@ other block as its schematic, and the logic and the model in Icarus.
      - high
      - ``model_agreement`` compared the model with the transistors at trim code 32 only, so a model whose trim shift had the wrong sign passed.
      - A command bench ``model_calibration`` runs the ``cal`` deck through the same netlists at each corner and the model's start-up calibration on the parameters of the same run, and compares code and residual.
-     - Own rows model_calibration_code (same code) and model_calibration_residual (0.2 mV) at every corner: @G1@ The planted fault ``trim_shift_sign_flipped`` (the trim shift's sign flipped in the model) is aimed at the code row at fast; @G1FAULT@
+     - Own rows model_calibration_code (same code) and model_calibration_residual (0.2 mV) at every corner: the same code at tt, slow and fast, and residual differences of 0.134 (tt), -0.015 (slow) and 0.021 mV (fast), ``signoff sim`` at commit 36c9d12, the ``cal`` deck at reltol 1e-5 at slow and fast and the default inside the recalibration deck at tt. At the default tolerance the slow corner took code 32 where the converged deck and the model take 33 (commit 19235b8), as the design failures note. The planted fault ``trim_shift_sign_flipped`` (the trim shift's sign flipped in the model) is aimed at the code row at fast; it was not run outside CI in this landing, and CI runs it with every planted fault.
    * - G2
      - medium
      - The logic bench ran on a typed-in parameter file with an ideal trim path.
      - ``logic`` is a corner bench that runs the model bench's parameter stage at its corner and every case on those parameters; the typed-in file is deleted.
-     - Own row logic_bench_corners: 0 failures at tt and slow (``signoff sim`` at commit 8920e70, 205 and 203 s of CPU each, 130 to 146 s of it the parameter stage). Fast: @G2FAST@
+     - Own row logic_bench_corners: 0 failures at tt and slow (``signoff sim`` at commit 8920e70, 205 and 203 s of CPU each, 130 to 146 s of it the parameter stage). Fast: 0 failures, 198 s of CPU (commit ee1d122).
    * - G3
      - medium
      - The model's INL followed from its equations alone, while the transistors' five sweep points bow.
@@ -317,22 +317,22 @@ other block as its schematic, and the logic and the model in Icarus.
      - high
      - The start-up calibration's one dark read carries its temporal noise into the code, which no noise-free transient shows.
      - The model draws each read's noise and each decision's noise from the noise estimate of the same corner in the same run (the output noise, and the comparator's input noise from a ``.noise`` of its preamplifier), over 1000 draws of an offset spread over several steps.
-     - ``model_calibration``: @N1@
+     - ``model_calibration``: |mean| + 3 sigma of the residual over 1000 draws (model, ``signoff sim`` at commit 36c9d12): start-up calibration 2.09 (tt), 1.67 (slow) and 2.46 mV (fast), with 0.2%, 0% and 1.0% of draws beyond 2 mV; four reads 1.30, 1.10 and 1.53 mV; sixteen reads 0.81, 0.65 and 0.98 mV against the own row recalibration_16_reads of 1.2 mV, none beyond 2 mV. The read noise drawn is 517, 442 and 604 uV and the comparator's 94, 86 and 118 uV. The start-up and four-read figures are printed by stretch rows and gate nothing.
    * - M1
      - high
      - An armed start-up held against a clamped core would carry about 100 uA in sleep.
      - ``power_down`` clamps ``nref`` and ``ncas`` to vss and ``pcore`` to vdd, opens the start-up injection's source with a series switch, and pulls every bias output to vdd, with regular-threshold switches 1 um long.
-     - Own row sleep_current (20 nA at tt), bench ``sleep`` (5 ms asleep, clock stopped, commit d03408a): 16.7 nA at tt, 1.2 nA at slow, 2.59 uA at fast (printed). ``restart`` starts the bias from ``power_down`` falling: @M1@
+     - Own row sleep_current (20 nA at tt), bench ``sleep`` (5 ms asleep, clock stopped, commit d03408a): 16.7 nA at tt, 1.2 nA at slow, 2.59 uA at fast (printed). ``restart`` starts the bias from ``power_down`` falling: 6.39 (tt), 6.75 (slow) and 6.00 us (fast), and the own row restart_mismatch over ten seeds a corner 5.50 to 6.86 us (slow sample 2), against 20 us (helper runs of ``signoff sim`` at commit 233715b). ``startup`` at slow with the 1 us ramp moved from 6.69 to 6.65 us, and ``cal`` at tt and ``loop_ca`` at tt did not move. The sleep current is not met: the OTAs' n-side bias nodes discharge through their own diodes for tens of milliseconds and the output stage conducts as ``gaten`` drifts, so the row is in ``signoff/pending``.
    * - M2
      - high
      - Averaging truncated searches and rounding to half a step leaves the setting half a step low.
      - h = floor((2S + 1.5N)/N) in half steps, the code h >> 1 and the half cell bit 0 of h; one search gives the start-up result.
-     - ``logic`` checks h against the formula for every N from the codes the searches ended on; the planted fault ``rounded_mean_without_half_step`` fails it with 155384 failures (scratch copy, ``scripts/logic.py`` at tt). ``model_calibration`` at tt: the transistors' four-read recalibration gives the model's setting, @M2@
+     - ``logic`` checks h against the formula for every N from the codes the searches ended on; the planted fault ``rounded_mean_without_half_step`` fails it with 155384 failures (scratch copy, ``scripts/logic.py`` at tt). ``model_calibration`` at tt: the transistors' four-read recalibration gives the model's setting, code and half cell both equal, and the transistors' residual after it -0.42 mV, within the start-up band of 2 mV (own rows model_recalibration_code and recalibration_residual, commit 36c9d12).
    * - M4
      - medium
      - A wake within 10 us cannot hold at slow, and the first read is good only once the bias has settled to about 0.2%.
      - The logic waits 100 cycles after ``power_down`` falls and flushes for 12, so the first read's hold ends 15.15 us after the first edge. The frame bench sleeps and wakes the whole channel.
-     - Own rows wake (20 us), wake_dark (0.3 mV) and wake_read (0.1% of full scale), ``frame``: @M4@ The model's wake deck puts the bias within 0.2% of its final currents 10.2 us after a start from the zero-current state at tt. The aim of 10 us is not met.
+     - Own rows wake (20 us), wake_dark (0.3 mV) and wake_read (0.1% of full scale), ``frame``: 15.15 us at every corner. At tt the first read after the wake is 0.15 mV from the dark reference read and the half-scale read after it 0.0012% of full scale from the same read before the sleep (commit 8920e70), at slow 0.03 mV and 0.0025%. At fast the first read gathered 28.4 mV of the pixel's own dark charge over the sleep and the wake; with that taken out it is still 1.33 mV off, while the half-scale read after it is within 0.009% (commit ee1d122). wake_dark at fast is in ``signoff/pending``. The model's wake deck puts the bias within 0.2% of its final currents 10.2 us after a start from the zero-current state at tt. The aim of 10 us is not met.
    * - M5
      - medium
      - The system cannot know when ``power_down`` has arrived, and a clock stopped early freezes the logic with the bias on.
