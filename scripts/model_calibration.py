@@ -36,6 +36,8 @@ PREAMP_RAIL_MARGIN_V = 0.05
 # recalibration deck at tt keeps the default, because at 1e-5 it took about 25 minutes.
 CALIBRATION_OPTIONS = decks.TIGHT
 RECALIBRATION_OPTIONS = ""
+LOGIC = "build/rtl/lc_control.vvp"
+LOGIC_LINK = "lc_control_logic.vvp"
 # Stop a model run that hangs, long after the minute that the statistics take.
 MODEL_SECONDS = 900
 
@@ -51,12 +53,16 @@ def bench_deck(settings, path, options=""):
 
     Its includes are resolved from the deck's own folder, and a file that names $ROOT, as
     the logic's d_cosim model does, is copied with the project's root put in. Options, if
-    given, follow the includes.
+    given, follow the includes. ngspice lowers the case of a model line, so the logic's
+    compiled file is linked into the run folder and named there in lower case.
     """
     path = Path(path)
     if not path.is_file():
         raise CalibrationError(f"{path}: no such deck")
     folder = Path(settings["SIGNOFF_DIR"])
+    logic = folder / LOGIC_LINK
+    logic.unlink(missing_ok=True)
+    logic.symlink_to(ROOT / LOGIC)
     lines = path.read_text().splitlines()
     if not lines or not lines[0].startswith("*"):
         raise CalibrationError(f"{path.name} has no title line")
@@ -64,7 +70,7 @@ def bench_deck(settings, path, options=""):
     for line in lines[1:]:
         words = line.split()
         if words[:1] != [".include"]:
-            body.append(line.replace("$ROOT", str(ROOT)))
+            body.append(line.replace(f"$ROOT/{LOGIC}", LOGIC_LINK).replace("$ROOT", str(ROOT)))
             continue
         if len(words) != 2:
             raise CalibrationError(f"{path.name}: cannot read '{line}'")
@@ -74,7 +80,7 @@ def bench_deck(settings, path, options=""):
         text = included.read_text()
         if "$ROOT" in text:
             copy = folder / included.name
-            copy.write_text(text.replace("$ROOT", str(ROOT)))
+            copy.write_text(text.replace(f"$ROOT/{LOGIC}", LOGIC_LINK).replace("$ROOT", str(ROOT)))
             included = copy
         body.append(f".include {included}")
     head = [lines[0], f".include {settings['SIGNOFF_HEADER']}", f".include {settings['SIGNOFF_NETLIST']}"]

@@ -690,7 +690,9 @@ def test_bench_deck_resolves_includes_and_the_root(tmp_path):
     assert lines[4] == f".include {run / 'fixture.spice'}"
     assert lines[5] == f".include {(benches / 'plain.spice').resolve()}"
     assert bench_deck(settings, deck).splitlines()[3] == lines[4]
-    assert (run / "fixture.spice").read_text() == f'.model control d_cosim sim_args=["{ROOT}/build/rtl/lc_control.vvp"]\n'
+    # ngspice lowers the case of a model line, so the logic is named by a link in the run folder
+    assert (run / "fixture.spice").read_text() == '.model control d_cosim sim_args=["lc_control_logic.vvp"]\n'
+    assert (run / "lc_control_logic.vvp").resolve() == (ROOT / "build" / "rtl" / "lc_control.vvp").resolve()
 
 
 @pytest.mark.parametrize("text", ["* title\n.include missing.spice\n", "vsupply vdd 0 1.8\n", ""])
