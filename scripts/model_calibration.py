@@ -48,6 +48,11 @@ class CalibrationError(Exception):
 
 # transistors
 
+def with_root(text):
+    """Text with the logic's compiled file named by its link, and any other $ROOT made absolute."""
+    return text.replace(f"$ROOT/{LOGIC}", LOGIC_LINK).replace("$ROOT", str(ROOT))
+
+
 def bench_deck(settings, path, options=""):
     """A bench deck made to run from the run folder on the configuration's header and netlist.
 
@@ -70,7 +75,7 @@ def bench_deck(settings, path, options=""):
     for line in lines[1:]:
         words = line.split()
         if words[:1] != [".include"]:
-            body.append(line.replace(f"$ROOT/{LOGIC}", LOGIC_LINK).replace("$ROOT", str(ROOT)))
+            body.append(with_root(line))
             continue
         if len(words) != 2:
             raise CalibrationError(f"{path.name}: cannot read '{line}'")
@@ -80,7 +85,7 @@ def bench_deck(settings, path, options=""):
         text = included.read_text()
         if "$ROOT" in text:
             copy = folder / included.name
-            copy.write_text(text.replace(f"$ROOT/{LOGIC}", LOGIC_LINK).replace("$ROOT", str(ROOT)))
+            copy.write_text(with_root(text))
             included = copy
         body.append(f".include {included}")
     head = [lines[0], f".include {settings['SIGNOFF_HEADER']}", f".include {settings['SIGNOFF_NETLIST']}"]
@@ -90,8 +95,8 @@ def bench_deck(settings, path, options=""):
 
 
 def transistor_calibration(settings, path, recalibrate):
-    if not (ROOT / "build" / "rtl" / "lc_control.vvp").is_file():
-        raise CalibrationError("build/rtl/lc_control.vvp is missing, run make rtl")
+    if not (ROOT / LOGIC).is_file():
+        raise CalibrationError(f"{LOGIC} is missing, run make rtl")
     options = RECALIBRATION_OPTIONS if recalibrate else CALIBRATION_OPTIONS
     output = model.run(settings, path.stem, bench_deck(settings, path, options))
     found = dict(code=value(output, "trim_code"), residual_mv=value(output, "residual_mv"),
