@@ -297,7 +297,7 @@ other block as its schematic, and the logic and the model in Icarus.
      - high
      - ``model_agreement`` compared the model with the transistors at trim code 32 only, so a model whose trim shift had the wrong sign passed.
      - A command bench ``model_calibration`` runs the ``cal`` deck through the same netlists at each corner and the model's start-up calibration on the parameters of the same run, and compares code and residual.
-     - Own rows model_calibration_code (same code) and model_calibration_residual (0.2 mV) at every corner: the same code at tt, slow and fast, and residual differences of 0.134 (tt), -0.015 (slow) and 0.021 mV (fast), ``signoff sim`` at commit 36c9d12, the ``cal`` deck at reltol 1e-5 at slow and fast and the default inside the recalibration deck at tt. At the default tolerance the slow corner took code 32 where the converged deck and the model take 33 (commit 19235b8), as the design failures note. The planted fault ``trim_shift_sign_flipped`` (the trim shift's sign flipped in the model) is aimed at the code row at fast; it was not run outside CI in this landing, and CI runs it with every planted fault.
+     - Own rows model_calibration_code (same code) and model_calibration_residual (0.2 mV) at every corner: the same code at tt, slow and fast, and residual differences of 0.134 (tt), -0.015 (slow) and 0.021 mV (fast), ``signoff sim`` at commit 36c9d12, the ``cal`` deck at reltol 1e-5 at slow and fast and the default inside the recalibration deck at tt. At the default tolerance the slow corner took code 32 where the converged deck and the model take 33 (commit 19235b8), as the design failures note. The planted fault ``trim_shift_sign_flipped`` (the trim shift's sign flipped in the model) is aimed at the code row at fast. On a patched copy in an uppercase path, ``signoff sim`` of ``model_calibration`` at fast at commit 6421183 reads -30 codes, so the row catches it; the sign-off run of commit ee1a1ef could not, because the bench then ran without its logic (see the design failures).
    * - G2
      - medium
      - The logic bench ran on a typed-in parameter file with an ideal trim path.

@@ -724,3 +724,17 @@ Transient decks not converged at the default tolerance
    not move, stay at the default. The
    ``cal`` bench itself still runs at the default, and its figures near a code's
    threshold carry that error.
+
+Model calibration bench ran without its logic in a clean clone
+   The bench wrote the d_cosim model line of the logic with the project's absolute path.
+   ngspice lowers the case of a model line, so in a clone under ``/tmp/ciB`` the deck
+   looked for ``/tmp/cib/...``, ran the whole channel with no logic, and the code row
+   failed with and without the planted fault. The runs in an all-lowercase folder never
+   showed it. The compiled logic is now linked into the run folder under a lowercase
+   name.
+
+Model's wake loop hung at fast
+   The model waited out its wake time in a loop that never ended when ``wake_ns`` held a
+   part finer than the 1 ps time precision (9518.368 ns at fast). The wait is now
+   rounded to the precision, and a model run that hangs fails after a time-out.
+
