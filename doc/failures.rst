@@ -735,6 +735,7 @@ Model calibration bench ran without its logic in a clean clone
 
 Model's wake loop hung at fast
    The model waited out its wake time in a loop that never ended when ``wake_ns`` held a
-   part finer than the 1 ps time precision (9518.368 ns at fast). The wait is now
-   rounded to the precision, and a model run that hangs fails after a time-out.
+   part finer than the 1 ps time precision (9518.368 ns at fast). The loop now stops
+   once less than the precision remains, and a model run that hangs fails after a
+   time-out.
 
