@@ -217,9 +217,9 @@ A normal read takes 38 cycles, and reads follow back to back.
      - low
      - high
 
-The output is valid for the ADC from cycle 24 to cycle 37. Each reset that freezes a
-level opens in two steps. The wide switch opens first, and the weak path
-(``reset_fine``, about 700 kohm of res_high_po) stays closed for 600 ns, about three of
+The held output is settled for the ADC in cycle 37, the last cycle of the hold. Each
+reset that freezes a level opens in two steps. The wide switch opens first, and the
+weak path (``reset_fine``, about 700 kohm of res_high_po) stays closed for 600 ns, about three of
 its time constants with Cf, so the level frozen on the column is band-limited. The
 pixel's own reset level is frozen the same way at the end of the flush in cycles 31 to
 37, where ``row_enable`` opens while ``reset_fine`` is still closed.
@@ -258,7 +258,7 @@ with the bias on. To wake the channel, restart the clock and then lower ``sleep`
 logic takes ``sleep`` through two registers, lowers ``power_down`` on the third rising edge
 after it falls, waits 100 cycles for the bias and the amplifiers' bias nodes, flushes Cf
 for 12 more with ``row_enable`` low, lowers ``asleep`` and starts a normal read on the
-114th rising edge after ``sleep`` falls. That first read is as good as any in continuous
+115th rising edge after ``sleep`` falls. That first read is as good as any in continuous
 readout, and its held output is valid 15.15 us after the first edge. If ``sleep`` rises
 again during the wake, the wake completes, one normal read runs, and the channel sleeps at
 its end, so wait for ``asleep`` to fall before you raise ``sleep`` again.
