@@ -219,10 +219,11 @@ A normal read takes 38 cycles, and reads follow back to back.
 
 The held output is settled for the ADC in cycle 37, the last cycle of the hold. Each
 reset that freezes a level opens in two steps. The wide switch opens first, and the
-weak path (``reset_fine``, about 700 kohm of res_high_po) stays closed for 600 ns, about three of
-its time constants with Cf, so the level frozen on the column is band-limited. The
-pixel's own reset level is frozen the same way at the end of the flush in cycles 31 to
-37, where ``row_enable`` opens while ``reset_fine`` is still closed.
+weak path (``reset_fine``, about 700 kohm of res_high_po) stays closed for 600 ns,
+about three of its time constants with Cf, so the level frozen on the column is
+band-limited. The pixel's own reset level is frozen the same way at the end of the
+flush in cycles 31 to 37, where ``row_enable`` opens while ``reset_fine`` is still
+closed.
 
 The row switch opens a cycle before sampling starts, so the output line's kick at the
 start of sampling reaches the column alone, whose charge is conserved, and never the
