@@ -500,6 +500,12 @@ Gate contacts on minimum gates
    Magic's rules (licon.1 and licon.8, 28 places in the feedback leaf). Each gate contact
    now sits on a 0.27 by 0.33 um poly pad.
 
+Nitride poly cut short of the outer gate contacts
+   The npc strip under a row's gate contacts reached 0.1 um past the outer gates' poly,
+   which on a 0.15 um gate left 0.09 um of npc beyond the contact: licon.15 of the kit's
+   KLayout deck, with its front-end rules on, in 6 places in the feedback leaf and 9 in
+   the sample-and-hold leaf. The strip now reaches 0.1 um past the outer contacts too.
+
 Comparator
 ----------
 

@@ -313,7 +313,11 @@ class Canvas:
             self.rect(LI, x0 + x - 0.125, gy - 0.165, x0 + x + 0.125, gy + 0.165)
             self.square(MCON, x0 + x, gy, 0.17)
             straps.append((x0 + x, gy + 0.145, net))
-        self.rect(NPC, x0 + first["x0"] + SD - 0.1, gy - 0.185, x0 + last["x1"] - SD + 0.1, gy + 0.185)
+        # npc 0.1 past the outer gates and past their contacts (licon.15), whichever lies further out
+        xs = [x for x, *_ in plan["gates"]]
+        left = min(first["x0"] + SD, min(xs) - 0.085) - 0.1
+        right = max(last["x1"] - SD, max(xs) + 0.085) + 0.1
+        self.rect(NPC, x0 + left, gy - 0.185, x0 + right, gy + 0.185)
         return straps
 
     def draw_row(self, plan, x0, y0, pad=None):
