@@ -275,6 +275,11 @@ schematic, unless a result says otherwise.
      - Clearing the line after a bright hold pulled Cs's floating top plate to -0.60 V (``frame`` at tt), forward-biasing its junctions.
      - A latch set by the track phase and cleared by the hold phase keeps the top-plate switch closed whenever the sample-and-hold neither samples nor holds.
      - ``frame``, own row top_plate_low (-0.3 V): -0.085 (fast) to 0.065 V (slow).
+   * - L3
+     - high
+     - The npc strip under the gate contacts enclosed the outer contact of a 0.15 um gate by 0.09 um against 0.1 um (licon.15), 6 places in ``lc_feedback`` and 9 in ``lc_sample_switches``; the sign-off DRC does not run the kit's front-end rules.
+     - The strip reaches 0.1 um past the outer gate or its contact, whichever lies further out (``layout/drawing.py``); only npc moves, and Magic's extraction of both leaves is unchanged.
+     - The kit's KLayout deck with its front-end rules on, run by hand on the layouts of commit 7368399 (not in CI): licon.15 in 0 places in each of the three cells. ``.ci/run`` on a clean clone of that commit: every configuration's DRC and LVS pass.
 
 Review of the model and the modes
 ---------------------------------
